@@ -1,0 +1,1 @@
+"""Weak-inversion sizing and layout for SKY130 blocks."""

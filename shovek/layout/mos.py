@@ -14,9 +14,12 @@ import gdstk
 from . import layers as lay
 from .primitives import LayoutError, cut_positions, centred, rect, snap, snap_up
 
-STRIP = snap_up(max(2 * lay.LICON_GATE_SPACE + lay.LICON_SIZE,
-                    lay.LICON_GATE_SPACE + lay.LICON_SIZE + lay.DIFF_LICON_ENCLOSURE_ONE_WAY, lay.DIFF_EXTENSION))
 STUB = max(lay.VIA_SIZE + 2 * lay.M1_VIA_ENCLOSURE, lay.MCON_SIZE + 2 * lay.M1_MCON_ENCLOSURE)
+# The cells use 0.5 um gates; a strip that wide keeps such a gate's met1 pad a met1 space from the strips beside it.
+SHORT_GATE = 0.5
+STRIP = snap_up(max(2 * lay.LICON_GATE_SPACE + lay.LICON_SIZE,
+                    lay.LICON_GATE_SPACE + lay.LICON_SIZE + lay.DIFF_LICON_ENCLOSURE_ONE_WAY, lay.DIFF_EXTENSION,
+                    2 * (STUB + lay.M1_SPACE) - SHORT_GATE))
 HEAD_Y = -(max(lay.POLY_LICON_PDIFF_SPACE, lay.POLY_LICON_DIFF_SPACE) + lay.LICON_SIZE / 2)
 HEAD_PAD = lay.MCON_SIZE + 2 * lay.M1_MCON_ENCLOSURE_ONE_WAY
 TERMINAL_Y = HEAD_Y - HEAD_PAD / 2
@@ -89,7 +92,7 @@ class Mos:
         mcon_ys = cut_positions(li_bottom, li_top, lay.MCON_SIZE, lay.MCON_SPACE, 0)
         m1_top = mcon_ys[-1] + lay.MCON_SIZE / 2 + lay.M1_MCON_ENCLOSURE_ONE_WAY
         for index in range(self.gates + 1):
-            x = index * pitch + STRIP / 2
+            x = snap(index * pitch + STRIP / 2)
             for y in licon_ys:
                 centred(cell, lay.LICON1, x, y, lay.LICON_SIZE, lay.LICON_SIZE)
             rect(cell, lay.LI1, x - lay.LI_WIDTH / 2, li_bottom, x + lay.LI_WIDTH / 2, li_top)
@@ -100,7 +103,7 @@ class Mos:
 
         # Gates and their contacts
         for index in range(self.gates):
-            x0 = STRIP + index * pitch
+            x0 = snap(STRIP + index * pitch)
             x = snap(x0 + self.l / 2)
             rect(cell, lay.POLY, x0, POLY_BOTTOM, x0 + self.l, finger + lay.POLY_OVERHANG)
             centred(cell, lay.LICON1, x, HEAD_Y, lay.LICON_SIZE, lay.LICON_SIZE)

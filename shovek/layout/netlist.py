@@ -136,7 +136,7 @@ def _device(words, where, number):
             raise NetlistError(f"{where}: {words[0]} has {key}={text}, which is no whole number of at least 1")
         counts[key] = int(float(text))
     copies = counts["m"] * counts["mult"]
-    drain, gate, source, bulk = nodes[:4]
+    drain, gate, source, bulk = (node.lower() for node in nodes[:4])
     # m copies are drawn as more fingers of the same width.
     return Device(words[0], drain, gate, source, bulk, KINDS[model], length(values["w"], "w", where) * copies,
                   length(values["l"], "l", where), counts["nf"] * copies, number)

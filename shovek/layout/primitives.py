@@ -135,6 +135,7 @@ def pin(cell, metal, x, y, text, width=0.26, height=0.26):
 # Taps
 
 TAP_WIDTH = lay.LICON_SIZE + 2 * lay.TAP_LICON_ENCLOSURE_ONE_WAY
+TAP_METAL_INSET = lay.TAP_LICON_ENCLOSURE_ONE_WAY - lay.M1_MCON_ENCLOSURE_ONE_WAY
 
 
 def tap(cell, box, kind, metal=True, span=None):
@@ -166,8 +167,8 @@ def tap(cell, box, kind, metal=True, span=None):
         margin = lay.TAP_LICON_ENCLOSURE_ONE_WAY
         if not cuts(cell, lay.MCON, lay.MCON_SIZE, lay.MCON_SPACE, inner, margin, margin):
             raise LayoutError(f"no room for an mcon in the tap at {box}")
-        m1_in = margin - lay.M1_MCON_ENCLOSURE_ONE_WAY
-        rect(cell, lay.MET1, x0 + m1_in, y0 + m1_in, x1 - m1_in, y1 - m1_in)
+        inset = TAP_METAL_INSET
+        rect(cell, lay.MET1, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
     return found
 
 

@@ -1,0 +1,206 @@
+"""Operating-point tables of the proof cells at the corners that bound the margins.
+
+Each cell is biased as in the sweep bench (pin current IB2/4, inputs on the
+cell's own vcm line, outputs at half the supply) and every device's current,
+gate drive and drain-source voltage is read back. A series chain (one strip
+with several gates on one net) is judged as one device across its ends,
+because its inner nodes sit inside the composite channel by design.
+"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from shovek import spice
+from shovek.netlist import CELL_DIR
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN_OVER_Q = 8.617333e-5
+HARNESS = """\
+vdd vdd 0 {vdd}
+ibias vdd ibias 1.25n
+xdut vdd 0 ibias vcm vcm outp outn vcm CELL
+voutp outp 0 {vdd/2}
+voutn outn 0 {vdd/2}
+"""
+PORT_NODES = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "inp": "vcm", "inn": "vcm",
+              "outp": "outp", "outn": "outn", "vcm": "vcm"}
+INSTANCE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8_lvt\s+(.*)$", re.I)
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    kind: str
+    w: float
+    l: float
+    m: int = 1
+
+
+def parse(path):
+    """Devices and ports of the one subcircuit in a netlist file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"netlist not found: {path}")
+
+    ports, devices = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.lower().startswith(".subckt"):
+            ports = stripped.split()[2:]
+            continue
+        if stripped.lower().startswith(".ends"):
+            break
+        match = INSTANCE.match(stripped)
+        if not match:
+            raise ValueError(f"{path}:{number}: not a device line of ours: {stripped}")
+        params = dict(item.split("=", 1) for item in match.group(7).split())
+        try:
+            device = Device(match.group(1), *match.group(2, 3, 4, 5), match.group(6).lower(),
+                            float(params["w"]), float(params["l"]), int(params.get("m", 1)))
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}:{number}: bad size on {stripped}") from error
+        devices.append(device)
+
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt line")
+    return ports, devices
+
+
+def chains(devices, ports):
+    """Group devices into series chains joined by private inner nodes."""
+    terminals = {}
+    for device in devices:
+        for node in (device.drain, device.source):
+            terminals.setdefault(node, []).append(device)
+
+    def inner(node):
+        if node in ports or len(terminals[node]) != 2:
+            return False
+        upper, lower = terminals[node]
+        same = (upper.gate, upper.w, upper.m, upper.kind) == (lower.gate, lower.w, lower.m, lower.kind)
+        return same and not any(node in (d.gate, d.bulk) for d in devices)
+
+    groups, seen = [], set()
+    for device in devices:
+        if device.name in seen or inner(device.drain):
+            continue
+        group = [device]
+        while inner(group[-1].source):
+            following = [d for d in terminals[group[-1].source] if d is not group[-1]][0]
+            group.append(following)
+        seen.update(d.name for d in group)
+        groups.append(group)
+    return groups
+
+
+def deck(cell, corner_name, netlist):
+    _, devices = parse(netlist)
+    probes = " ".join(f"@m.xdut.x{d.name.lower()}.msky130_fd_pr__{d.kind}fet_01v8_lvt[id]" for d in devices)
+    nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(PORT_NODES))
+    lines = [HARNESS.replace("CELL", cell), ".control", "op"]
+    lines += [f"print v({node})" for node in ("ibias", "vcm", "outp", "outn")]
+    lines += [f"print v(xdut.{node})" for node in nodes]
+    lines += [f"print {probe}" for probe in probes.split()]
+    lines += [".endc", ".end"]
+    return spice.compose(f"operating point of {cell} at {corner_name}", "\n".join(lines), corner_name,
+                         includes=[netlist])
+
+
+def operating_point(cell, corner_name, netlist=None):
+    netlist = Path(netlist or CELL_DIR / f"{cell}.spice")
+    ports, devices = parse(netlist)
+    output = spice.run(deck(cell, corner_name, netlist))
+
+    voltages = {"vdd": 1.0, "0": 0.0}
+    currents = {}
+    for line in output.splitlines():
+        match = re.match(r"^v\((?:xdut\.)?([\w.]+)\)\s*=\s*(\S+)", line.strip())
+        if match:
+            voltages[match.group(1)] = float(match.group(2))
+            continue
+        match = re.match(r"^@m\.xdut\.x([\w]+)\.msky130\S*\[id\]\s*=\s*(\S+)", line.strip())
+        if match:
+            currents[match.group(1)] = abs(float(match.group(2)))
+
+    for port in ports:
+        if PORT_NODES.get(port) in voltages:
+            voltages[port] = voltages[PORT_NODES[port]]
+
+    missing = [d.name for d in devices if d.name.lower() not in currents]
+    missing += [n for d in devices for n in (d.drain, d.gate, d.source) if n not in voltages]
+    if missing:
+        raise spice.SpiceError("operating point lacks " + ", ".join(sorted(set(missing))))
+    return ports, devices, voltages, currents
+
+
+def rows(cell, corner_name, netlist=None):
+    ports, devices, voltages, currents = operating_point(cell, corner_name, netlist)
+    _, temp = spice.corner(corner_name)
+    four_ut = 4 * BOLTZMANN_OVER_Q * (temp + 273.15)
+
+    table = []
+    for group in chains(devices, ports):
+        first, last = group[0], group[-1]
+        sign = 1 if first.kind == "n" else -1
+        drive = sign * (voltages[first.gate] - voltages[last.source])
+        span = sign * (voltages[first.drain] - voltages[last.source])
+        name = first.name if len(group) == 1 else f"{first.name} to {last.name}"
+        size = " + ".join(f"{d.w:g}/{d.l:g}" for d in group) + (f" x{first.m}" if first.m > 1 else "")
+        table.append({
+            "device": name,
+            "kind": first.kind + "fet",
+            "size": size,
+            "id_na": currents[first.name.lower()] * 1e9,
+            "drive_v": drive,
+            "span_v": span,
+            "margin_ut": span / (four_ut / 4) - 4,
+            "bias_pfet_low": first.kind == "p" and drive < four_ut,
+        })
+    return table, four_ut
+
+
+def markdown(cell, corners=("ss_m20", "ff_85"), netlist=None):
+    lines = [f"<!-- Generated by 'python3 -m shovek.optable' from cells/{cell}.spice; do not edit -->",
+             f"# Operating points of {cell}", "",
+             "Each cell is biased as in the sweep bench: pin current 1.25 nA, both inputs on the cell's "
+             "own vcm line, both outputs held at half the supply. VGS and VDS are given as magnitudes "
+             "(VSG and VSD for a pfet). A chain is listed once, from the drain of its first device to the "
+             "source of its last. The margin is VDS in units of UT above 4 UT.", ""]
+    for corner_name in corners:
+        table, four_ut = rows(cell, corner_name, netlist)
+        lines += [f"## {corner_name} (4 UT = {four_ut * 1e3:.1f} mV)", "",
+                  "| Device | Type | W/L (um) | ID (nA) | VGS (V) | VDS (V) | VDS margin (UT) |",
+                  "|---|---|---|---|---|---|---|"]
+        for row in table:
+            flag = " (VSG under 4 UT)" if row["bias_pfet_low"] else ""
+            lines.append(f"| {row['device']} | {row['kind']} | {row['size']} | {row['id_na']:.2f} | "
+                         f"{row['drive_v']:.3f}{flag} | {row['span_v']:.3f} | {row['margin_ut']:.1f} |")
+        lowest = min(table, key=lambda row: row["margin_ut"])
+        lines += ["", f"Smallest VDS margin at {corner_name}: {lowest['device']}, "
+                      f"{lowest['margin_ut']:.1f} UT above 4 UT.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="write operating-point tables")
+    parser.add_argument("cells", nargs="*", default=["sinh_gm", "tanh_gm"])
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        path = Path(args.out) / f"op_{cell}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(markdown(cell))
+        print(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+"""Batch ngspice runs and their printed figures."""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*no such vector)", re.M)
+
+CORNER_TEMPS = {"m20": -20, "27": 27, "85": 85}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_library(pdk_root=None, pdk=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk or os.environ.get("PDK", "sky130A")
+    path = Path(pdk_root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"kit model library not found: {path}")
+    return path
+
+
+def corner(name):
+    """Split a corner name such as ss_m20 into its process and temperature."""
+    process, _, temp = name.partition("_")
+    if process not in ("tt", "ss", "ff", "sf", "fs") or temp not in CORNER_TEMPS:
+        raise SpiceError(f"unknown corner '{name}'")
+    return process, CORNER_TEMPS[temp]
+
+
+def header(corner_name, vdd=1.0, library=None):
+    process, temp = corner(corner_name)
+    library = library or kit_library()
+    return [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}"]
+
+
+def compose(title, body, corner_name, includes=(), vdd=1.0, library=None):
+    lines = [f"* {title}"] + header(corner_name, vdd, library)
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(lines + [body.rstrip(), ".end" if ".end" not in body.split() else ""]) + "\n"
+
+
+def run(deck, timeout=300, keep=None):
+    """Run one deck in batch mode with one thread; return its standard output."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    workdir = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="shovek_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / "run.sp"
+    deck_path.write_text(deck)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {deck_path}") from error
+    finally:
+        if not keep:
+            shutil.rmtree(workdir, ignore_errors=True)
+
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or ERROR.search(output):
+        lines = [line for line in output.splitlines() if ERROR.match(line)][:5]
+        raise SpiceError("ngspice failed: " + ("; ".join(lines) or f"exit {result.returncode}"))
+    return result.stdout
+
+
+def figures(output, expected=()):
+    """The 'name = value' lines of a run; every expected name must be there."""
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise SpiceError(f"garbled figure line: {line.strip()}") from error
+
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SpiceError("figures missing from the run: " + ", ".join(missing))
+    return values

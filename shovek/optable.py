@@ -140,11 +140,13 @@ def operating_point(cell, corner_name, netlist=None):
     return ports, devices, voltages, currents
 
 
-def rows(cell, corner_name, netlist=None):
-    ports, devices, voltages, currents = operating_point(cell, corner_name, netlist)
-    _, temp = spice.corner(corner_name)
-    four_ut = 4 * BOLTZMANN_OVER_Q * (temp + 273.15)
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
 
+
+def judge(ports, devices, voltages, currents, temp):
+    """One row for each device or chain, with its drive, span and margin over 4 UT."""
+    ut = thermal_voltage(temp)
     table = []
     for group in chains(devices, ports):
         first, last = group[0], group[-1]
@@ -160,10 +162,22 @@ def rows(cell, corner_name, netlist=None):
             "id_na": currents[first.name.lower()] * 1e9,
             "drive_v": drive,
             "span_v": span,
-            "margin_ut": span / (four_ut / 4) - 4,
-            "bias_pfet_low": first.kind == "p" and drive < four_ut,
+            "margin_ut": span / ut - 4,
+            "bias_pfet_low": first.kind == "p" and drive < 4 * ut,
         })
-    return table, four_ut
+    return table
+
+
+def smallest_margin(table):
+    if not table:
+        raise ValueError("empty operating-point table")
+    return min(table, key=lambda row: row["margin_ut"])
+
+
+def rows(cell, corner_name, netlist=None):
+    ports, devices, voltages, currents = operating_point(cell, corner_name, netlist)
+    _, temp = spice.corner(corner_name)
+    return judge(ports, devices, voltages, currents, temp), 4 * thermal_voltage(temp)
 
 
 def markdown(cell, corners=("ss_m20", "ff_85"), netlist=None):
@@ -182,7 +196,7 @@ def markdown(cell, corners=("ss_m20", "ff_85"), netlist=None):
             flag = " (VSG under 4 UT)" if row["bias_pfet_low"] else ""
             lines.append(f"| {row['device']} | {row['kind']} | {row['size']} | {row['id_na']:.2f} | "
                          f"{row['drive_v']:.3f}{flag} | {row['span_v']:.3f} | {row['margin_ut']:.1f} |")
-        lowest = min(table, key=lambda row: row["margin_ut"])
+        lowest = smallest_margin(table)
         lines += ["", f"Smallest VDS margin at {corner_name}: {lowest['device']}, "
                       f"{lowest['margin_ut']:.1f} UT above 4 UT.", ""]
     return "\n".join(lines)

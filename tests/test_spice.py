@@ -1,0 +1,41 @@
+import pytest
+
+from shovek import spice
+
+
+def test_figures_read_and_required():
+    output = "Circuit: x\ngm_ratio = 1.0039\nstatic_ratio = 7.5e-01\n"
+    assert spice.figures(output, ["gm_ratio", "static_ratio"]) == {"gm_ratio": 1.0039, "static_ratio": 0.75}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spice.SpiceError, match="static_ratio"):
+        spice.figures("gm_ratio = 1.0\n", ["gm_ratio", "static_ratio"])
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.figures("gm_ratio = 1.0e-0x3\n", ["gm_ratio"])
+
+
+def test_truncated_output_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.figures("", ["gm_ratio"])
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.kit_library(pdk="nokit")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.corner("xx_27")
+    with pytest.raises(spice.SpiceError):
+        spice.corner("tt_40")
+
+
+def test_failing_deck_fails():
+    deck = "* broken\nv1 a 0 1\nr1 a b nomodel\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck)

@@ -1,0 +1,45 @@
+"""The sweep bench against a hand calculation at tt_27."""
+
+from pathlib import Path
+
+import pytest
+
+from shovek import spice
+from shovek.cells import IB1_NA, IB2_NA, IBIAS_NA
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# pfet slope factor read off the kit's 2/8 pfet in weak inversion at tt_27:
+# VSG rises 71 mV from 1.25 nA to 5 nA, so n = 0.071 / (UT ln 4) = 2.0
+SLOPE = 2.0
+UT = 0.02585
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    body = (ROOT / "benches" / "sweep.sp").read_text().split("\n", 1)[1]
+    cells = [ROOT / "cells" / "sinh_gm.spice", ROOT / "cells" / "tanh_gm.spice"]
+    output = spice.run(spice.compose("sweep at tt_27", body, "tt_27", includes=cells))
+    return spice.figures(output, ["gm_sinh_ns", "gm_tanh_ns", "static_sinh_na", "static_tanh_na",
+                                  "gm_ratio", "static_ratio"])
+
+
+def test_gm_against_hand_calculation(sweep):
+    gm_sinh = 2 * IB2_NA / (SLOPE * UT)
+    gm_tanh = IB1_NA / (4 * SLOPE * UT)
+    assert sweep["gm_sinh_ns"] == pytest.approx(gm_sinh, rel=0.15)
+    assert sweep["gm_tanh_ns"] == pytest.approx(gm_tanh, rel=0.15)
+
+
+def test_static_current_against_hand_calculation(sweep):
+    # class AB: 6 IB2 in the pairs, the pin current and one replica branch
+    # class A: the tail, the pin current and a replica branch of twice the pin current
+    static_sinh = 6 * IB2_NA + 2 * IBIAS_NA
+    static_tanh = IB1_NA + 3 * IBIAS_NA
+    assert sweep["static_sinh_na"] == pytest.approx(static_sinh, rel=0.10)
+    assert sweep["static_tanh_na"] == pytest.approx(static_tanh, rel=0.10)
+
+
+def test_ratios_are_the_quotients(sweep):
+    assert sweep["gm_ratio"] == pytest.approx(sweep["gm_sinh_ns"] / sweep["gm_tanh_ns"], rel=1e-3)
+    assert sweep["static_ratio"] == pytest.approx(sweep["static_sinh_na"] / sweep["static_tanh_na"], rel=1e-3)

@@ -1,0 +1,128 @@
+Design review table
+===================
+
+Each row is one finding of the design review of the VGA plan, or one case of the second review of the plan,
+with the case that fails, its severity, what the design does about it and what covers it. "Not covered yet"
+names the stage of the work that will cover it: the fitter and sizer, the proof with the fitted model, the VGA
+core, bias and start-up, the layout, the planted faults, or the release views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - Supply current at code 15, ff_85: the first budget summed past 250 nA once every copy and the
+       PTAT rise were counted.
+     - high
+     - New core with one definition of Iod, budget recounted with every copy, and a ceiling of 185 nA at
+       tt_27.
+     - Not covered yet: the supply_current row comes with bias, enable and the DAC, and the budget test
+       with the sizer.
+   * - DR2
+     - Unity gain at code 4, tt_m20: the per-device threshold sigma of the kit was read as a pair sigma.
+     - high
+     - The sizer takes the per-device sigma from the kit's files and uses sqrt(2) of it for a pair.
+     - Not covered yet: the pair-sigma Monte Carlo test comes with the sizer, the unity_gain_spread row
+       with the VGA core.
+   * - DR3
+     - Bandwidth at code 15, tt_m20: matched devices put 4.3 pF on the signal node.
+     - high
+     - Only Gx+ carries the signal, and the node capacitance comes from the matching sizes.
+     - Not covered yet: the sizer's node table, then the bandwidth row with the VGA core.
+   * - DR4
+     - Start-up at ss_m20: the release tail after the boost takes more than 100 us.
+     - high
+     - Every gain-path node has C n UT / I at or below 14 us at ss_m20, with stepped release and nine-unit
+       diodes on the large gate lines.
+     - Not covered yet: the sizer's C n UT / I check, then the enable_settle row with bias and start-up.
+   * - DR5
+     - A long pfet output mirror at ff_85: VSG of 63 mV, a copy error of 10% and 2.87 nA of leakage.
+     - medium
+     - The pfet rule limits W/L for the current. In the proof cells every pfet that carries bias has a VSG
+       above 4 UT at ff_85 (the least is 0.18 V, the replica of sinh_gm).
+     - In part: the operating-point tables of both cells at ss_m20 and ff_85 flag any pfet whose VSG is
+       under 4 UT, with a test of a case just past the limit (tests/test_optable.py). The sizer's margin
+       check and the powerdown_current row are not covered yet.
+   * - DR6
+     - Unity gain at tt_m20 with a multiplier-divider quad of k near 200: no area meets the row.
+     - high
+     - The quads are gone; every translinear pair shares its source and the pairs run at one density.
+     - Not covered yet: the unity_gain_spread row with the VGA core, the equal-unit generator test with the
+       layout.
+   * - DR7
+     - y loop at code 15 with the x loop's compensation: 22 degrees of phase margin.
+     - medium
+     - The y loop is sized for its own span of transconductance.
+     - Not covered yet: the loop bench with the VGA core.
+   * - DR8
+     - The planted mis-sized device in a Y2 quad moves the unity gain by 0.45 dB only, so nothing fails.
+     - medium
+     - The fault widens a Y1 quad device by a factor worked out to move the mean by more than 1 dB.
+     - Not covered yet: the fault entry with the planted faults; it stands on the pending list.
+   * - DR9
+     - Translinear loop whose pairs run at different densities computes a power law (+1.57 dB at code 4).
+     - high
+     - Equal densities at the unity code, and a loop bench at real densities at codes 0, 4 and 15.
+     - Not covered yet: the loop bench with the VGA core.
+   * - DR10
+     - static_ratio once the bias is mirrored inside the cells: a 1 to 8 turnaround branch put it at 0.623.
+     - medium
+     - Both cells carry a pin current of IB2/4 and a replica branch that makes their common-mode line.
+       The class-A overhead is 3.75 nA (about IB1/11, above the IB1/14 guide) and the class-AB overhead
+       2.5 nA, which puts the predicted ratio at 0.743. The class-A tail mirrors the bias stack, so no
+       turnaround branch is needed.
+     - The static_ratio row of signoff/gm.toml at every corner (0.741 to 0.781 on the schematic), and the
+       sweep bench against a hand calculation of the static currents at tt_27 (tests/test_sweep.py). The
+       test of the tool's predicted ratio against the measured one comes with the fitted model.
+   * - DR11
+     - The steps bench was never run because no row used it.
+     - medium
+     - The specification has the stretch row gain_step_settle.
+     - Not covered yet: the steps bench comes with the DAC; the row stands on the pending list.
+   * - DR12
+     - Gain range at four corners under 24 dB: Y1 Y2 was taken as IBY squared, not (2 IBY) squared.
+     - high
+     - One convention (branch differences taken whole) and every figure recomputed from it.
+     - Not covered yet: the gain_range row and the loop bench at codes 0, 4 and 15, with the VGA core.
+   * - DR13
+     - Start-up at code 0, ss_m20: a Y copy made outside the y loop settled in 124 us.
+     - high
+     - The copies that bias the output cells are made inside the y loop.
+     - Not covered yet: the enable_settle row at code 0, cold and wake cases, with bias and start-up.
+   * - DR14
+     - Start-up at ss_m20 with nfet quads: the Gx- line's slew current enters as input.
+     - high
+     - pfet quads with wells on the pair sources, and Gx- and in held through the sleep.
+     - Not covered yet: the enable_settle row and the startup bench's in-node current.
+   * - DR15
+     - Start-up at all codes with nfet quads: IB2 comes through a pfet fold with a 28 us time constant.
+     - medium
+     - pfet quads, whose references take IB2 as an nfet sink on the DAC line.
+     - Not covered yet: the enable_settle and unity_gain_spread rows.
+   * - Second review, case 1
+     - Gain range over mismatch: at code 0 the gain follows Y1 - Y2, a tenth of Y1, so a 2% error in the
+       Y1 output cell moves the code-0 gain by about 20%, and the output-cell quads sit outside the y loop.
+       The plain ac run and the code-4 Monte Carlo would both pass while about one part in twelve misses
+       24 dB at -20 C. This holds on the plan's own numbers (arithmetic only; nothing is built to simulate).
+     - high
+     - Not built yet. The rule for the VGA core: the variance table carries the code-0 weights, and IBY or
+       the quad area is set so that gain_range holds at 3 sigma, checked by a Monte Carlo of codes 0 and 15
+       at every corner.
+     - Not covered yet: the gain_range row, with its reason, stands on the pending list until the VGA core
+       and that Monte Carlo exist.
+   * - Second review, case 2
+     - The in node during sleep: if the amplifier before the VGA keeps driving IB2, 40 pC arrive in 10 ms,
+       far more than the node's few pF can hold, and a negative current turns on an nfet isolation switch.
+       A startup bench that applies the input only at the en edge would pass. This holds on the plan's own
+       numbers (arithmetic only; nothing is built to simulate).
+     - high
+     - Not built yet. The rule for bias and enable: in sleep the gates are isolated and the port's current
+       is steered to a low-impedance node near the in voltage, and the wake case of the startup bench drives
+       +IB2 and -IB2 into in through the whole sleep.
+     - Not covered yet: the enable_settle row, with its reason, stands on the pending list until the startup
+       bench exists.

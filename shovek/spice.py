@@ -42,9 +42,13 @@ def header(corner_name, vdd=1.0, library=None):
 
 
 def compose(title, body, corner_name, includes=(), vdd=1.0, library=None):
+    """A runnable deck: title, kit models at the corner, the cells, then a bench body."""
     lines = [f"* {title}"] + header(corner_name, vdd, library)
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    return "\n".join(lines + [body.rstrip(), ".end" if ".end" not in body.split() else ""]) + "\n"
+    body = body.rstrip()
+    if not body.lower().endswith(".end"):
+        body += "\n.end"
+    return "\n".join(lines + [body]) + "\n"
 
 
 def run(deck, timeout=300, keep=None):

@@ -30,7 +30,8 @@ def main(argv=None):
             failed += 1
             continue
         (x0, y0), (x1, y1) = top.bounding_box()
-        print(f"{name}: {out} ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+        shown = out.resolve().relative_to(Path.cwd()) if out.resolve().is_relative_to(Path.cwd()) else out
+        print(f"{name}: {shown} ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
     return 1 if failed else 0
 
 

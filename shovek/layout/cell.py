@@ -1,15 +1,14 @@
 """Draws an analog cell from its SPICE subcircuit: placed lvt transistors, routed nets, taps, guard ring and pins.
 
-Devices stand side by side in rows: nfet rows at the bottom, each with a p tap strip below it and its contacts
-on top, and pfet rows above them in one nwell, each with an n tap strip above it and its contacts below. Each row
-has a routing channel on its contact side. Every source, drain and gate contact runs as a straight met1 stub into
-that channel, where each net has a met2 track; a via1 joins a stub only to its own net's track. Tracks whose x
-ranges do not overlap share a level. A net with tracks in several channels is joined by a vertical met1 column to
-the right of the rows; the well's column also takes the n tap strips. The substrate's tracks and the p tap strips
-run left into a p tap guard ring around the whole cell.
+Devices stand in rows, nfet rows below with p tap strips and pfet rows above in one nwell with n tap strips, each
+row with a routing channel on its contact side. Every source, drain and gate contact runs as a met1 stub into the
+channel, where each net has a met2 track (nets whose spans don't overlap share a level) and a via1 joins a stub only
+to its own net's track; nets in several channels are joined by met1 columns to the right of the rows. The
+substrate's tracks and the p tap strips run left into a p tap guard ring around the cell.
 """
 
 import dataclasses
+import datetime
 import re
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import gdstk
 
 from . import layers as lay
 from . import netlist
-from .mos import Mos, STUB, TERMINAL_Y
+from .mos import Mos, STRIP, STUB, TERMINAL_Y
 from .primitives import LayoutError, TAP_METAL_INSET, TAP_WIDTH, VIA_PAD_WIDE, guard_ring, pin, rect, snap, snap_up, tap, via1
 
 DEVICE_GAP = 0.5
@@ -31,6 +30,10 @@ COLUMN_CLEAR = 0.6
 RING_CLEAR = 0.6
 LEFT_MARGIN = 1.0
 ROW_HEIGHT_GUESS = 8.0
+STUB_OVERLAP = 0.1
+PIN_INSET = 0.25
+# Fixed, so that the same netlist always gives the same file.
+TIMESTAMP = datetime.datetime(1970, 1, 1)
 SUBSTRATE_NAMES = re.compile(r"vss|gnd|vnb|vsub", re.I)
 
 
@@ -92,19 +95,39 @@ def supplies(circuit):
 
 
 def rows_of(circuit, dummies, row_length):
-    """Devices in rows of about row_length um, in netlist order; pfet rows and nfet rows apart."""
-    made = {device.name: Mos(device.kind, device.w, device.l, device.nf, dummies) for device in circuit.devices}
+    """Devices in rows of about row_length um, in netlist order; pfet rows and nfet rows apart.
+
+    A device longer than a row is drawn as several devices of fewer fingers side by side, which LVS merges.
+    """
+    whole = {}
+    for device in circuit.devices:
+        try:
+            whole[device.name] = Mos(device.kind, device.w, device.l, device.nf, dummies)
+        except LayoutError as error:
+            raise LayoutError(f"{circuit.path}:{device.line}: {device.name}: {error}") from None
     if row_length is None:
-        total = sum(one.width + DEVICE_GAP for one in made.values())
-        row_length = max(max(one.width for one in made.values()), (total * ROW_HEIGHT_GUESS) ** 0.5)
+        total = sum(one.width + DEVICE_GAP for one in whole.values())
+        narrowest = max(Mos(one.kind, one.finger, one.l, 1, dummies).width for one in whole.values())
+        row_length = max(narrowest, (total * ROW_HEIGHT_GUESS) ** 0.5)
     rows = {"nfet": [], "pfet": []}
     for device in circuit.devices:
-        mos, kind_rows = made[device.name], rows[device.kind]
-        if not kind_rows or kind_rows[-1].end + DEVICE_GAP + mos.width > row_length:
-            kind_rows.append(Row(device.kind, [Placed(device, mos, 0.0)]))
-        else:
-            kind_rows[-1].placed.append(Placed(device, mos, snap(kind_rows[-1].end + DEVICE_GAP)))
+        kind_rows = rows[device.kind]
+        for mos in _parts(whole[device.name], row_length, dummies):
+            if not kind_rows or kind_rows[-1].end + DEVICE_GAP + mos.width > row_length:
+                kind_rows.append(Row(device.kind, [Placed(device, mos, 0.0)]))
+            else:
+                kind_rows[-1].placed.append(Placed(device, mos, snap(kind_rows[-1].end + DEVICE_GAP)))
     return rows["nfet"], rows["pfet"]
+
+
+def _parts(mos, row_length, dummies):
+    if mos.width <= row_length or mos.nf == 1:
+        return [mos]
+    pitch = mos.l + STRIP
+    fits = max(1, int((row_length - STRIP - 2 * dummies * pitch) // pitch))
+    count = -(-mos.nf // fits)
+    sizes = [mos.nf // count + (index < mos.nf % count) for index in range(count)]
+    return [Mos(mos.kind, mos.finger * size, mos.l, size, dummies) for size in sizes]
 
 
 def assign_levels(row, columns, ring_via_x, substrate):
@@ -183,9 +206,8 @@ def build(circuit, dummies=False, row_length=None):
     # Columns
     for net, x in columns.items():
         ys = sorted(track_ys.get(net, []))
-        if len(ys) < 2:
-            raise LayoutError(f"{circuit.name}: the column of {net} joins fewer than two places")
-        rect(top, lay.MET1, x - STUB / 2, ys[0], x + STUB / 2, ys[-1])
+        if len(ys) > 1:
+            rect(top, lay.MET1, x - STUB / 2, ys[0], x + STUB / 2, ys[-1])
         for row in rows:
             if net in row.levels:
                 via1(top, x, row.level_y(row.levels[net][0]))
@@ -200,7 +222,7 @@ def build(circuit, dummies=False, row_length=None):
     outer = guard_ring(top, inner, "p")
     for row in rows:
         if substrate in row.levels:
-            via1(top, ring_via_x, row.level_y(row.levels[substrate][0]), m1_along="y", m2_along="x")
+            via1(top, ring_via_x, row.level_y(row.levels[substrate][0]))
 
     _pins(top, circuit, rows, columns, well, substrate, outer)
     return top
@@ -226,7 +248,7 @@ def _draw_row(top, row, track_ys):
     # Stubs, vias and tracks
     for net, one in terminals:
         level_y = row.level_y(row.levels[net][0])
-        start = one.y - direction * 0.1
+        start = one.y - direction * STUB_OVERLAP
         rect(top, lay.MET1, one.x - STUB / 2, min(start, level_y), one.x + STUB / 2, max(start, level_y))
         via1(top, one.x, level_y)
     for net, (level, low, high) in row.levels.items():
@@ -242,7 +264,7 @@ def _pins(top, circuit, rows, columns, well, substrate, outer):
         row = next((row for row in rows if net in row.levels), None)
         if row is not None:
             level, low, high = row.levels[net]
-            pin(top, "met2", snap(low + 0.25), row.level_y(level), port)
+            pin(top, "met2", snap(low + PIN_INSET), row.level_y(level), port)
         elif net == well and net in columns:
             ys = [one.base - TAP_WIDTH / 2 for one in rows if one.kind == "pfet"]
             pin(top, "met1", columns[net], snap(ys[0]), port)
@@ -261,5 +283,5 @@ def build_cell(spice_path, out_gds, name=None, dummies=False, row_length=None):
     library.add(top)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out_gds))
+    library.write_gds(str(out_gds), timestamp=TIMESTAMP)
     return top

@@ -1,10 +1,9 @@
-"""Multi-finger lvt MOS transistors, drawn with contacted gates on one side.
+"""Multi-finger lvt MOS transistors with every contact on one side.
 
-The diffusion runs along x with the gates across it; each finger is w/nf wide. Every source and drain strip has a
-column of licons under li1, mcons and a met1 strip that runs down to the terminal line below the diffusion. Each gate
-has its poly contact under the diffusion, with li1, an mcon and a met1 pad ending on the same line, so that a router
-only has to run straight down from each terminal. Dummy gates, where asked for, sit at both ends and are tied with a
-met1 bar to the strip that they share, which makes each a shorted device that LVS drops.
+The diffusion runs along x with the gates across it, each finger w/nf wide. Each source and drain strip has licons,
+li1, mcons and a met1 strip down to the terminal line below the diffusion, and each gate has its poly contact and a
+met1 pad on the same line. Dummy gates, where asked for, sit at both ends and are tied by a met1 bar to the strip
+that they share, so that each is a shorted device that LVS drops.
 """
 
 import dataclasses
@@ -15,7 +14,7 @@ from . import layers as lay
 from .primitives import LayoutError, cut_positions, centred, rect, snap, snap_up
 
 STUB = max(lay.VIA_SIZE + 2 * lay.M1_VIA_ENCLOSURE, lay.MCON_SIZE + 2 * lay.M1_MCON_ENCLOSURE)
-# The cells use 0.5 um gates; a strip that wide keeps such a gate's met1 pad a met1 space from the strips beside it.
+# Strips are widened so that a 0.5 um gate, the shortest in the cells, keeps its met1 pad a met1 space from the strips.
 SHORT_GATE = 0.5
 STRIP = snap_up(max(2 * lay.LICON_GATE_SPACE + lay.LICON_SIZE,
                     lay.LICON_GATE_SPACE + lay.LICON_SIZE + lay.DIFF_LICON_ENCLOSURE_ONE_WAY, lay.DIFF_EXTENSION,
@@ -52,6 +51,8 @@ class Mos:
         self.l = snap(l)
         if abs(self.finger * self.nf - w) > 0.005 * w:
             raise LayoutError(f"w={w} over nf={nf} is off the grid by more than 0.5%")
+        if abs(self.l - l) > 0.005 * l:
+            raise LayoutError(f"l={l} is off the grid by more than 0.5%")
         if self.finger < lay.GATE_WIDTH_MIN - 1e-9:
             raise LayoutError(f"a finger of w={w} over nf={nf} is {self.finger:g} um, under {lay.GATE_WIDTH_MIN} um")
         if self.l < LENGTH_MIN - 1e-9:
@@ -62,14 +63,6 @@ class Mos:
         self.gate_contacts = []
         self.strips = []
         self._draw()
-
-    @property
-    def model(self):
-        return lay.MODELS[self.kind]
-
-    @property
-    def w(self):
-        return self.finger * self.nf
 
     @property
     def gates(self):
@@ -143,9 +136,3 @@ class Mos:
         top.add(gdstk.Reference(self.cell, (x, y), x_reflection=mirror))
         sign = -1 if mirror else 1
         return [Terminal(one.role, snap(x + one.x), snap(y + sign * one.y), one.width) for one in self.terminals]
-
-    def gate_areas(self):
-        """(x0, y0, x1, y1) of every gate, dummies included: poly over diffusion."""
-        poly = [polygon for polygon in self.cell.polygons if (polygon.layer, polygon.datatype) == lay.POLY]
-        diff = [polygon for polygon in self.cell.polygons if (polygon.layer, polygon.datatype) == lay.DIFF]
-        return [tuple(value for corner in polygon.bounding_box() for value in corner) for polygon in gdstk.boolean(poly, diff, "and")]

@@ -79,11 +79,12 @@ def licon(cell, x, y):
 
 
 def mcon(cell, x, y, m1_along="y"):
-    """mcon with its li1 landing and a met1 pad that has the wider enclosure along m1_along."""
+    """mcon with its li1 landing and a met1 pad, longer along m1_along, that meets the met1 area rule alone."""
     size = lay.MCON_SIZE
     centred(cell, lay.MCON, x, y, size, size)
     centred(cell, lay.LI1, x, y, size + 2 * lay.LI_LICON_ENCLOSURE_ONE_WAY, size + 2 * lay.LI_LICON_ENCLOSURE_ONE_WAY)
-    narrow, wide = size + 2 * lay.M1_MCON_ENCLOSURE, size + 2 * lay.M1_MCON_ENCLOSURE_ONE_WAY
+    narrow = size + 2 * lay.M1_MCON_ENCLOSURE
+    wide = max(size + 2 * lay.M1_MCON_ENCLOSURE_ONE_WAY, 2 * snap_up(lay.M1_AREA / narrow / 2))
     centred(cell, lay.MET1, x, y, *((narrow, wide) if m1_along == "y" else (wide, narrow)))
 
 
@@ -206,10 +207,6 @@ def guard_ring(cell, inner, kind="p", width=TAP_WIDTH, metal=True):
 
 
 # Checks on drawn shapes
-
-def polygons_on(cell, layer):
-    return [polygon for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-
 
 def ring_encloses(ring, region):
     """Whether the polygons of ring form a closed ring around every point of the polygons of region.

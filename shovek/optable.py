@@ -8,10 +8,10 @@ because its inner nodes sit inside the composite channel by design.
 """
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 from shovek import spice
+from shovek.layout.netlist import read as read_subcircuit
 from shovek.netlist import CELL_DIR
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,52 +25,12 @@ voutn outn 0 {vdd/2}
 """
 PORT_NODES = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "inp": "vcm", "inn": "vcm",
               "outp": "outp", "outn": "outn", "vcm": "vcm"}
-INSTANCE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8_lvt\s+(.*)$", re.I)
-
-
-@dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    kind: str
-    w: float
-    l: float
-    m: int = 1
 
 
 def parse(path):
-    """Devices and ports of the one subcircuit in a netlist file."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"netlist not found: {path}")
-
-    ports, devices = None, []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.lower().startswith(".subckt"):
-            ports = stripped.split()[2:]
-            continue
-        if stripped.lower().startswith(".ends"):
-            break
-        match = INSTANCE.match(stripped)
-        if not match:
-            raise ValueError(f"{path}:{number}: not a device line of ours: {stripped}")
-        params = dict(item.split("=", 1) for item in match.group(7).split())
-        try:
-            device = Device(match.group(1), *match.group(2, 3, 4, 5), match.group(6).lower(),
-                            float(params["w"]), float(params["l"]), int(params.get("m", 1)))
-        except (KeyError, ValueError) as error:
-            raise ValueError(f"{path}:{number}: bad size on {stripped}") from error
-        devices.append(device)
-
-    if ports is None:
-        raise ValueError(f"{path}: no .subckt line")
-    return ports, devices
+    """Ports and devices of the one subcircuit in a netlist file."""
+    subcircuit = read_subcircuit(path)
+    return subcircuit.ports, subcircuit.devices
 
 
 def chains(devices, ports):
@@ -84,7 +44,7 @@ def chains(devices, ports):
         if node in ports or len(terminals[node]) != 2:
             return False
         upper, lower = terminals[node]
-        same = (upper.gate, upper.w, upper.m, upper.kind) == (lower.gate, lower.w, lower.m, lower.kind)
+        same = (upper.gate, upper.w, upper.nf, upper.kind) == (lower.gate, lower.w, lower.nf, lower.kind)
         return same and not any(node in (d.gate, d.bulk) for d in devices)
 
     groups, seen = [], set()
@@ -102,7 +62,7 @@ def chains(devices, ports):
 
 def deck(cell, corner_name, netlist):
     _, devices = parse(netlist)
-    probes = " ".join(f"@m.xdut.x{d.name.lower()}.msky130_fd_pr__{d.kind}fet_01v8_lvt[id]" for d in devices)
+    probes = " ".join(f"@m.xdut.{d.name.lower()}.msky130_fd_pr__{d.kind}_01v8_lvt[id]" for d in devices)
     nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(PORT_NODES))
     lines = [HARNESS.replace("CELL", cell), ".control", "op"]
     lines += [f"print v({node})" for node in ("ibias", "vcm", "outp", "outn")]
@@ -125,7 +85,7 @@ def operating_point(cell, corner_name, netlist=None):
         if match:
             voltages[match.group(1)] = float(match.group(2))
             continue
-        match = re.match(r"^@m\.xdut\.x([\w]+)\.msky130\S*\[id\]\s*=\s*(\S+)", line.strip())
+        match = re.match(r"^@m\.xdut\.(\w+)\.msky130\S*\[id\]\s*=\s*(\S+)", line.strip())
         if match:
             currents[match.group(1)] = abs(float(match.group(2)))
 
@@ -150,20 +110,21 @@ def judge(ports, devices, voltages, currents, temp):
     table = []
     for group in chains(devices, ports):
         first, last = group[0], group[-1]
-        sign = 1 if first.kind == "n" else -1
+        sign = 1 if first.kind == "nfet" else -1
         drive = sign * (voltages[first.gate] - voltages[last.source])
         span = sign * (voltages[first.drain] - voltages[last.source])
-        name = first.name if len(group) == 1 else f"{first.name} to {last.name}"
-        size = " + ".join(f"{d.w:g}/{d.l:g}" for d in group) + (f" x{first.m}" if first.m > 1 else "")
+        names = [d.name[1:] if d.name[:1] in "xX" else d.name for d in (first, last)]
+        name = names[0] if len(group) == 1 else f"{names[0]} to {names[1]}"
+        size = " + ".join(f"{d.w / d.nf:g}/{d.l:g}" for d in group) + (f" x{first.nf}" if first.nf > 1 else "")
         table.append({
             "device": name,
-            "kind": first.kind + "fet",
+            "kind": first.kind,
             "size": size,
             "id_na": currents[first.name.lower()] * 1e9,
             "drive_v": drive,
             "span_v": span,
             "margin_ut": span / ut - 4,
-            "bias_pfet_low": first.kind == "p" and drive < 4 * ut,
+            "bias_pfet_low": first.kind == "pfet" and drive < 4 * ut,
         })
     return table
 

@@ -1,17 +1,17 @@
 import pytest
 
 from shovek import optable
-from shovek.optable import Device
+from shovek.layout.netlist import Device, NetlistError
 
 PORTS = ["vdd", "vss", "a", "b"]
 
 
-def pfet(name, d, g, s, w=2.0, m=1):
-    return Device(name, d, g, s, "vdd", "p", w, 8.0, m)
+def pfet(name, d, g, s, w=2.0):
+    return Device(name, d, g, s, "vdd", "pfet", w, 8.0, 1, 0)
 
 
 def nfet(name, d, g, s, w=2.0):
-    return Device(name, d, g, s, "vss", "n", w, 8.0)
+    return Device(name, d, g, s, "vss", "nfet", w, 8.0, 1, 0)
 
 
 def test_chain_joins_series_devices_on_one_gate():
@@ -57,21 +57,21 @@ def test_empty_table_fails():
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(NetlistError):
         optable.parse(tmp_path / "none.spice")
 
 
 def test_garbled_netlist_fails(tmp_path):
     path = tmp_path / "bad.spice"
     path.write_text(".subckt bad a b\nXM1 a b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n")
-    with pytest.raises(ValueError, match="bad.spice:2"):
+    with pytest.raises(NetlistError, match="bad.spice:2"):
         optable.parse(path)
 
 
 def test_bad_size_fails(tmp_path):
     path = tmp_path / "bad.spice"
     path.write_text(".subckt bad a b\nXM1 a b vss vss sky130_fd_pr__nfet_01v8_lvt w=x l=1\n.ends\n")
-    with pytest.raises(ValueError, match="bad size"):
+    with pytest.raises(NetlistError, match="not a length"):
         optable.parse(path)
 
 

@@ -83,5 +83,20 @@ The sweep bench (benches/sweep.sp) gave these figures on the schematic netlists,
 | ff_m20 | 32.98 | 43.30 | 0.762 | 204.1 | 201.4 | 1.013 |
 | ff_85 | 33.42 | 42.82 | 0.781 | 176.2 | 169.9 | 1.037 |
 
+The same bench on the netlists extracted from the layouts (`signoff run signoff/gm.toml` on 2026-12-22,
+Magic extraction with wiring capacitance) gave the same figures to the third digit: gm_ratio from 0.976
+(ss_m20) to 1.037 (ff_85) and static_ratio from 0.741 (ss_m20) to 0.781 (ff_85). The bench is a DC bench, so
+the wiring capacitance does not enter it.
+
 The smallest VDS margins are in the feedback pfets of sinh_gm and the tail of tanh_gm at ff_85, each
 about 0.14 V against a 4 UT of 0.124 V.
+
+## Layout
+
+Both cells are drawn by the cell builder in shovek/layout from their netlists: devices in rows (pfets in
+one nwell tied to vdd, nfets over p tap strips), every source, drain and gate contact brought by a met1 stub
+to a routing channel with one met2 track a net, and a closed p tap guard ring on vss around the cell. Every
+port is labelled on metal in the top cell. sinh_gm is 59.0 um by 49.6 um (2925 um2) and tanh_gm 122.3 um by
+86.5 um (10573 um2), most of it the sixteen tail chains and thirty-two load units. Devices are placed in
+netlist order, so the pairs are neither interdigitated nor common-centroid; the proof rows hold no mismatch
+figure, and matched placement comes with the quad generator of the VGA.

@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-Each row is one finding of the design review of the VGA plan, or one case of the second review of the plan,
-with the case that fails, its severity, what the design does about it and what covers it. "Not covered yet"
-names the stage of the work that will cover it: the fitter and sizer, the proof with the fitted model, the VGA
+Each row is one finding of "Design review of the VGA plan", or one case found in a second reading of
+"shovek architecture" and the specification, with the case that fails, its severity, what the design does
+about it and what covers it. "Not covered yet" names the stage of the work that will cover it: the fitter and sizer, the proof with the fitted model, the VGA
 core, bias and start-up, the layout, the planted faults, or the release views.
 
 .. list-table::
@@ -108,7 +108,8 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Gain range over mismatch: at code 0 the gain follows Y1 - Y2, a tenth of Y1, so a 2% error in the
        Y1 output cell moves the code-0 gain by about 20%, and the output-cell quads sit outside the y loop.
        The plain ac run and the code-4 Monte Carlo would both pass while about one part in twelve misses
-       24 dB at -20 C. This holds on the plan's own numbers (arithmetic only; nothing is built to simulate).
+       24 dB at -20 C. This holds on the figures of "shovek architecture" (Core, Current budget and Matching); it was worked
+       out by arithmetic only, since nothing is built to simulate yet.
      - high
      - Not built yet. The rule for the VGA core: the variance table carries the code-0 weights, and IBY or
        the quad area is set so that gain_range holds at 3 sigma, checked by a Monte Carlo of codes 0 and 15
@@ -118,8 +119,9 @@ core, bias and start-up, the layout, the planted faults, or the release views.
    * - Second review, case 2
      - The in node during sleep: if the amplifier before the VGA keeps driving IB2, 40 pC arrive in 10 ms,
        far more than the node's few pF can hold, and a negative current turns on an nfet isolation switch.
-       A startup bench that applies the input only at the en edge would pass. This holds on the plan's own
-       numbers (arithmetic only; nothing is built to simulate).
+       A startup bench that applies the input only at the en edge would pass. This holds on the figures of
+       "shovek architecture" (Bias, enable and start-up); it was worked out by arithmetic only, since nothing
+       is built to simulate yet.
      - high
      - Not built yet. The rule for bias and enable: in sleep the gates are isolated and the port's current
        is steered to a low-impedance node near the in voltage, and the wake case of the startup bench drives

@@ -26,7 +26,7 @@ cell draws 2 IB2 in the references and 4 IB2 in the outputs.
 
 The feedback pfet needs some VSD, and the reference's drain must stay below the shared source. Both follow
 from where the input common mode puts the shared source, and the lvt pfet's VSG moves by about 0.4 V over
-the corners (0.56 V at ss_m20 to 0.18 V at ff_85 for one unit at 5 nA). No fixed input common mode serves
+the corners (0.56 V at ss_m20 to 0.18 V at ff_85 for one diode-connected unit at 5 nA). No fixed input common mode serves
 every corner at 1.0 V, so each cell makes its own common-mode line, vcm. A replica pfet at the density of
 the pair units (0.5/8 at the pin current) is diode-connected onto vcm, and its source is fed from vdd by a
 stack of six 0.42/20 pfets whose gates are also on vcm. The stack runs at about eighteen times the density of
@@ -53,6 +53,10 @@ The kit's binned models do not scale a multi-finger device with the nf parameter
 carried 19 nA where four single fingers carried 30 nA. Every netlist line is therefore one finger size, and
 parallel fingers are written with m (on kit devices only). A series chain of gates on one strip keeps its
 inner nodes private, so parallel chains are written out one by one.
+
+The three figures above on single devices (the unit's VSG spread, the plain copies' error and the nf
+scaling) came from short ngspice probe decks run on 2026-12-22 while the cells were sized; those decks are
+not kept in the repository, and the fitter's sweeps will replace them.
 
 ## Bias condition and static currents
 

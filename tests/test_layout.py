@@ -9,7 +9,7 @@ from shovek.layout import layers as lay
 from shovek.layout import netlist
 from shovek.layout.cell import build_cell
 from shovek.layout.mos import Mos
-from shovek.layout.primitives import TAP_WIDTH, guard_ring, nanometres, ring_encloses
+from shovek.layout.primitives import LayoutError, TAP_WIDTH, guard_ring, nanometres, ring_encloses, stack, wire
 
 DEMO = Path(__file__).parent / "cases" / "layout_demo.spice"
 
@@ -189,3 +189,38 @@ def test_port_with_no_device_is_refused(tmp_path):
     spice.write_text(f".subckt loose d g s spare\n{GOOD.replace(' b ', ' s ')}\n.ends\n")
     with pytest.raises(ValueError, match="spare connects to no device"):
         build_cell(spice, tmp_path / "loose.gds")
+
+
+# Wires and vias
+
+def test_wire_covers_its_path_with_filled_corner():
+    cell = gdstk.Cell("wire")
+    wire(cell, lay.MET1, [(0, 0), (2, 0), (2, 3)], 0.14)
+    merged = gdstk.boolean(shapes(cell, lay.MET1), [], "or")
+    assert len(merged) == 1
+    assert boxes(merged) == [(-0.07, -0.07, 2.07, 3.07)]
+    assert sum(p.area() for p in merged) == pytest.approx(2.14 * 0.14 + 3.0 * 0.14)
+
+
+def test_wire_refuses_a_slanted_segment_and_a_single_point():
+    with pytest.raises(LayoutError, match="orthogonal"):
+        wire(gdstk.Cell("slant"), lay.MET1, [(0, 0), (1, 1)], 0.14)
+    with pytest.raises(LayoutError, match="two points"):
+        wire(gdstk.Cell("point"), lay.MET1, [(0, 0)], 0.14)
+
+
+def test_stack_from_li1_to_met2_has_one_cut_of_each_kind_with_pads():
+    cell = gdstk.Cell("stack")
+    stack(cell, 1.0, 1.0)
+    for layer, size in ((lay.MCON, lay.MCON_SIZE), (lay.VIA, lay.VIA_SIZE)):
+        assert boxes(shapes(cell, layer)) == [(round(1 - size / 2, 3), round(1 - size / 2, 3),
+                                               round(1 + size / 2, 3), round(1 + size / 2, 3))]
+    for layer in (lay.LI1, lay.MET1, lay.MET2):
+        assert shapes(cell, layer)
+        (x0, y0), (x1, y1) = gdstk.boolean(shapes(cell, layer), [], "or")[0].bounding_box()
+        assert x0 < 1 - lay.VIA_SIZE / 2 and x1 > 1 + lay.VIA_SIZE / 2 and y0 < 1 - lay.VIA_SIZE / 2 and y1 > 1 + lay.VIA_SIZE / 2
+
+
+def test_stack_in_the_wrong_order_fails():
+    with pytest.raises(LayoutError):
+        stack(gdstk.Cell("down"), 0, 0, bottom="met2", top="li1")

@@ -93,7 +93,6 @@ M2_SPACE = 0.14                    # m2.2
 M2_AREA = 0.0676                   # m2.6
 
 # Wells
-NWELL_WIDTH = 0.84                 # nwell.1
 NWELL_SPACE = 1.27                 # nwell.2a
 NWELL_PDIFF_ENCLOSURE = 0.18       # difftap.8
 NWELL_NDIFF_SPACE = 0.34           # difftap.9

@@ -173,23 +173,6 @@ def tap(cell, box, kind, metal=True, span=None):
     return found
 
 
-def substrate_tap(cell, box, metal=True):
-    """A p tap, for the substrate's net."""
-    return tap(cell, box, "p", metal)
-
-
-def well_tap(cell, box, metal=True, well=True):
-    """An n tap and, with well, the nwell around it."""
-    found = tap(cell, box, "n", metal)
-    if well:
-        x0, y0, x1, y1 = box
-        grow = lay.NWELL_NTAP_ENCLOSURE
-        grow_x = max(grow, snap_up((lay.NWELL_WIDTH - (x1 - x0)) / 2))
-        grow_y = max(grow, snap_up((lay.NWELL_WIDTH - (y1 - y0)) / 2))
-        rect(cell, lay.NWELL, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
-    return found
-
-
 def guard_ring(cell, inner, kind="p", width=TAP_WIDTH, metal=True):
     """A closed tap ring around the box inner (x0, y0, x1, y1): four strips that overlap at the corners.
 

@@ -11,8 +11,8 @@ import re
 from pathlib import Path
 
 from shovek import spice
-from shovek.layout.netlist import read as read_subcircuit
-from shovek.netlist import CELL_DIR
+from shovek.layout.spice_reader import read as read_subcircuit
+from shovek.render import CELL_DIR
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN_OVER_Q = 8.617333e-5

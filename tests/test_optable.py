@@ -1,7 +1,7 @@
 import pytest
 
 from shovek import optable
-from shovek.layout.netlist import Device, NetlistError
+from shovek.layout.spice_reader import Device, NetlistError
 
 PORTS = ["vdd", "vss", "a", "b"]
 

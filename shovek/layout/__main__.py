@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .cell import build_cell
-from .netlist import NetlistError
+from .spice_reader import NetlistError
 from .primitives import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from shovek import netlist
+from shovek import render
 from shovek.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,12 +18,12 @@ def device_lines(text):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_committed_netlist_is_the_rendered_one(cell):
-    assert (ROOT / "cells" / f"{cell}.spice").read_text() == netlist.render(cell)
+    assert (ROOT / "cells" / f"{cell}.spice").read_text() == render.render(cell)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_every_port_present_and_used(cell):
-    text = netlist.render(cell)
+    text = render.render(cell)
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     assert header.split()[1:] == [cell] + PORTS
     nodes = {node for line in device_lines(text) for node in line.split()[1:5]}
@@ -32,7 +32,7 @@ def test_every_port_present_and_used(cell):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_only_lvt_devices_within_kit_sizes(cell):
-    for line in device_lines(netlist.render(cell)):
+    for line in device_lines(render.render(cell)):
         match = KIT_DEVICE.search(line)
         assert match, line
         params = dict(item.split("=") for item in line.split()[6:])
@@ -42,7 +42,7 @@ def test_only_lvt_devices_within_kit_sizes(cell):
 
 
 def test_no_multiplier_on_our_own_subcircuits():
-    texts = [netlist.render(cell) for cell in CELLS]
+    texts = [render.render(cell) for cell in CELLS]
     texts += [path.read_text() for path in (ROOT / "benches").glob("*.sp")]
     for text in texts:
         for line in device_lines(text):
@@ -54,9 +54,9 @@ def test_missing_size_fails():
     sizes = dict(CELLS["sinh_gm"])
     del sizes["feedback"]
     with pytest.raises(jinja2.UndefinedError):
-        netlist.render("sinh_gm", sizes)
+        render.render("sinh_gm", sizes)
 
 
 def test_unknown_cell_fails():
     with pytest.raises(KeyError):
-        netlist.render("nocell")
+        render.render("nocell")

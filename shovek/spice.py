@@ -5,13 +5,13 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vga.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^(Error|.*[Ff]atal|.*simulation\(s\) aborted|.*no such vector)", re.M)
-
-CORNER_TEMPS = {"m20": -20, "27": 27, "85": 85}
 
 
 class SpiceError(RuntimeError):
@@ -27,12 +27,37 @@ def kit_library(pdk_root=None, pdk=None):
     return path
 
 
-def corner(name):
-    """Split a corner name such as ss_m20 into its process and temperature."""
-    process, _, temp = name.partition("_")
-    if process not in ("tt", "ss", "ff", "sf", "fs") or temp not in CORNER_TEMPS:
-        raise SpiceError(f"unknown corner '{name}'")
-    return process, CORNER_TEMPS[temp]
+def corners(limits=LIMITS):
+    """The corners of a specification file: name to (process, temperature, supply)."""
+    limits = Path(limits)
+    try:
+        table = tomllib.loads(limits.read_text())
+    except FileNotFoundError as error:
+        raise SpiceError(f"no specification file {limits}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{limits}: {error}") from error
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            found[entry["name"]] = (entry["process"], float(entry["temp"]), float(entry["vdd"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpiceError(f"{limits}: a corner lacks a name, process, temp or vdd: {entry}") from error
+    if not found:
+        raise SpiceError(f"{limits} lists no corner")
+    return found
+
+
+def corner_names(limits=LIMITS):
+    return list(corners(limits))
+
+
+def corner(name, limits=LIMITS):
+    """The process and temperature of a corner of the specification, such as ss_m20."""
+    known = corners(limits)
+    if name not in known:
+        raise SpiceError(f"unknown corner '{name}'; the specification has {', '.join(known)}")
+    process, temp, _ = known[name]
+    return process, temp
 
 
 def header(corner_name, vdd=1.0, library=None):

@@ -39,3 +39,25 @@ def test_failing_deck_fails():
     deck = "* broken\nv1 a 0 1\nr1 a b nomodel\n.control\nop\nprint v(b)\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck)
+
+
+def test_corners_come_from_the_specification():
+    corners = spice.corners()
+    assert list(corners)[:1] == ["tt_27"]
+    assert corners["ss_m20"] == ("ss", -20.0, 1.0)
+    assert spice.corner("ff_85") == ("ff", 85.0)
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no specification file"):
+        spice.corners(tmp_path / "absent.limits.toml")
+
+
+def test_garbled_specification_fails(tmp_path):
+    garbled = tmp_path / "garbled.limits.toml"
+    garbled.write_text("[[corner]]\nname = \"tt_27\"\nprocess = \"tt\"\n")
+    with pytest.raises(spice.SpiceError, match="lacks"):
+        spice.corners(garbled)
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(spice.SpiceError):
+        spice.corners(garbled)

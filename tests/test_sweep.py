@@ -9,8 +9,8 @@ from shovek.cells import IB1_NA, IB2_NA, IBIAS_NA
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# pfet slope factor from a probe of the kit's diode-connected 2/8 pfet at tt_27:
-# VSG rose 71 mV from 1.25 nA to 5 nA, so n = 0.071 / (UT ln 4) = 2.0
+# pfet slope factor of the kit's diode-connected 2/8 pfet at tt_27, from benches/probes/pfet_unit_vsg.sp
+# (make probes): VSG rises 70 mV from 1.25 nA to 5 nA, so n = 0.070 / (UT ln 4) = 1.96
 SLOPE = 2.0
 UT = 0.02585
 

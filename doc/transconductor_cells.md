@@ -26,11 +26,13 @@ cell draws 2 IB2 in the references and 4 IB2 in the outputs.
 
 The feedback pfet needs some VSD, and the reference's drain must stay below the shared source. Both follow
 from where the input common mode puts the shared source, and the lvt pfet's VSG moves by about 0.4 V over
-the corners (0.56 V at ss_m20 to 0.18 V at ff_85 for one diode-connected unit at 5 nA). No fixed input common mode serves
+the corners (0.56 V at ss_m20 to 0.18 V at ff_85 for one diode-connected unit at 5 nA, from the probe deck
+benches/probes/pfet_unit_vsg.sp run by `make probes`). No fixed input common mode serves
 every corner at 1.0 V, so each cell makes its own common-mode line, vcm. A replica pfet at the density of
 the pair units (0.5/8 at the pin current) is diode-connected onto vcm, and its source is fed from vdd by a
 stack of six 0.42/20 pfets whose gates are also on vcm. The stack runs at about eighteen times the density of
-the pair units, and its VSG exceeds the pair's by about 0.14 V at ss_m20 and at ff_85. When the inputs sit on vcm, every shared
+the pair units, and its VSG exceeds the pair's by about 0.14 V at ss_m20 and at ff_85 (the feedback pfets'
+VSD in the operating-point tables). When the inputs sit on vcm, every shared
 source settles at vdd less that difference, which is the VSD that the feedback pfets and the class-A tail get.
 
 ## tanh_gm
@@ -43,20 +45,17 @@ ratio and raises the stack's VSG, so three segments give the VSD that six give i
 ## Shared bias details
 
 Every nfet copy is one mirror unit: a 2/8 device under a 2/0.5 device on the same gate. The short upper device
-holds the long one's drain near its source, so the copy ratio stays flat when the copy's drain moves. With
-plain 2/8 copies the sinks of sinh_gm ran 9% high at ff_85, where their drains sit at 0.64 V against the
-diode's 0.21 V. Every pfet that carries bias has a VSG above 4 UT at ff_85 (the smallest is the replica's,
+holds the long one's drain near its source, so the copy ratio stays flat when the copy's drain moves. A plain 2/8 copy
+with its drain at 0.64 V, where the sinks of sinh_gm sit, carries 9.7% more than its diode at ff_85, whose
+VGS is 0.21 V there, and the self-cascoded unit carries 2.1% more (benches/probes/nfet_copy.sp, `make probes`). Every pfet that carries bias has a VSG above 4 UT at ff_85 (the smallest is the replica's,
 0.18 V), and the operating-point tables in op_sinh_gm.md and op_tanh_gm.md list every device at ss_m20 and
 ff_85.
 
-The kit's binned models do not scale a multi-finger device with the nf parameter: a 2/8 pfet with w=8 nf=4
-carried 19 nA where four single fingers carried 30 nA. Every netlist line is therefore one finger size, and
+The kit's binned models do not scale a multi-finger device with the nf parameter: at tt_27 a pfet with
+w=8 l=8 nf=4 carried 19 nA where four single 2/8 fingers at the same VSG and VSD carried 30 nA
+(benches/probes/pfet_fingers.sp, `make probes`). Every netlist line is therefore one finger size, and
 parallel fingers are written with m (on kit devices only). A series chain of gates on one strip keeps its
 inner nodes private, so parallel chains are written out one by one.
-
-The three figures above on single devices (the unit's VSG spread, the plain copies' error and the nf
-scaling) came from short ngspice probe decks run on 2026-12-22 while the cells were sized; those decks are
-not kept in the repository, and the fitter's sweeps will replace them.
 
 ## Bias condition and static currents
 
@@ -70,9 +69,11 @@ not kept in the repository, and the fitter's sweeps will replace them.
 | Total | 32.5 | 43.75 |
 
 The hand figures are gm = 2 IB2/(n UT) = 193 nS for sinh_gm and IB1/(4 n UT) = 193 nS for tanh_gm at tt_27,
-with n = 2.0 read off the kit's 2/8 pfet, so the predicted gm ratio is 1.00 and the predicted static ratio is
-32.5/43.75 = 0.743. The output devices of sinh_gm and the pair devices of tanh_gm run at the same current
-density, so both see the same moderate-inversion loss of gm/ID and the gm ratio holds over the corners.
+with n = 2.0 read off the kit's diode-connected 2/8 pfet (its VSG rises 70 mV from 1.25 nA to 5 nA at tt_27,
+so n = 1.96, from benches/probes/pfet_unit_vsg.sp run by `make probes`), so the predicted gm ratio is 1.00 and
+the predicted static ratio is 32.5/43.75 = 0.743. The output devices of sinh_gm and the pair devices of
+tanh_gm run at the same current density, so both see the same moderate-inversion loss of gm/ID and the gm
+ratio holds over the corners.
 
 The sweep bench (benches/sweep.sp) gave these figures on the schematic netlists, from
 `signoff sim signoff/gm.toml sweep --schematic` on 2026-12-22:

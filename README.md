@@ -5,30 +5,25 @@ shovek sizes weak-inversion circuits from the EKV model and proves the sizing on
 variable-gain amplifier for duty-cycled biopotential channels. The first blocks are the two transconductors
 of the sizing proof, sinh_gm (class AB) and tanh_gm (class A).
 
-## Setting up a machine
-
-Two commands, as root, from the repository's root:
-
-    apt-get update && apt-get install -y make patch git
-    make venv
-
-The first installs the Debian packages that the build uses. The second makes a virtual environment in
-.venv with the Python packages that shovek imports (numpy, scipy, spicelib, gdstk, jinja2, pytest), all from
-PyPI. The EDA tools are not installed by these commands: ngspice 45, Magic 8.3, netgen, KLayout 0.30 and the
-sky130A kit under $PDK_ROOT come with the machine image, and so does the sign-off command below.
-
 ## Running
 
-The main job builds every netlist and layout and runs the sign-off of both configurations:
+On a fresh machine, two commands from the repository's root do everything:
 
     make signoff
-
-The tests:
-
     make test
 
-.ci/run does the setup, builds everything from source, runs `make test`, runs `signoff run` on
-signoff/gm.toml and signoff/vga.toml and prints signoff/pending.
+The first builds every netlist and layout and runs the sign-off of both configurations, and the second runs
+the tests. Each makes the virtual environment in .venv on first use, with the Python packages that shovek
+imports (numpy, scipy, spicelib, gdstk, jinja2, pytest) from PyPI, and makes it again whenever
+pyproject.toml changes. The machine image brings the rest: make, git and patch, Python 3.11, ngspice 45,
+Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-off command below.
+
+.ci/run installs its Debian packages itself, runs `make test`, runs `signoff run` on signoff/gm.toml and
+signoff/vga.toml and prints signoff/pending.
+
+The package's tools are also one command, `.venv/bin/shovek COMMAND` (netlist, layout, optable, probe).
+`make probes` runs the short probe decks under benches/probes/ at every corner of the specification and
+prints one table for each deck. The design notes name the probe deck behind each figure they take from one.
 
 ## Sign-off
 
@@ -41,10 +36,10 @@ pending list, signoff/pending, which holds every row, cell and fault that is not
 
 | Path | Contents |
 |---|---|
-| shovek/ | the Python package: cell sizes, netlist writer, ngspice runner, operating-point tables, layout generators |
+| shovek/ | the Python package: cell sizes, netlist renderer (render.py), ngspice runner, probe runner, operating-point tables, layout generators with their netlist reader (layout/spice_reader.py) |
 | templates/ | Jinja2 SPICE templates of every cell |
 | cells/ | netlists rendered from templates/ (generated, committed) |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and short probe decks under benches/probes/ |
 | signoff/ | gm.toml, vga.toml, the copied specification and the pending list |
 | doc/ | design notes, operating-point tables, the design review table |
 | tests/ | pytest tests, with our own inputs in tests/cases/ |

@@ -4,7 +4,7 @@ CELLS := sinh_gm tanh_gm
 CONFIGS := gm vga
 PROBES := $(wildcard benches/probes/*.sp)
 
-.PHONY: venv netlists layout optable probes signoff test clean
+.PHONY: venv fit fit-benchmark netlists layout optable probes signoff test clean
 
 # The environment is rebuilt whenever the dependency list changes.
 $(VENV): pyproject.toml
@@ -14,6 +14,19 @@ $(VENV): pyproject.toml
 	touch $@
 
 venv: $(VENV)
+
+# The fitted tables are committed in data/fits; the tests fit again into build/fits and compare.
+fit: $(VENV)
+	$(PYTHON) -m shovek.fit
+
+build/fits/report.txt: shovek/fit.py shovek/ekv.py shovek/spice.py signoff/vga.limits.toml | $(VENV)
+	mkdir -p build
+	$(PYTHON) -m shovek.fit --out build/fits > build/fit.txt || { cat build/fit.txt; exit 1; }
+	head -n 8 build/fit.txt
+
+# Wall time of the seven-corner fit on two workers, as CI has them
+fit-benchmark: $(VENV)
+	time $(PYTHON) -m shovek.fit --out build/fit_benchmark --workers 2 > /dev/null
 
 netlists: $(CELLS:%=cells/%.spice)
 
@@ -30,13 +43,14 @@ optable: netlists
 
 probes: $(VENV)
 	$(PYTHON) -m shovek.probe $(PROBES)
+	$(PYTHON) benches/probes/ekv_joint_fit.py
 
 signoff: $(VENV) netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: $(VENV) netlists layout
+test: $(VENV) netlists layout build/fits/report.txt
 	$(PYTHON) -m pytest -q
 
 clean:

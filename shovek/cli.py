@@ -4,6 +4,8 @@ import argparse
 import sys
 
 COMMANDS = {
+    "fit": ("shovek.fit", "fit the EKV model of the lvt devices at every corner"),
+    "size": ("shovek.size", "size devices from the fitted model, and tabulate a cell's devices and nodes"),
     "netlist": ("shovek.render", "render cell netlists from their templates"),
     "layout": ("shovek.layout.__main__", "draw cells from their netlists"),
     "optable": ("shovek.optable", "write operating-point tables"),

@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON := .venv/bin/python
 VENV := .venv/stamp
 CELLS := sinh_gm tanh_gm

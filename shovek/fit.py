@@ -1,7 +1,7 @@
 """Fit the EKV model of both lvt devices to ngspice sweeps of the kit's models.
 
-For each corner one ngspice job loads the kit's library once and sweeps the gate of every device and
-length side by side, source and bulk tied, once with the drain in saturation and once at a small drain
+For each corner one ngspice job loads the kit's library once and sweeps the gate of every device, length
+and finger width side by side, source and bulk tied, once with the drain in saturation and once at a small drain
 voltage. IS0, n and VT0 are fitted to the logarithm of the saturated sweep, where the sizer works, and
 the model is then judged on both sweeps: every point whose error is past 20% inside IC 0.01 to 1 is listed.
 """
@@ -24,7 +24,7 @@ from shovek import ekv, spice
 
 LENGTHS = {"nfet": [0.15, 0.5, 1, 4, 10], "pfet": [0.35, 1, 4, 10, 20]}
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
-WIDTH_UM = 2.0
+WIDTHS = {"nfet": [0.42, 1, 2, 5], "pfet": [0.42, 1, 2, 5]}
 VDS_SATURATED = 0.5
 VDS_SMALL = 0.05
 SWEEP = (-0.4, 1.0, 0.005)
@@ -42,17 +42,23 @@ class FitError(RuntimeError):
 class Miss:
     device: str
     l: float
+    w: float
     corner: str
     sweep: str
     ic: float
     error: float
 
     def line(self):
-        return f"{self.device} L={self.l:g} {self.corner} {self.sweep} IC={self.ic:.3g} error={100 * self.error:+.1f}%"
+        return (f"{self.device} L={self.l:g} W={self.w:g} {self.corner} {self.sweep} IC={self.ic:.3g} "
+                f"error={100 * self.error:+.1f}%")
 
 
-def instance(device, l, sweep):
-    return f"{device[0]}{sweep}_{str(l).replace('.', 'p')}"
+def geometries():
+    return [(device, float(l), float(w)) for device in LENGTHS for l in LENGTHS[device] for w in WIDTHS[device]]
+
+
+def instance(device, l, w, sweep):
+    return f"{device[0]}{sweep}_{l:g}_{w:g}".replace(".", "p")
 
 
 def deck(corner_name, library=None):
@@ -69,19 +75,18 @@ def deck(corner_name, library=None):
              "vg g 0 0",
              "vtop top 0 1.0",
              "eg gp 0 top g 1"]
-    for device, lengths in LENGTHS.items():
-        lines += ["", f"* {device}"]
-        for l in lengths:
-            for sweep, vds in SWEEPS.items():
-                name = instance(device, l, sweep)
-                if device == "nfet":
-                    lines += [f"vd_{name} d_{name} 0 {vds:g}",
-                              f"vs_{name} s_{name} 0 0",
-                              f"x{name} d_{name} g s_{name} 0 {MODELS[device]} w={WIDTH_UM:g} l={l:g}"]
-                else:
-                    lines += [f"vd_{name} d_{name} 0 {1.0 - vds:g}",
-                              f"vs_{name} top s_{name} 0",
-                              f"x{name} d_{name} gp s_{name} top {MODELS[device]} w={WIDTH_UM:g} l={l:g}"]
+    for device, l, w in geometries():
+        lines += ["", f"* {device} W/L = {w:g}/{l:g}"]
+        for sweep, vds in SWEEPS.items():
+            name = instance(device, l, w, sweep)
+            if device == "nfet":
+                lines += [f"vd_{name} d_{name} 0 {vds:g}",
+                          f"vs_{name} s_{name} 0 0",
+                          f"x{name} d_{name} g s_{name} 0 {MODELS[device]} w={w:g} l={l:g}"]
+            else:
+                lines += [f"vd_{name} d_{name} 0 {1.0 - vds:g}",
+                          f"vs_{name} top s_{name} 0",
+                          f"x{name} d_{name} gp s_{name} top {MODELS[device]} w={w:g} l={l:g}"]
     lines += ["", f".dc vg {start:g} {stop:g} {step:g}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -124,13 +129,12 @@ def read_raw(raw_path):
         names = raw.get_trace_names()
         gate = np.asarray(raw.get_trace("v(v-sweep)").get_wave(0), dtype=float)
         currents = {}
-        for device, lengths in LENGTHS.items():
-            for l in lengths:
-                for sweep in SWEEPS:
-                    trace = f"i(vs_{instance(device, l, sweep)})"
-                    if trace not in names:
-                        raise FitError(f"{raw_path} lacks {trace}")
-                    currents[(device, l, sweep)] = np.abs(np.asarray(raw.get_trace(trace).get_wave(0), dtype=float))
+        for device, l, w in geometries():
+            for sweep in SWEEPS:
+                trace = f"i(vs_{instance(device, l, w, sweep)})"
+                if trace not in names:
+                    raise FitError(f"{raw_path} lacks {trace}")
+                currents[(device, l, w, sweep)] = np.abs(np.asarray(raw.get_trace(trace).get_wave(0), dtype=float))
     except FitError:
         raise
     except Exception as error:
@@ -146,7 +150,7 @@ def check_sweeps(gate, currents, where):
                        f"where {expected} points from {start:g} to {stop:g} V were asked for")
     for key, current in currents.items():
         if len(current) != len(gate) or not np.all(np.isfinite(current)):
-            raise FitError(f"{where}: the {key[0]} L={key[1]:g} {key[2]} sweep is truncated or holds a non-number")
+            raise FitError(f"{where}: the {key[0]} W/L={key[2]:g}/{key[1]:g} {key[3]} sweep is truncated or holds a non-number")
     return gate, currents
 
 
@@ -169,7 +173,7 @@ def start_values(gate, current, ut):
     return [math.log(specific), n, vt0]
 
 
-def fit_one(gate, sweeps, ut, w=WIDTH_UM, l=1.0):
+def fit_one(gate, sweeps, ut, w, l):
     """Fit IS0, n and VT0 of one device and length to the sweeps given (the saturated one alone, as a rule).
 
     The band of points is taken from the first guess and then once more from the first fit. Letting it
@@ -205,24 +209,24 @@ def fit_one(gate, sweeps, ut, w=WIDTH_UM, l=1.0):
     return model(params)
 
 
-def judge(device, l, corner_name, params, gate, sweeps, ut, w=WIDTH_UM):
+def judge(device, l, w, corner_name, params, gate, sweeps, ut):
     """The worst error of each sweep inside the judged band, and every point past the limit."""
     worst, misses = {}, []
     for sweep, current in sweeps.items():
         ic = params.forward(gate, 0.0, ut, w, l) / params.specific_current(w, l)
         inside = np.nonzero((ic >= JUDGED_BAND[0]) & (ic <= JUDGED_BAND[1]))[0]
         if len(inside) == 0:
-            raise FitError(f"{device} L={l:g} {corner_name} {sweep}: no simulated point lies in IC "
+            raise FitError(f"{device} W/L={w:g}/{l:g} {corner_name} {sweep}: no simulated point lies in IC "
                            f"{JUDGED_BAND[0]:g} to {JUDGED_BAND[1]:g}")
         predicted = params.drain_current(gate, 0.0, SWEEPS[sweep], ut, w, l)
         worst[sweep] = 0.0
         for index in inside:
             if current[index] <= 0:
-                raise FitError(f"{device} L={l:g} {corner_name} {sweep}: no current at IC {ic[index]:.3g}")
+                raise FitError(f"{device} W/L={w:g}/{l:g} {corner_name} {sweep}: no current at IC {ic[index]:.3g}")
             error = predicted[index] / current[index] - 1
             worst[sweep] = max(worst[sweep], abs(error))
             if abs(error) > ERROR_LIMIT:
-                misses.append(Miss(device, l, corner_name, sweep, float(ic[index]), float(error)))
+                misses.append(Miss(device, l, w, corner_name, sweep, float(ic[index]), float(error)))
     return worst, misses
 
 
@@ -232,48 +236,60 @@ def fit_corner(corner_name, workdir, library=None):
     ut = ekv.thermal_voltage(temp)
     gate, currents = simulate(corner_name, workdir, library)
     rows, misses = {}, []
-    for device, lengths in LENGTHS.items():
-        for l in lengths:
-            sweeps = {sweep: currents[(device, l, sweep)] for sweep in SWEEPS}
-            try:
-                params = fit_one(gate, {"sat": sweeps["sat"]}, ut, WIDTH_UM, l)
-            except FitError as error:
-                raise FitError(f"{device} L={l:g} at {corner_name}: {error}") from error
-            worst, missed = judge(device, l, corner_name, params, gate, sweeps, ut)
-            rows[(device, float(l))] = {"w_um": WIDTH_UM, "is0_a": params.is0, "n": params.n, "vt0_v": params.vt0,
-                                        "worst_sat_pct": 100 * worst["sat"], "worst_small_vds_pct": 100 * worst["lin"],
-                                        "ic_low": JUDGED_BAND[0], "ic_high": JUDGED_BAND[1]}
-            misses += missed
+    for device, l, w in geometries():
+        sweeps = {sweep: currents[(device, l, w, sweep)] for sweep in SWEEPS}
+        try:
+            params = fit_one(gate, {"sat": sweeps["sat"]}, ut, w, l)
+        except FitError as error:
+            raise FitError(f"{device} W/L={w:g}/{l:g} at {corner_name}: {error}") from error
+        worst, missed = judge(device, l, w, corner_name, params, gate, sweeps, ut)
+        rows[(device, l, w)] = {"is0_a": params.is0, "n": params.n, "vt0_v": params.vt0,
+                                "worst_sat_pct": 100 * worst["sat"], "worst_small_vds_pct": 100 * worst["lin"],
+                                "ic_low": JUDGED_BAND[0], "ic_high": JUDGED_BAND[1]}
+        misses += missed
     return temp, rows, misses
 
 
 def worst_rows(results):
-    """For each device and sweep, the length and corner with the largest error."""
+    """For each device and sweep, the geometry and corner with the largest error."""
     worst = {}
     for corner_name, (_, rows, _) in results.items():
-        for (device, l), row in rows.items():
+        for (device, l, w), row in rows.items():
             for sweep, column in (("sat", "worst_sat_pct"), ("lin", "worst_small_vds_pct")):
                 key = (device, sweep)
-                if key not in worst or row[column] > worst[key][2]:
-                    worst[key] = (corner_name, l, row[column])
+                if key not in worst or row[column] > worst[key][3]:
+                    worst[key] = (corner_name, l, w, row[column])
     return worst
 
 
+def grouped(misses):
+    """The missed points gathered by device, geometry, corner and sweep: count, IC span and worst error."""
+    groups = {}
+    for miss in misses:
+        key = (miss.device, miss.l, miss.w, miss.corner, miss.sweep)
+        count, low, high, worst = groups.get(key, (0, miss.ic, miss.ic, miss.error))
+        groups[key] = (count + 1, min(low, miss.ic), max(high, miss.ic),
+                       miss.error if abs(miss.error) > abs(worst) else worst)
+    return [f"{device} W/L={w:g}/{l:g} {corner_name} {sweep}: {count} points, IC {low:.3g} to {high:.3g}, "
+            f"worst {100 * worst:+.1f}%" for (device, l, w, corner_name, sweep), (count, low, high, worst) in groups.items()]
+
+
 def report(results):
+    """The committed report: worst errors by geometry and corner, and the misses gathered."""
     lines = ["# Generated by 'shovek fit' from ngspice sweeps of the kit's models; do not edit",
-             f"# EKV fit of the lvt devices: W = {WIDTH_UM:g} um, source and bulk tied, fitted at VDS = {VDS_SATURATED:g} V "
+             f"# EKV fit of the lvt devices: source and bulk tied, fitted at VDS = {VDS_SATURATED:g} V "
              f"and judged at {VDS_SATURATED:g} V (sat) and {VDS_SMALL:g} V (lin)",
              f"# worst drain-current error over IC {JUDGED_BAND[0]:g} to {JUDGED_BAND[1]:g} (%), sat/lin, by device, "
-             "L (um) and corner",
-             "device l_um " + " ".join(results)]
+             "L, W (um) and corner",
+             "device l_um w_um " + " ".join(results)]
     keys = sorted({key for _, rows, _ in results.values() for key in rows})
-    for device, l in keys:
-        cells = [f"{results[c][1][(device, l)]['worst_sat_pct']:.1f}/{results[c][1][(device, l)]['worst_small_vds_pct']:.1f}"
+    for device, l, w in keys:
+        cells = [f"{results[c][1][(device, l, w)]['worst_sat_pct']:.1f}/{results[c][1][(device, l, w)]['worst_small_vds_pct']:.1f}"
                  for c in results]
-        lines.append(f"{device} {l:g} " + " ".join(cells))
+        lines.append(f"{device} {l:g} {w:g} " + " ".join(cells))
     misses = [miss for _, _, missed in results.values() for miss in missed]
-    lines += ["", f"# points outside {100 * ERROR_LIMIT:g}%: {len(misses)}"]
-    lines += [miss.line() for miss in misses]
+    lines += ["", f"# points outside {100 * ERROR_LIMIT:g}%: {len(misses)}, gathered; 'shovek fit' prints every one"]
+    lines += grouped(misses)
     return "\n".join(lines) + "\n", misses
 
 
@@ -312,8 +328,8 @@ def main(argv=None):
     except (FitError, spice.SpiceError, ekv.ModelError) as error:
         print(f"shovek fit: {error}", file=sys.stderr)
         return 1
-    for (device, sweep), (corner_name, l, error) in sorted(worst_rows(results).items()):
-        print(f"worst {device} {sweep}: {error:.1f}% at L = {l:g} um, {corner_name}")
+    for (device, sweep), (corner_name, l, w, error) in sorted(worst_rows(results).items()):
+        print(f"worst {device} {sweep}: {error:.1f}% at W/L = {w:g}/{l:g} um, {corner_name}")
     print(f"points outside {100 * ERROR_LIMIT:g}% over IC {JUDGED_BAND[0]:g} to {JUDGED_BAND[1]:g}: {len(misses)}")
     for miss in misses:
         print(miss.line())

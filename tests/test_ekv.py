@@ -42,32 +42,45 @@ def test_gm_over_id_limits_and_inverse():
         ekv.ic_for_gm_over_id(1.01 / (1.3 * UT), 1.3, UT)
 
 
+def row(is0, n, vt0):
+    return {"is0_a": is0, "n": n, "vt0_v": vt0, "worst_sat_pct": 1, "worst_small_vds_pct": 5, "ic_low": 0.01, "ic_high": 1}
+
+
 ROWS = {
-    ("nfet", 1.0): {"w_um": 2, "is0_a": 4e-7, "n": 1.3, "vt0_v": 0.50, "worst_sat_pct": 1, "worst_small_vds_pct": 5,
-                    "ic_low": 0.01, "ic_high": 1},
-    ("nfet", 4.0): {"w_um": 2, "is0_a": 1e-7, "n": 1.5, "vt0_v": 0.40, "worst_sat_pct": 1, "worst_small_vds_pct": 5,
-                    "ic_low": 0.01, "ic_high": 1},
+    ("nfet", 1.0, 1.0): row(4e-7, 1.3, 0.50),
+    ("nfet", 4.0, 1.0): row(1e-7, 1.5, 0.40),
+    ("nfet", 1.0, 4.0): row(16e-7, 1.3, 0.50),
+    ("nfet", 4.0, 4.0): row(4e-7, 1.5, 0.40),
 }
 
 
 def test_table_round_trip_and_log_interpolation():
     table = ekv.parse_table(ekv.format_table("tt_27", 27, ROWS))
     assert table.corner == "tt_27" and table.temp == 27
-    assert table.params("nfet", 1.0) == ekv.Params(4e-7, 1.3, 0.50)
-    middle = table.params("nfet", 2.0)
+    exact = table.params("nfet", 1.0, 1.0)
+    assert (exact.is0, exact.n, exact.vt0) == pytest.approx((4e-7, 1.3, 0.50))
+    middle = table.params("nfet", 2.0, 1.0)
     assert middle.is0 == pytest.approx(2e-7)
     assert middle.n == pytest.approx(1.4)
     assert middle.vt0 == pytest.approx(0.45)
+    assert table.params("nfet", 2.0, 2.0).is0 == pytest.approx(4e-7)
+    assert table.params("nfet", 4.0, 2.0).is0 == pytest.approx(2e-7)
 
 
 def test_table_refuses_lengths_and_devices_it_does_not_hold():
     table = ekv.parse_table(ekv.format_table("tt_27", 27, ROWS))
     with pytest.raises(ekv.ModelError, match="outside"):
-        table.params("nfet", 4.01)
+        table.params("nfet", 4.01, 1.0)
+    with pytest.raises(ekv.ModelError, match="outside"):
+        table.params("nfet", 4.0, 0.99)
     with pytest.raises(ekv.ModelError, match="no pfet"):
-        table.params("pfet", 1.0)
+        table.params("pfet", 1.0, 1.0)
     with pytest.raises(ekv.ModelError, match="unknown device"):
-        table.params("nokit", 1.0)
+        table.params("nokit", 1.0, 1.0)
+    holed = dict(ROWS)
+    del holed[("nfet", 4.0, 4.0)]
+    with pytest.raises(ekv.ModelError, match="lacks"):
+        ekv.parse_table(ekv.format_table("tt_27", 27, holed)).params("nfet", 1.0, 1.0)
 
 
 def test_garbled_and_missing_tables_fail(tmp_path):

@@ -13,8 +13,11 @@ GATE = np.arange(-0.4, 1.0 + 1e-9, 0.005)
 KNOWN = ekv.Params(is0=5e-7, n=1.35, vt0=0.45)
 
 
+WIDTH = 2.0
+
+
 def synthetic_sweeps(params=KNOWN, l=4.0):
-    return {sweep: params.drain_current(GATE, 0.0, vds, UT, fit.WIDTH_UM, l) for sweep, vds in fit.SWEEPS.items()}
+    return {sweep: params.drain_current(GATE, 0.0, vds, UT, WIDTH, l) for sweep, vds in fit.SWEEPS.items()}
 
 
 def test_deck_loads_the_library_once_and_holds_every_device():
@@ -22,16 +25,16 @@ def test_deck_loads_the_library_once_and_holds_every_device():
     assert len(re.findall(r"^\.lib\s", text, re.M)) == 1
     assert not re.search(r"^\.(include|inc)\s", text, re.M)
     assert text.index(".lib") < text.index("sky130_fd_pr__")
-    for device, lengths in fit.LENGTHS.items():
-        for l in lengths:
-            for sweep in fit.SWEEPS:
-                assert f"x{fit.instance(device, l, sweep)} " in text
+    for device, l, w in fit.geometries():
+        for sweep in fit.SWEEPS:
+            assert f"x{fit.instance(device, l, w, sweep)} " in text
+    assert len(fit.geometries()) == sum(len(fit.LENGTHS[d]) * len(fit.WIDTHS[d]) for d in fit.LENGTHS)
     assert len(re.findall(r"^\.dc\s", text, re.M)) == 1
 
 
 def test_fit_recovers_known_parameters():
     sweeps = synthetic_sweeps()
-    found = fit.fit_one(GATE, {"sat": sweeps["sat"]}, UT, fit.WIDTH_UM, 4.0)
+    found = fit.fit_one(GATE, {"sat": sweeps["sat"]}, UT, WIDTH, 4.0)
     assert found.is0 == pytest.approx(KNOWN.is0, rel=1e-3)
     assert found.n == pytest.approx(KNOWN.n, rel=1e-4)
     assert found.vt0 == pytest.approx(KNOWN.vt0, abs=1e-4)
@@ -39,11 +42,11 @@ def test_fit_recovers_known_parameters():
 
 def test_flat_sweep_does_not_fit():
     with pytest.raises(fit.FitError):
-        fit.fit_one(GATE, {"sat": np.full_like(GATE, 1e-9)}, UT, fit.WIDTH_UM, 4.0)
+        fit.fit_one(GATE, {"sat": np.full_like(GATE, 1e-9)}, UT, WIDTH, 4.0)
 
 
 def inside_band(params=KNOWN, l=4.0):
-    ic = params.forward(GATE, 0.0, UT, fit.WIDTH_UM, l) / params.specific_current(fit.WIDTH_UM, l)
+    ic = params.forward(GATE, 0.0, UT, WIDTH, l) / params.specific_current(WIDTH, l)
     return np.nonzero((ic >= fit.JUDGED_BAND[0]) & (ic <= fit.JUDGED_BAND[1]))[0]
 
 
@@ -53,7 +56,7 @@ def judged(errors):
     index = inside_band()
     for offset, error in enumerate(errors):
         sweeps["sat"][index[offset]] /= 1 + error
-    return fit.judge("nfet", 4.0, "tt_27", KNOWN, GATE, sweeps, UT)
+    return fit.judge("nfet", 4.0, WIDTH, "tt_27", KNOWN, GATE, sweeps, UT)
 
 
 def test_error_just_past_the_limit_is_listed():
@@ -77,11 +80,19 @@ def test_worst_error_in_both_orders():
 def test_worst_row_over_corners_in_both_orders():
     row = {"worst_sat_pct": 1.0, "worst_small_vds_pct": 2.0}
     bad = {"worst_sat_pct": 7.0, "worst_small_vds_pct": 1.0}
-    first = {"tt_27": (27, {("nfet", 4.0): bad}, []), "ff_85": (85, {("nfet", 4.0): row}, [])}
-    second = {"tt_27": (27, {("nfet", 4.0): row}, []), "ff_85": (85, {("nfet", 4.0): bad}, [])}
-    assert fit.worst_rows(first)[("nfet", "sat")] == ("tt_27", 4.0, 7.0)
-    assert fit.worst_rows(second)[("nfet", "sat")] == ("ff_85", 4.0, 7.0)
-    assert fit.worst_rows(second)[("nfet", "lin")] == ("tt_27", 4.0, 2.0)
+    key = ("nfet", 4.0, 2.0)
+    first = {"tt_27": (27, {key: bad}, []), "ff_85": (85, {key: row}, [])}
+    second = {"tt_27": (27, {key: row}, []), "ff_85": (85, {key: bad}, [])}
+    assert fit.worst_rows(first)[("nfet", "sat")] == ("tt_27", 4.0, 2.0, 7.0)
+    assert fit.worst_rows(second)[("nfet", "sat")] == ("ff_85", 4.0, 2.0, 7.0)
+    assert fit.worst_rows(second)[("nfet", "lin")] == ("tt_27", 4.0, 2.0, 2.0)
+
+
+def test_misses_gathered_keep_the_worst_in_both_orders():
+    small = fit.Miss("pfet", 1.0, 2.0, "tt_27", "lin", 0.02, 0.25)
+    large = fit.Miss("pfet", 1.0, 2.0, "tt_27", "lin", 0.5, -0.61)
+    for misses in ([small, large], [large, small]):
+        assert fit.grouped(misses) == ["pfet W/L=2/1 tt_27 lin: 2 points, IC 0.02 to 0.5, worst -61.0%"]
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -97,15 +108,15 @@ def test_garbled_raw_file_fails(tmp_path):
 
 
 def test_truncated_and_broken_sweeps_fail():
-    sweeps = {("nfet", 4.0, sweep): current for sweep, current in synthetic_sweeps().items()}
+    sweeps = {("nfet", 4.0, WIDTH, sweep): current for sweep, current in synthetic_sweeps().items()}
     with pytest.raises(fit.FitError, match="gate sweep"):
         fit.check_sweeps(GATE[:-10], sweeps, "raw")
     short = dict(sweeps)
-    short[("nfet", 4.0, "sat")] = short[("nfet", 4.0, "sat")][:-1]
+    short[("nfet", 4.0, WIDTH, "sat")] = short[("nfet", 4.0, WIDTH, "sat")][:-1]
     with pytest.raises(fit.FitError, match="truncated"):
         fit.check_sweeps(GATE, short, "raw")
     broken = dict(sweeps)
-    broken[("nfet", 4.0, "lin")] = np.where(GATE > 0.5, np.nan, broken[("nfet", 4.0, "lin")])
+    broken[("nfet", 4.0, WIDTH, "lin")] = np.where(GATE > 0.5, np.nan, broken[("nfet", 4.0, WIDTH, "lin")])
     with pytest.raises(fit.FitError, match="non-number"):
         fit.check_sweeps(GATE, broken, "raw")
 

@@ -1,6 +1,6 @@
 """Probe: the EKV fit made on both sweeps together, judged as the fitter judges its own saturated fit.
 
-It also prints, for each device and length at the first corner, the small-VDS current over the saturated
+It also prints, for each device and length at W = 2 um and the first corner, the small-VDS current over the saturated
 one at IC 0.03 of the saturated fit, beside the model's 1 - exp(-VDS/UT), which has no barrier lowering.
 """
 
@@ -20,24 +20,23 @@ def main():
             _, temp = spice.corner(corner_name)
             ut = ekv.thermal_voltage(temp)
             gate, currents = fit.simulate(corner_name, Path(scratch) / corner_name)
-            for device, lengths in fit.LENGTHS.items():
-                for l in lengths:
-                    sweeps = {sweep: currents[(device, l, sweep)] for sweep in fit.SWEEPS}
-                    if corner_name == corners[0]:
-                        saturated = fit.fit_one(gate, {"sat": sweeps["sat"]}, ut, fit.WIDTH_UM, l)
-                        index = abs(gate - saturated.gate_voltage(0.03, ut)).argmin()
-                        ratio = sweeps["lin"][index] / sweeps["sat"][index]
-                        print(f"{corner_name} {device} L = {l:g} um: small-VDS over saturated current = {ratio:.3f}, "
-                              f"model {1 - math.exp(-fit.VDS_SMALL / ut):.3f}")
-                    params = fit.fit_one(gate, sweeps, ut, fit.WIDTH_UM, l)
-                    errors, missed = fit.judge(device, l, corner_name, params, gate, sweeps, ut)
-                    misses += len(missed)
-                    for sweep, error in errors.items():
-                        if error > worst.get((device, sweep), (0,))[0]:
-                            worst[(device, sweep)] = (error, l, corner_name)
+            for device, l, w in fit.geometries():
+                sweeps = {sweep: currents[(device, l, w, sweep)] for sweep in fit.SWEEPS}
+                if corner_name == corners[0] and w == 2:
+                    saturated = fit.fit_one(gate, {"sat": sweeps["sat"]}, ut, w, l)
+                    index = abs(gate - saturated.gate_voltage(0.03, ut)).argmin()
+                    ratio = sweeps["lin"][index] / sweeps["sat"][index]
+                    print(f"{corner_name} {device} W/L = {w:g}/{l:g} um: small-VDS over saturated current = "
+                          f"{ratio:.3f}, model {1 - math.exp(-fit.VDS_SMALL / ut):.3f}")
+                params = fit.fit_one(gate, sweeps, ut, w, l)
+                errors, missed = fit.judge(device, l, w, corner_name, params, gate, sweeps, ut)
+                misses += len(missed)
+                for sweep, error in errors.items():
+                    if error > worst.get((device, sweep), (0,))[0]:
+                        worst[(device, sweep)] = (error, l, w, corner_name)
     print(f"joint fit: points outside 20% = {misses}")
-    for (device, sweep), (error, l, corner_name) in sorted(worst.items()):
-        print(f"joint fit: worst {device} {sweep} = {100 * error:.1f}% at L = {l:g} um, {corner_name}")
+    for (device, sweep), (error, l, w, corner_name) in sorted(worst.items()):
+        print(f"joint fit: worst {device} {sweep} = {100 * error:.1f}% at W/L = {w:g}/{l:g} um, {corner_name}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # EKV fit of the lvt devices
 
-The sizer works from three numbers for each device, drawn length and corner: the specific current per
-square IS0, the slope factor n and the threshold VT0 of the EKV charge-based model. `shovek fit` (or
+The sizer works from three numbers for each device, drawn length, finger width and corner: the specific
+current per square IS0, the slope factor n and the threshold VT0 of the EKV charge-based model. `shovek fit` (or
 `make fit`) extracts them from the kit's own models and writes one table per corner to data/fits/, with
 the fit report in data/fits/report.txt. Every figure on this page comes from that run
 (`make fit`, 2026-12-23) unless another run is named beside it.
@@ -9,54 +9,60 @@ the fit report in data/fits/report.txt. Every figure on this page comes from tha
 ## How the fit is made
 
 For each corner of the specification one ngspice job, run through spicelib, loads the kit's combined
-library once and sweeps the gate of every device and length side by side from -0.4 V to 1.0 V in 5 mV
-steps. Each device is 2 um wide with its source and bulk tied, and each length is there twice, once with
-VDS = 0.5 V (saturated) and once with VDS = 0.05 V. The current is read at the source, so the drain
-junction's leakage stays out of it.
+library once and sweeps the gate of every device, length and finger width side by side from -0.4 V to
+1.0 V in 5 mV steps, with source and bulk tied. Each geometry is there twice, once with VDS = 0.5 V
+(saturated) and once with VDS = 0.05 V. The current is read at the source, so the drain junction's
+leakage stays out of it.
 
-| Device | Lengths (um) |
-|---|---|
-| nfet_01v8_lvt | 0.15, 0.5, 1, 4, 10 |
-| pfet_01v8_lvt | 0.35, 1, 4, 10, 20 |
+| Device | Lengths (um) | Finger widths (um) |
+|---|---|---|
+| nfet_01v8_lvt | 0.15, 0.5, 1, 4, 10 | 0.42, 1, 2, 5 |
+| pfet_01v8_lvt | 0.35, 1, 4, 10, 20 | 0.42, 1, 2, 5 |
+
+The widths are there because the kit's models are binned: at L = 4 um and IC 0.1 the current per square
+of a 0.42 um nfet is about two thirds of a 2 um one's, and a 0.42 um pfet's is about 1.15 times a 2 um
+one's. A single fitted width put the sizer 27% and 42% off on devices away from it.
 
 IS0, n and VT0 are fitted by least squares to the logarithm of the saturated sweep, over the points whose
 inversion coefficient lies between 0.003 and 3. The band is set from a first guess (the steepest
 weak-inversion slope, and the point where gm/ID falls to its value at IC = 1) and set once more from the
 first fit. The model is then judged on both sweeps: every point with IC from 0.01 to 1 whose current is
-more than 20% off is listed in the report and printed by `shovek fit`. The seven corners take 28 s on
-two cores (`make fit-benchmark`, 2026-12-23) and about 10 s on eight.
+more than 20% off is listed in the report and printed by `shovek fit`. The seven corners take 31 to 37 s on
+two cores (`make fit-benchmark`, 2026-12-23) and about 11 s on eight.
 
-Between fitted lengths the sizer interpolates ln IS0, n and VT0 linearly in ln L. It never extrapolates
-past the shortest or longest fitted length.
+Between fitted points the sizer interpolates ln IS0, n and VT0 linearly in ln L and ln W. It never
+extrapolates past the fitted lengths and widths, and a device wider than 5 um is drawn as fingers.
 
 ## Results
 
-Worst error over IC 0.01 to 1, in percent, saturated sweep over small-VDS sweep:
+Worst error over IC 0.01 to 1, in percent, saturated sweep over small-VDS sweep, at the 2 um finger
+width (data/fits/report.txt has every width):
 
 | Device | L (um) | tt_27 | tt_m20 | tt_85 | ss_m20 | ss_85 | ff_m20 | ff_85 |
 |---|---|---|---|---|---|---|---|---|
-| nfet | 0.15 | 3.3/130.7 | 2.8/170.6 | 3.7/106.2 | 2.4/122.7 | 3.5/88.1 | 3.2/297.3 | 3.8/161.4 |
+| nfet | 0.15 | 3.3/130.7 | 2.7/170.6 | 3.6/107.8 | 2.2/122.8 | 3.4/88.1 | 3.2/297.3 | 3.8/161.4 |
 | nfet | 0.5 | 1.3/23.9 | 1.0/23.3 | 2.0/27.4 | 1.1/22.8 | 2.0/26.6 | 1.0/23.9 | 2.0/27.9 |
 | nfet | 1 | 0.9/16.3 | 2.0/23.7 | 1.2/17.9 | 2.0/23.9 | 1.3/18.1 | 1.9/23.6 | 1.3/18.3 |
 | nfet | 4 | 1.0/4.4 | 2.4/8.7 | 1.1/5.2 | 2.3/8.8 | 1.1/5.2 | 2.4/8.7 | 1.1/5.3 |
-| nfet | 10 | 1.1/4.0 | 2.3/8.2 | 1.1/4.1 | 2.4/8.4 | 1.1/4.1 | 2.3/8.2 | 1.1/4.1 |
-| pfet | 0.35 | 2.0/270.8 | 2.5/317.6 | 1.4/225.4 | 2.5/302.8 | 1.5/213.8 | 2.3/335.9 | 1.4/237.4 |
-| pfet | 1 | 1.9/62.5 | 4.2/70.2 | 0.7/60.2 | 4.1/69.3 | 0.7/59.3 | 4.1/70.9 | 0.7/61.0 |
-| pfet | 4 | 3.2/21.3 | 5.6/22.3 | 1.4/19.3 | 5.7/22.2 | 1.4/18.9 | 5.7/22.3 | 1.3/19.2 |
+| nfet | 10 | 1.1/4.0 | 2.3/8.2 | 1.1/4.1 | 2.3/8.2 | 1.1/4.1 | 2.3/8.2 | 1.1/4.1 |
+| pfet | 0.35 | 2.0/270.8 | 2.3/317.6 | 1.4/225.4 | 2.5/301.9 | 1.5/213.8 | 2.3/335.9 | 1.4/237.4 |
+| pfet | 1 | 1.9/62.5 | 4.2/70.2 | 0.7/60.2 | 4.1/69.3 | 0.7/59.3 | 4.0/70.8 | 0.7/61.0 |
+| pfet | 4 | 3.2/21.3 | 5.6/22.3 | 1.4/19.4 | 5.7/22.2 | 1.3/19.0 | 5.7/22.3 | 1.3/19.2 |
 | pfet | 10 | 2.9/13.7 | 5.6/12.6 | 1.2/12.3 | 5.6/12.8 | 1.2/11.9 | 5.6/12.8 | 1.3/12.5 |
 | pfet | 20 | 2.9/13.5 | 5.5/12.9 | 1.2/12.1 | 5.6/12.7 | 1.2/11.7 | 5.5/13.1 | 1.3/12.3 |
 
-In saturation every device and length holds within 5.7% at every corner. At VDS = 0.05 V, 1280 points
-miss the 20% band, the worst at +335.9% (pfet, L = 0.35 um, ff_m20), and every one of them is in the
-small-VDS sweep of the nfet at L up to 1 um or the pfet at L up to 4 um. The fit requirement is therefore
-not met, and the miss stands in signoff/pending with its count and worst error.
+In saturation every device, length and width holds within 5.9% at every corner (the worst is the 1/4 pfet
+at tt_m20). At VDS = 0.05 V, 4743 points miss the 20% band, the worst at +347.7% (the 0.42/0.35 pfet at
+ff_m20). Every one of them is in the small-VDS sweep of the nfet at L up to 1 um or the pfet at L up to
+4 um, except two points of the 0.42/10 pfet at ss_m20 (20.6%, near IC 1). The fit requirement is
+therefore not met, and the miss stands in signoff/pending with its count and worst error.
 
 ## Why the small-VDS sweep misses
 
 The three-number model has no drain-induced barrier lowering. In weak inversion it predicts that the
 current at VDS = 0.05 V is 1 - exp(-VDS/UT) = 0.855 of the saturated one at 27 C, whatever the length.
 The kit's models give much less for short devices, because the barrier at the source is lower at 0.5 V
-than at 0.05 V (`make probes`, benches/probes/ekv_joint_fit.py, at tt_27 and IC 0.03):
+than at 0.05 V (`make probes`, benches/probes/ekv_joint_fit.py, at tt_27, W = 2 um and IC 0.03):
 
 | L (um) | nfet | pfet |
 |---|---|---|
@@ -80,10 +86,10 @@ held within 20% by a compromise fit, but only by moving the saturated error by a
    settled. On the pfet at 0.35 um it never settled: each smaller IS moved the band further down the
    sweep, and n ran to its lower bound. No table was written.
 2. Both sweeps fitted together, with the band set twice as now (benches/probes/ekv_joint_fit.py, `make
-   probes`). 1345 points missed, the worst at 175.0% (pfet, 0.35 um, ff_m20), and the saturated error
-   rose to 78.4% (pfet, 0.35 um) and 61.6% (nfet, 0.15 um), where the sizer works.
-3. The saturated sweep alone fitted, both judged (the fitter as it stands). 1280 points missed, all at
-   small VDS, and the saturated error is at most 5.7%.
+   probes`). 4938 points missed, the worst at 175.0% (the 2/0.35 pfet at ff_m20), and the saturated error
+   rose to 78.6% (the 2/0.35 pfet) and 61.6% (the 2/0.15 nfet), where the sizer works.
+3. The saturated sweep alone fitted, both judged (the fitter as it stands). 4743 points missed, all at
+   small VDS, and the saturated error is at most 5.9%.
 
 The third is kept because the sizer sizes saturated devices. Holding the small-VDS sweep as well needs a
 fourth parameter (a barrier-lowering coefficient on VT0), which the three-number model does not have. Every

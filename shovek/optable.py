@@ -60,12 +60,22 @@ def chains(devices, ports):
     return groups
 
 
-def deck(cell, corner_name, netlist):
+def harness(cell, vid=0.0):
+    """The bench around a cell and the bench node of each port; a nonzero vid splits the inputs about vcm."""
+    if not vid:
+        return HARNESS.replace("CELL", cell), PORT_NODES
+    text = HARNESS.replace("ibias vcm vcm outp", "ibias inp inn outp").replace("CELL", cell)
+    text += f"vinp inp vcm {vid / 2:.6g}\nvinn inn vcm {-vid / 2:.6g}\n"
+    return text, dict(PORT_NODES, inp="inp", inn="inn")
+
+
+def deck(cell, corner_name, netlist, vid=0.0):
     _, devices = parse(netlist)
     probes = " ".join(f"@m.xdut.{d.name.lower()}.msky130_fd_pr__{d.kind}_01v8_lvt[id]" for d in devices)
     nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(PORT_NODES))
-    lines = [HARNESS.replace("CELL", cell), ".control", "op"]
-    lines += [f"print v({node})" for node in ("ibias", "vcm", "outp", "outn")]
+    bench, _ = harness(cell, vid)
+    lines = [bench, ".control", "op"]
+    lines += [f"print v({node})" for node in ("ibias", "vcm", "outp", "outn") + (("inp", "inn") if vid else ())]
     lines += [f"print v(xdut.{node})" for node in nodes]
     lines += [f"print {probe}" for probe in probes.split()]
     lines += [".endc", ".end"]
@@ -73,10 +83,11 @@ def deck(cell, corner_name, netlist):
                          includes=[netlist])
 
 
-def operating_point(cell, corner_name, netlist=None):
+def operating_point(cell, corner_name, netlist=None, vid=0.0):
     netlist = Path(netlist or CELL_DIR / f"{cell}.spice")
     ports, devices = parse(netlist)
-    output = spice.run(deck(cell, corner_name, netlist))
+    output = spice.run(deck(cell, corner_name, netlist, vid))
+    _, port_nodes = harness(cell, vid)
 
     voltages = {"vdd": 1.0, "0": 0.0}
     currents = {}
@@ -90,8 +101,8 @@ def operating_point(cell, corner_name, netlist=None):
             currents[match.group(1)] = abs(float(match.group(2)))
 
     for port in ports:
-        if PORT_NODES.get(port) in voltages:
-            voltages[port] = voltages[PORT_NODES[port]]
+        if port_nodes.get(port) in voltages:
+            voltages[port] = voltages[port_nodes[port]]
 
     missing = [d.name for d in devices if d.name.lower() not in currents]
     missing += [n for d in devices for n in (d.drain, d.gate, d.source) if n not in voltages]

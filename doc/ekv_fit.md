@@ -19,9 +19,10 @@ leakage stays out of it.
 | nfet_01v8_lvt | 0.15, 0.5, 1, 4, 10 | 0.42, 1, 2, 5 |
 | pfet_01v8_lvt | 0.35, 1, 4, 10, 20 | 0.42, 1, 2, 5 |
 
-The widths are there because the kit's models are binned: at L = 4 um and IC 0.1 the current per square
-of a 0.42 um nfet is about two thirds of a 2 um one's, and a 0.42 um pfet's is about 1.15 times a 2 um
-one's. A single fitted width put the sizer 27% and 42% off on devices away from it.
+The widths are there because the kit's models are binned and a narrow finger has its own threshold. At
+L = 4 um and tt_27 the fitted VT0 of a 0.42 um nfet finger is 17 mV above that of a 2 um finger, which in
+weak inversion gives it about 0.62 times the current per square at one gate voltage, and the 0.42 um pfet
+finger's VT0 is 8 mV below the 2 um one's (data/fits/tt_27.txt).
 
 IS0, n and VT0 are fitted by least squares to the logarithm of the saturated sweep, over the points whose
 inversion coefficient lies between 0.003 and 3. The band is set from a first guess (the steepest

@@ -45,6 +45,7 @@ optable: netlists
 probes: $(VENV)
 	$(PYTHON) -m shovek.probe $(PROBES)
 	$(PYTHON) benches/probes/ekv_joint_fit.py
+	$(PYTHON) benches/probes/sizer_accuracy.py
 
 signoff: $(VENV) netlists layout
 	@status=0; for config in $(CONFIGS); do \

@@ -27,27 +27,40 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Unity gain at code 4, tt_m20: the per-device threshold sigma of the kit was read as a pair sigma.
      - high
      - The sizer takes the per-device sigma from the kit's files and uses sqrt(2) of it for a pair.
-     - Not covered yet: the pair-sigma Monte Carlo test comes with the sizer, the unity_gain_spread row
-       with the VGA core.
+     - In part: the sizer reads sw_mm_vth0 of each lvt device from the kit's files and takes sqrt(2) of it for
+       a pair (tests/test_size.py, test_threshold_sigma_and_oxide_come_from_the_cards and
+       test_pair_sigma_is_root_two_of_one_device), and its pair sigma is held within 15% of a 40-sample
+       tt_mm Monte Carlo of one nfet pair and one pfet pair (test_nfet_pair_sigma_against_monte_carlo and
+       test_pfet_pair_sigma_against_monte_carlo), which tells sigma from sqrt(2) sigma. The unity_gain_spread
+       row comes with the VGA core.
    * - DR3
      - Bandwidth at code 15, tt_m20: matched devices put 4.3 pF on the signal node.
      - high
      - Only Gx+ carries the signal, and the node capacitance comes from the matching sizes.
-     - Not covered yet: the sizer's node table, then the bandwidth row with the VGA core.
+     - In part: the sizer's node table (`shovek size cell CELL`) gives each signal node's gate capacitance
+       from the device sizes, its conductance and its pole at tt_m20 (tests/test_size.py,
+       test_node_capacitance_conductance_and_time_constant). The proof cells have no internal signal node
+       with both a gate and a conductance, so the table is exercised on the VGA only when its core exists.
+       The bandwidth row comes with the VGA core.
    * - DR4
      - Start-up at ss_m20: the release tail after the boost takes more than 100 us.
      - high
      - Every gain-path node has C n UT / I at or below 14 us at ss_m20, with stepped release and nine-unit
        diodes on the large gate lines.
-     - Not covered yet: the sizer's C n UT / I check, then the enable_settle row with bias and start-up.
+     - In part: the sizer's node table gives C n UT / I of every bias node at ss_m20 and picks the slowest
+       (tests/test_size.py, test_node_capacitance_conductance_and_time_constant and
+       test_slowest_bias_node_in_both_orders). No limit is applied yet, because the weight of each node in
+       the gain comes with the VGA core. The enable_settle row comes with bias and start-up.
    * - DR5
      - A long pfet output mirror at ff_85: VSG of 63 mV, a copy error of 10% and 2.87 nA of leakage.
      - medium
      - The pfet rule limits W/L for the current. In the proof cells every pfet that carries bias has a VSG
        above 4 UT at ff_85 (the least is 0.18 V, the replica of sinh_gm).
      - In part: the operating-point tables of both cells at ss_m20 and ff_85 flag any pfet whose VSG is
-       under 4 UT, with a test of a case just past the limit (tests/test_optable.py). The sizer's margin
-       check and the powerdown_current row are not covered yet.
+       under 4 UT, with a test of a case just past the limit (tests/test_optable.py), and the sizer's cell
+       table adds each device's IC, gm/ID and VGS and VDS margins over 4 UT at ss_m20 and ff_85, flagging
+       every pfet under 4 UT at ff_85 (tests/test_size.py, test_vsg_just_under_four_ut_at_ff_85_is_flagged).
+       The powerdown_current row is not covered yet.
    * - DR6
      - Unity gain at tt_m20 with a multiplier-divider quad of k near 200: no area meets the row.
      - high

@@ -3,8 +3,8 @@
 Voltages are referred to the bulk and taken as magnitudes for a pfet (VB - VG and so on), so one set of
 equations serves both devices. A table holds, for one corner, the specific current per square IS0, the
 slope factor n and the threshold VT0 of each device, drawn length and finger width. The kit's models are
-binned, so IS0 moves with the width as well as the length; between fitted points the parameters are
-interpolated in log L and log W.
+binned, so IS0 moves with the width as well as the length. Between fitted points the parameters are
+interpolated linearly in 1/L and 1/W, the terms in which the kit's bins vary their own parameters.
 """
 
 import dataclasses
@@ -113,7 +113,7 @@ class Table:
         return self.grid(device)[1]
 
     def params(self, device, l, w):
-        """Parameters of a finger of width w and length l, interpolated in log L and log W."""
+        """Parameters of a finger of width w and length l, interpolated in 1/L and 1/W."""
         lengths, widths = self.grid(device)
         l_pair, l_share = _bracket(lengths, l, "L", device)
         w_pair, w_share = _bracket(widths, w, "W", device)
@@ -129,7 +129,7 @@ class Table:
 
 
 def _bracket(fitted, value, name, device):
-    """The two fitted values around value and the share of the upper one, in log scale."""
+    """The two fitted values around value and the share of the upper one, linear in 1/value."""
     if not fitted[0] * (1 - 1e-9) <= value <= fitted[-1] * (1 + 1e-9):
         raise ModelError(f"{name} = {value:g} um is outside the fitted {device} {name}, {fitted[0]:g} to {fitted[-1]:g} um")
     for point in fitted:
@@ -137,7 +137,7 @@ def _bracket(fitted, value, name, device):
             return (point, point), 0.0
     upper = next(point for point in fitted if point > value)
     lower = fitted[fitted.index(upper) - 1]
-    return (lower, upper), math.log(value / lower) / math.log(upper / lower)
+    return (lower, upper), (1 / lower - 1 / value) / (1 / lower - 1 / upper)
 
 
 def table_path(corner, folder=FIT_DIR):

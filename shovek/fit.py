@@ -22,9 +22,9 @@ from scipy.optimize import least_squares
 
 from shovek import ekv, spice
 
-LENGTHS = {"nfet": [0.15, 0.5, 1, 4, 10], "pfet": [0.35, 1, 4, 10, 20]}
+LENGTHS = {"nfet": [0.15, 0.25, 0.5, 1, 2, 4, 8, 10], "pfet": [0.35, 0.5, 1, 1.5, 2, 4, 8, 10, 20]}
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
-WIDTHS = {"nfet": [0.42, 1, 2, 5], "pfet": [0.42, 1, 2, 5]}
+WIDTHS = {"nfet": [0.42, 0.7, 1, 2, 3, 5], "pfet": [0.42, 0.7, 1, 2, 3, 5]}
 VDS_SATURATED = 0.5
 VDS_SMALL = 0.05
 SWEEP = (-0.4, 1.0, 0.005)

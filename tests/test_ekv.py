@@ -54,17 +54,18 @@ ROWS = {
 }
 
 
-def test_table_round_trip_and_log_interpolation():
+def test_table_round_trip_and_reciprocal_interpolation():
     table = ekv.parse_table(ekv.format_table("tt_27", 27, ROWS))
     assert table.corner == "tt_27" and table.temp == 27
     exact = table.params("nfet", 1.0, 1.0)
     assert (exact.is0, exact.n, exact.vt0) == pytest.approx((4e-7, 1.3, 0.50))
+    # L = 2 is two thirds of the way from L = 1 to L = 4 in 1/L
     middle = table.params("nfet", 2.0, 1.0)
-    assert middle.is0 == pytest.approx(2e-7)
-    assert middle.n == pytest.approx(1.4)
-    assert middle.vt0 == pytest.approx(0.45)
-    assert table.params("nfet", 2.0, 2.0).is0 == pytest.approx(4e-7)
-    assert table.params("nfet", 4.0, 2.0).is0 == pytest.approx(2e-7)
+    assert middle.is0 == pytest.approx(1e-7 * 4 ** (1 / 3))
+    assert middle.n == pytest.approx(1.3 + 0.2 * 2 / 3)
+    assert middle.vt0 == pytest.approx(0.5 - 0.1 * 2 / 3)
+    assert table.params("nfet", 1.0, 2.0).is0 == pytest.approx(4e-7 * 4 ** (2 / 3))
+    assert table.params("nfet", 2.0, 2.0).is0 == pytest.approx(1e-7 * 4 ** (1 / 3) * 4 ** (2 / 3))
 
 
 def test_table_refuses_lengths_and_devices_it_does_not_hold():

@@ -16,23 +16,32 @@ leakage stays out of it.
 
 | Device | Lengths (um) | Finger widths (um) |
 |---|---|---|
-| nfet_01v8_lvt | 0.15, 0.5, 1, 4, 10 | 0.42, 1, 2, 5 |
-| pfet_01v8_lvt | 0.35, 1, 4, 10, 20 | 0.42, 1, 2, 5 |
+| nfet_01v8_lvt | 0.15, 0.25, 0.5, 1, 2, 4, 8, 10 | 0.42, 0.7, 1, 2, 3, 5 |
+| pfet_01v8_lvt | 0.35, 0.5, 1, 1.5, 2, 4, 8, 10, 20 | 0.42, 0.7, 1, 2, 3, 5 |
 
 The widths are there because the kit's models are binned and a narrow finger has its own threshold. At
 L = 4 um and tt_27 the fitted VT0 of a 0.42 um nfet finger is 17 mV above that of a 2 um finger, which in
 weak inversion gives it about 0.62 times the current per square at one gate voltage, and the 0.42 um pfet
-finger's VT0 is 8 mV below the 2 um one's (data/fits/tt_27.txt).
+finger's VT0 is 8 mV below the 2 um one's (data/fits/tt_27.txt). Each bin of the kit's models spans a
+range of L and W, and a parameter interpolated between two fitted points that lie in different bins can be
+far off, so the grid holds the bin edges that the cells come near (L = 0.25, 0.5, 1, 2, 4 and 8 um for the
+nfet, 0.5, 1, 1.5, 2, 4 and 8 um for the pfet, W = 1, 3 and 5 um) and a point inside the narrowest bin
+(W = 0.7 um).
 
 IS0, n and VT0 are fitted by least squares to the logarithm of the saturated sweep, over the points whose
 inversion coefficient lies between 0.003 and 3. The band is set from a first guess (the steepest
 weak-inversion slope, and the point where gm/ID falls to its value at IC = 1) and set once more from the
 first fit. The model is then judged on both sweeps: every point with IC from 0.01 to 1 whose current is
-more than 20% off is listed in the report and printed by `shovek fit`. The seven corners take 31 to 37 s on
-two cores (`make fit-benchmark`, 2026-12-23) and about 11 s on eight.
+more than 20% off is listed in the report and printed by `shovek fit`. The seven corners take about 61 s on
+two cores (`make fit-benchmark`, 2026-12-23) and about 18 s on eight.
 
-Between fitted points the sizer interpolates ln IS0, n and VT0 linearly in ln L and ln W. It never
+Between fitted points the sizer interpolates ln IS0, n and VT0 linearly in 1/L and 1/W, as the kit's bins vary their own parameters. It never
 extrapolates past the fitted lengths and widths, and a device wider than 5 um is drawn as fingers.
+
+Devices sized for 5 nA at lengths and widths off the grid carry their current within 8.5% when simulated
+at the gate voltage that the sizer gives, the worst being the pfet at L = 0.7 um (`make probes`,
+benches/probes/sizer_accuracy.py, at tt_27, tt_m20, ss_m20, ff_m20 and ff_85). On the grid the error is
+the fit's own, within 5.9%.
 
 ## Results
 
@@ -41,22 +50,29 @@ width (data/fits/report.txt has every width):
 
 | Device | L (um) | tt_27 | tt_m20 | tt_85 | ss_m20 | ss_85 | ff_m20 | ff_85 |
 |---|---|---|---|---|---|---|---|---|
-| nfet | 0.15 | 3.3/130.7 | 2.7/170.6 | 3.6/107.8 | 2.2/122.8 | 3.4/88.1 | 3.2/297.3 | 3.8/161.4 |
+| nfet | 0.15 | 3.3/130.7 | 2.7/170.6 | 3.6/107.8 | 2.2/122.8 | 3.3/90.0 | 3.2/297.3 | 3.8/161.4 |
+| nfet | 0.25 | 1.2/40.8 | 1.0/51.0 | 2.0/42.9 | 1.1/48.9 | 1.8/40.1 | 0.8/53.8 | 2.1/46.4 |
 | nfet | 0.5 | 1.3/23.9 | 1.0/23.3 | 2.0/27.4 | 1.1/22.8 | 2.0/26.6 | 1.0/23.9 | 2.0/27.9 |
-| nfet | 1 | 0.9/16.3 | 2.0/23.7 | 1.2/17.9 | 2.0/23.9 | 1.3/18.1 | 1.9/23.6 | 1.3/18.3 |
+| nfet | 1 | 0.9/16.3 | 2.0/23.7 | 1.2/17.9 | 1.9/23.8 | 1.3/18.1 | 1.9/23.6 | 1.3/18.3 |
+| nfet | 2 | 1.4/7.7 | 2.8/13.4 | 0.8/6.7 | 2.8/13.5 | 0.8/6.5 | 2.8/13.3 | 0.7/7.0 |
 | nfet | 4 | 1.0/4.4 | 2.4/8.7 | 1.1/5.2 | 2.3/8.8 | 1.1/5.2 | 2.4/8.7 | 1.1/5.3 |
+| nfet | 8 | 1.0/4.0 | 2.3/8.3 | 1.1/4.8 | 2.3/8.4 | 1.1/4.8 | 2.3/8.3 | 1.1/4.8 |
 | nfet | 10 | 1.1/4.0 | 2.3/8.2 | 1.1/4.1 | 2.3/8.2 | 1.1/4.1 | 2.3/8.2 | 1.1/4.1 |
-| pfet | 0.35 | 2.0/270.8 | 2.3/317.6 | 1.4/225.4 | 2.5/301.9 | 1.5/213.8 | 2.3/335.9 | 1.4/237.4 |
-| pfet | 1 | 1.9/62.5 | 4.2/70.2 | 0.7/60.2 | 4.1/69.3 | 0.7/59.3 | 4.0/70.8 | 0.7/61.0 |
+| pfet | 0.35 | 2.0/270.8 | 2.5/317.6 | 1.4/225.4 | 2.5/302.8 | 1.5/213.8 | 2.4/335.0 | 1.4/237.4 |
+| pfet | 0.5 | 2.4/144.7 | 3.7/169.5 | 1.4/121.3 | 3.7/162.3 | 1.3/116.4 | 3.6/177.1 | 1.4/126.5 |
+| pfet | 1 | 1.9/62.5 | 4.0/70.0 | 0.7/60.2 | 4.1/69.3 | 0.7/59.3 | 4.0/70.8 | 0.7/61.0 |
+| pfet | 1.5 | 3.6/39.7 | 5.7/47.5 | 1.7/36.8 | 5.5/47.3 | 1.8/36.2 | 5.6/47.4 | 1.6/36.9 |
+| pfet | 2 | 3.5/34.2 | 5.8/38.8 | 1.6/31.8 | 5.8/38.5 | 1.5/31.1 | 5.7/39.3 | 1.5/32.1 |
 | pfet | 4 | 3.2/21.3 | 5.6/22.3 | 1.4/19.4 | 5.7/22.2 | 1.3/19.0 | 5.7/22.3 | 1.3/19.2 |
+| pfet | 8 | 2.9/13.8 | 5.6/12.6 | 1.2/12.4 | 5.7/12.4 | 1.2/11.9 | 5.6/12.8 | 1.3/12.0 |
 | pfet | 10 | 2.9/13.7 | 5.6/12.6 | 1.2/12.3 | 5.6/12.8 | 1.2/11.9 | 5.6/12.8 | 1.3/12.5 |
 | pfet | 20 | 2.9/13.5 | 5.5/12.9 | 1.2/12.1 | 5.6/12.7 | 1.2/11.7 | 5.5/13.1 | 1.3/12.3 |
 
-In saturation every device, length and width holds within 5.9% at every corner (the worst is the 1/4 pfet
-at tt_m20). At VDS = 0.05 V, 4743 points miss the 20% band, the worst at +347.7% (the 0.42/0.35 pfet at
+In saturation every device, length and width holds within 5.9% at every corner (the worst is the 0.7/4
+pfet at ff_m20). At VDS = 0.05 V, 14185 points miss the 20% band, the worst at +358.1% (the 3/0.35 pfet at
 ff_m20). Every one of them is in the small-VDS sweep of the nfet at L up to 1 um or the pfet at L up to
-4 um, except two points of the 0.42/10 pfet at ss_m20 (20.6%, near IC 1). The fit requirement is
-therefore not met, and the miss stands in signoff/pending with its count and worst error.
+4 um, except a few points near IC 1 of the 0.42 um pfet at L = 8 and 10 um (up to 21.9%). The fit
+requirement is therefore not met, and the miss stands in signoff/pending with its count and worst error.
 
 ## Why the small-VDS sweep misses
 
@@ -87,9 +103,9 @@ held within 20% by a compromise fit, but only by moving the saturated error by a
    settled. On the pfet at 0.35 um it never settled: each smaller IS moved the band further down the
    sweep, and n ran to its lower bound. No table was written.
 2. Both sweeps fitted together, with the band set twice as now (benches/probes/ekv_joint_fit.py, `make
-   probes`). 4938 points missed, the worst at 175.0% (the 2/0.35 pfet at ff_m20), and the saturated error
-   rose to 78.6% (the 2/0.35 pfet) and 61.6% (the 2/0.15 nfet), where the sizer works.
-3. The saturated sweep alone fitted, both judged (the fitter as it stands). 4743 points missed, all at
+   probes`). 12403 points missed, the worst at 181.7% (the 3/0.35 pfet at ff_m20), and the saturated
+   error rose to 80.9% (the 3/0.35 pfet) and 68.6% (the 3/0.15 nfet), where the sizer works.
+3. The saturated sweep alone fitted, both judged (the fitter as it stands). 14185 points missed, all at
    small VDS, and the saturated error is at most 5.9%.
 
 The third is kept because the sizer sizes saturated devices. Holding the small-VDS sweep as well needs a

@@ -1,4 +1,4 @@
-* sweep: small-signal gm and static supply current of sinh_gm and tanh_gm
+* sweep: small-signal gm, static supply current and the Iod sweep of sinh_gm and tanh_gm
 * Each cell has its own supply source, so its whole current is read there,
 * the pin current of its bias included.
 
@@ -33,16 +33,20 @@ let static_tanh_na = static_t * 1e9
 echo "static_sinh_na = $&static_sinh_na"
 echo "static_tanh_na = $&static_tanh_na"
 echo "static_ratio = $&static_ratio"
-dc vid -1m 1m 1m
+dc vid -150m 150m 1m
 let iod_s = (i(vsop) - i(vson)) / 2
 let iod_t = (i(vtop) - i(vton)) / 2
-let gm_s = (iod_s[2] - iod_s[0]) / 2m
-let gm_t = (iod_t[2] - iod_t[0]) / 2m
+let gm_s = (iod_s[151] - iod_s[149]) / 2m
+let gm_t = (iod_t[151] - iod_t[149]) / 2m
 let gm_ratio = gm_s / gm_t
 let gm_sinh_ns = gm_s * 1e9
 let gm_tanh_ns = gm_t * 1e9
 echo "gm_sinh_ns = $&gm_sinh_ns"
 echo "gm_tanh_ns = $&gm_tanh_ns"
 echo "gm_ratio = $&gm_ratio"
+* the whole sweep, for the large-signal comparison
+set wr_singlescale
+set wr_vecnames
+wrdata iod.txt iod_s iod_t
 .endc
 .end

@@ -10,6 +10,7 @@ COMMANDS = {
     "layout": ("shovek.layout.__main__", "draw cells from their netlists"),
     "optable": ("shovek.optable", "write operating-point tables"),
     "probe": ("shovek.probe", "run a probe deck at the corners"),
+    "proof": ("shovek.proof", "the transconductor proof: bias condition and large-signal predictions"),
 }
 
 

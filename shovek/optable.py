@@ -25,6 +25,8 @@ voutn outn 0 {vdd/2}
 """
 PORT_NODES = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "inp": "vcm", "inn": "vcm",
               "outp": "outp", "outn": "outn", "vcm": "vcm"}
+# ports that the harness drives from a source, so no table judges them as nodes of the cell
+HELD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn")
 
 
 def parse(path):

@@ -36,9 +36,6 @@ SIGNAL_THRESHOLD = 0.1e-3
 SAMPLES_PER_SPAN = 8
 BISECTIONS = 80
 
-# ports the harness holds with a source
-HELD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn")
-
 
 class SizingError(ValueError):
     pass
@@ -298,7 +295,7 @@ def cell_nodes(ports, devices):
     """The nodes of a cell that the tables judge: neither held by the harness nor inside a chain."""
     inner = {device.source for group in optable.chains(devices, ports) for device in group[:-1]}
     nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
-    return sorted(nodes - inner - {port.lower() for port in ports if port.lower() in HELD_PORTS})
+    return sorted(nodes - inner - {port.lower() for port in ports if port.lower() in optable.HELD_PORTS})
 
 
 def classify(nodes, quiet, moved, threshold=SIGNAL_THRESHOLD):

@@ -5,7 +5,7 @@ CELLS := sinh_gm tanh_gm
 CONFIGS := gm vga
 PROBES := $(wildcard benches/probes/*.sp)
 
-.PHONY: venv fit fit-benchmark netlists layout optable probes signoff test clean
+.PHONY: venv fit fit-benchmark proof-plot netlists layout optable probes signoff test clean
 
 # The environment is rebuilt whenever the dependency list changes.
 $(VENV): pyproject.toml
@@ -31,13 +31,16 @@ fit-benchmark: $(VENV)
 
 netlists: $(CELLS:%=cells/%.spice)
 
-cells/%.spice: templates/%.spice.j2 templates/devices.j2 shovek/cells.py shovek/render.py | $(VENV)
+cells/%.spice: templates/%.spice.j2 templates/devices.j2 shovek/cells.py shovek/render.py shovek/size.py data/fits/tt_27.txt | $(VENV)
 	$(PYTHON) -m shovek.render $*
 
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice $(wildcard shovek/layout/*.py) | $(VENV)
 	$(PYTHON) -m shovek.layout $*
+
+proof-plot: netlists
+	$(PYTHON) -m shovek.proof plot --out doc/transconductor_proof.png
 
 optable: netlists
 	$(PYTHON) -m shovek.optable $(CELLS)

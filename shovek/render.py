@@ -5,14 +5,15 @@ from pathlib import Path
 
 import jinja2
 
-from shovek.cells import CELLS
-
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 CELL_DIR = ROOT / "cells"
 
 
 def render(cell, sizes=None, templates=TEMPLATES):
+    # the sizes come from the sizer, which imports this module through the operating-point tables
+    from shovek.cells import CELLS
+
     if sizes is None:
         if cell not in CELLS:
             raise KeyError(f"no sizes for cell '{cell}'")
@@ -39,6 +40,8 @@ def write(cell, out_dir=CELL_DIR):
 
 def main(argv=None):
     import argparse
+
+    from shovek.cells import CELLS
 
     parser = argparse.ArgumentParser(description="render cell netlists")
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))

@@ -9,6 +9,7 @@ the two output branch currents, positive when outp carries more.
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -166,6 +167,62 @@ def bias_condition(corners, folder=ekv.FIT_DIR):
     return rows
 
 
+def simulate_sweep(corner, workdir):
+    """The sweep bench on the schematic netlists at one corner: Vid and Iod of both cells."""
+    from shovek import spice
+
+    root = Path(__file__).resolve().parent.parent
+    body = (root / "benches" / "sweep.sp").read_text().split("\n", 1)[1]
+    cells = [root / "cells" / "sinh_gm.spice", root / "cells" / "tanh_gm.spice"]
+    spice.run(spice.compose(f"sweep at {corner}", body, corner, includes=cells), keep=workdir)
+    return read_sweep(Path(workdir) / "iod.txt")
+
+
+def plot(corners, out, workers=None, folder=ekv.FIT_DIR):
+    """One panel a corner: the simulated Iod of both cells with the predictions over their ranges."""
+    import concurrent.futures
+    import os
+    import tempfile
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    sinh_pair, ib2, tanh_pair, ib1 = cell_pairs()
+    with tempfile.TemporaryDirectory(prefix="shovek_proof_") as scratch:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers or min(len(corners), os.cpu_count() or 1)) as pool:
+            futures = {corner: pool.submit(simulate_sweep, corner, Path(scratch) / corner) for corner in corners}
+            sweeps = {corner: future.result() for corner, future in futures.items()}
+
+    columns = 4
+    rows = (len(corners) + columns - 1) // columns
+    figure, axes = pyplot.subplots(rows, columns, figsize=(4 * columns, 3.2 * rows), squeeze=False)
+    for axis, corner in zip(axes.flat, corners):
+        vid, sinh_simulated, tanh_simulated = sweeps[corner]
+        table = ekv.load(corner, folder)
+        sinh_limit, tanh_limit = sinh_range(ib2, table, sinh_pair), tanh_range(ib1, table, tanh_pair)
+        sinh_inside, tanh_inside = np.abs(vid) <= sinh_limit, np.abs(vid) <= tanh_limit
+        axis.plot(1e3 * vid, 1e9 * sinh_simulated, color="tab:blue", label="sinh_gm, simulated")
+        axis.plot(1e3 * vid[sinh_inside], 1e9 * sinh_iod(vid[sinh_inside], ib2, table, sinh_pair),
+                  color="tab:blue", linestyle="--", label="sinh_gm, predicted")
+        axis.plot(1e3 * vid, 1e9 * tanh_simulated, color="tab:red", label="tanh_gm, simulated")
+        axis.plot(1e3 * vid[tanh_inside], 1e9 * tanh_iod(vid[tanh_inside], ib1, table, tanh_pair),
+                  color="tab:red", linestyle="--", label="tanh_gm, predicted")
+        axis.set_title(corner)
+        axis.set_xlabel("Vid (mV)")
+        axis.set_ylabel("Iod (nA)")
+        axis.grid(True, alpha=0.3)
+    for axis in list(axes.flat)[len(corners):]:
+        axis.axis("off")
+    axes.flat[0].legend(fontsize=7)
+    figure.suptitle("Iod of the proof cells (schematic) against the fitted-model predictions")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90, metadata={"Software": None})
+    pyplot.close(figure)
+    return sweeps
+
+
 def main(argv=None):
     import argparse
     import os
@@ -180,7 +237,18 @@ def main(argv=None):
     compare_parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="default: $SIGNOFF_CORNER")
     bias_parser = commands.add_parser("bias", help="print the recomputed bias condition at every corner")
     bias_parser.add_argument("--corner", action="append", help="a corner (default: every corner of the specification)")
+    plot_parser = commands.add_parser("plot", help="simulate the sweep bench at every corner and plot it with the predictions")
+    plot_parser.add_argument("--out", default="doc/transconductor_proof.png")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "plot":
+        try:
+            plot(spice.corner_names(), arguments.out)
+        except (ValueError, ekv.ModelError, spice.SpiceError) as error:
+            print(f"shovek proof: {error}", file=sys.stderr)
+            return 1
+        print(arguments.out)
+        return 0
 
     if arguments.command == "bias":
         try:

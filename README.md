@@ -14,7 +14,7 @@ On a fresh machine, two commands from the repository's root do everything:
 
 The first builds every netlist and layout and runs the sign-off of both configurations, and the second runs
 the tests. Each makes the virtual environment in .venv on first use, with the Python packages that shovek
-imports (numpy, scipy, spicelib, gdstk, jinja2, pytest) from PyPI, and makes it again whenever
+imports (numpy, scipy, spicelib, gdstk, jinja2, matplotlib, pytest) from PyPI, and makes it again whenever
 pyproject.toml changes. The machine image brings the rest: make, git and patch, Python 3.11, ngspice 45,
 Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-off command below.
 

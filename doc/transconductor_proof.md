@@ -22,45 +22,54 @@ From `signoff run signoff/gm.toml` on 2026-12-23, on the netlists extracted from
 
 | Corner | gm_ratio | static_ratio | sinh error (%) | tanh error (%) |
 |---|---|---|---|---|
-| tt_27 | 1.004 | 0.754 | 1.35 | 2.46 |
-| tt_m20 | 0.993 | 0.750 | 2.74 | 1.75 |
-| tt_85 | 1.015 | 0.761 | 1.63 | 2.71 |
-| ss_m20 | 0.976 | 0.741 | 6.12 | 3.82 |
-| ss_85 | 0.996 | 0.747 | 5.14 | 2.69 |
-| ff_m20 | 1.013 | 0.762 | 5.48 | 2.72 |
-| ff_85 | 1.037 | 0.781 | 1.98 | 2.05 |
+| tt_27 | 1.010 | 0.757 | 0.93 | 1.99 |
+| tt_m20 | 1.002 | 0.754 | 3.63 | 3.71 |
+| tt_85 | 1.018 | 0.763 | 2.00 | 2.38 |
+| ss_m20 | 0.990 | 0.749 | 6.81 | 5.82 |
+| ss_85 | 1.007 | 0.754 | 1.28 | 2.01 |
+| ff_m20 | 1.017 | 0.762 | 5.79 | 2.67 |
+| ff_85 | 1.028 | 0.780 | 1.97 | 2.32 |
 
-Every row of the proof's specification is met at every corner, and the run ended in SIGNOFF PASS.
+Every row of the proof's specification is met at every corner, and the run ended in SIGNOFF PASS. The
+tightest are sinh_prediction at ss_m20 (6.8% against 10%) and static_ratio at ff_85 (0.780 against 0.8).
+
+![Iod against the predictions](transconductor_proof.png)
+
+The plot is made by `shovek proof plot` (`make proof-plot`), which runs the sweep bench on the schematic
+netlists at every corner. The dashed predictions end where each cell's output device reaches IC = 1.
 
 ## Bias condition
 
 For equal small-signal gm, IB1/IB2 = 8 g(IC_AB)/g(IC_A), where g(IC) = (1 - exp(-sqrt(IC)))/sqrt(IC) is
-gm/ID times n UT of a saturated device and each IC is that of the cell's output devices at rest. The cells
-run their output devices at one density (one 2/8 unit per IB2 in both), so the ratio is 8 at every corner
-whatever the IC, and the drawn tail of sixteen bias copies (IB1 = 32 pin currents, 8 IB2) needs no
-rounding. `shovek proof bias` prints, for the cells as drawn:
+gm/ID times n UT of a saturated device and each IC is that of the cell's output devices at rest. Both
+cells are sized at one density (one 2.78/8 unit per IB2, IC 0.1 at tt_27), so the recomputed ratio is 8 at
+every corner and the drawn tail of sixteen bias copies (IB1 = 32 pin currents, 8 IB2) needs no rounding.
+`shovek proof bias` prints:
 
 | Corner | IC of the output devices | IB1/IB2 for equal gm | static ratio |
 |---|---|---|---|
-| tt_27 | 0.141 | 8.000 | 0.743 |
-| tt_m20 | 0.220 | 8.000 | 0.743 |
-| tt_85 | 0.124 | 8.000 | 0.743 |
-| ss_m20 | 0.204 | 8.000 | 0.743 |
-| ss_85 | 0.114 | 8.000 | 0.743 |
-| ff_m20 | 0.241 | 8.000 | 0.743 |
-| ff_85 | 0.138 | 8.000 | 0.743 |
+| tt_27 | 0.100 | 8.000 | 0.743 |
+| tt_m20 | 0.157 | 8.000 | 0.743 |
+| tt_85 | 0.088 | 8.000 | 0.743 |
+| ss_m20 | 0.142 | 8.000 | 0.743 |
+| ss_85 | 0.081 | 8.000 | 0.743 |
+| ff_m20 | 0.174 | 8.000 | 0.743 |
+| ff_85 | 0.098 | 8.000 | 0.743 |
 
 The static ratio counts 6 IB2 and IB1 with each cell's own bias branches (the pin current and one replica
 branch in the class-AB cell, the pin current and a replica branch of twice the pin current in the class-A
-cell).
+cell). The simulated ratio sits 0.006 to 0.037 above it.
 
-## Open
+## Sizing attempts
 
-The cells are still the hand-sized ones. One resize by the sizer, with the pair units at IC 0.1 at tt_27
-(2.78/8) and the nfet mirror units at IC 0.01 (1.56/8), kept gm_ratio and static_ratio inside their rows
-on the schematic but put the class-AB prediction 12.5% off at ss_85 (`signoff sim signoff/gm.toml predict
---schematic`, 2026-12-23). The deeper density moves the point where the output device reaches IC = 1 out past 130 mV, and the error
-there grows towards the end of the sweep (150 mV). The likely cause is the 0.42/10 feedback pfet, which must
-carry the reference and output currents of its half, but that has not been shown by a run of the loop node
-yet. The plots of the comparison per corner are not made
-yet.
+| Attempt | Sizes | Worst sinh error | Run |
+|---|---|---|---|
+| 1 | hand sizes: 2/8 units (IC 0.14 at tt_27), 0.5/8 replica, 2/8 nfet units, 0.42/10 feedback | 6.1% (ss_m20) | `signoff run signoff/gm.toml`, 2026-12-23, at commit 071b9e2 |
+| 2 | sizer: 2.78/8 units (IC 0.1), 0.76/8 replica, 1.56/8 nfet units (IC 0.01), 0.42/10 feedback | 12.5% (ss_85, at 150 mV) | `signoff sim signoff/gm.toml predict --schematic`, 2026-12-23 |
+| 3 | as 2 with a 1/10 feedback pfet | 6.8% (ff_m20) | the same, schematic |
+| 4 | as 2 with a 0.7/10 feedback pfet (drawn) | 6.8% (ss_m20) | `signoff run signoff/gm.toml`, extracted |
+
+The deeper density of attempt 2 moves the point where the output device reaches IC = 1 out to about 20 IB2,
+which the 0.42/10 feedback pfet could not carry, so the error grew towards the end of the sweep. The 1/10
+device held the prediction but left the reference devices only 0.6 UT above 4 UT of VSD at ff_85 (its
+lower VSG sets the reference's drain), so the drawn cell takes 0.7/10, which keeps 1.2 UT.

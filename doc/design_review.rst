@@ -89,9 +89,10 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        The class-A overhead is 3.75 nA (about IB1/11, above the IB1/14 guide) and the class-AB overhead
        2.5 nA, which puts the predicted ratio at 0.743. The class-A tail mirrors the bias stack, so no
        turnaround branch is needed.
-     - The static_ratio row of signoff/gm.toml at every corner (0.741 to 0.781 on the extracted netlists), and the
-       sweep bench against a hand calculation of the static currents at tt_27 (tests/test_sweep.py). The
-       test of the tool's predicted ratio against the measured one comes with the fitted model.
+     - The static_ratio row of signoff/gm.toml at every corner (0.749 to 0.780 on the extracted netlists of
+       the cells as resized by the sizer), the sweep bench against a hand calculation of the static currents
+       at tt_27, and the ratio that `shovek proof bias` predicts from the fitted model (0.743) against the
+       sweep's at tt_27 within 3% (tests/test_sweep.py, test_predicted_static_ratio_against_the_sweep).
    * - DR11
      - The steps bench was never run because no row used it.
      - medium

@@ -43,3 +43,11 @@ def test_static_current_against_hand_calculation(sweep):
 def test_ratios_are_the_quotients(sweep):
     assert sweep["gm_ratio"] == pytest.approx(sweep["gm_sinh_ns"] / sweep["gm_tanh_ns"], rel=1e-3)
     assert sweep["static_ratio"] == pytest.approx(sweep["static_sinh_na"] / sweep["static_tanh_na"], rel=1e-3)
+
+
+def test_predicted_static_ratio_against_the_sweep(sweep):
+    from shovek import proof
+
+    predicted = proof.bias_condition(["tt_27"])[0]
+    assert predicted["ratio"] == pytest.approx(8.0, rel=1e-6)
+    assert predicted["drawn_static_ratio"] == pytest.approx(sweep["static_ratio"], rel=0.03)

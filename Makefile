@@ -6,7 +6,7 @@ LAYOUT_CELLS := sinh_gm tanh_gm
 CONFIGS := gm vga
 PROBES := $(wildcard benches/probes/*.sp)
 
-.PHONY: venv fit fit-benchmark proof-plot netlists layout optable vga-tables translinear startup-study probes signoff test clean
+.PHONY: venv fit fit-benchmark proof-plot netlists layout optable vga-tables translinear startup-study probes mc signoff test clean
 
 # The environment is rebuilt whenever the dependency list changes.
 $(VENV): pyproject.toml
@@ -61,6 +61,14 @@ startup-study: cells/vga.spice
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --workers $(WORKERS) | tee build/study/$(ARRANGEMENT).md
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --small-signal --workers $(WORKERS) | tee -a build/study/$(ARRANGEMENT).md
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --plot doc/vga_startup_study.png
+
+# Mismatch runs of the unity and range benches with RUNS fixed-seed samples at every corner, then their
+# table (build/mc.md) and histograms
+RUNS := 40
+mc: cells/vga.spice
+	signoff sim signoff/vga.toml unity --schematic --samples $(RUNS) -j $(WORKERS)
+	signoff sim signoff/vga.toml range --schematic --samples $(RUNS) -j $(WORKERS)
+	$(PYTHON) -m shovek.mismatch --plot doc/vga_mismatch.png > build/mc.md && cat build/mc.md
 
 probes: $(VENV)
 	$(PYTHON) -m shovek.probe $(PROBES)

@@ -54,6 +54,8 @@ class Loop:
     pin: int
     driver: str
     path: str
+    # instances whose same pin sits on the driver too, such as the x cell's code-0 supply pfets
+    others: tuple = ()
 
     @property
     def label(self):
@@ -64,8 +66,15 @@ class Loop:
 
 
 LOCAL_CELLS = {"vga_x": "xdut.xx", "vga_y": "xdut.xy", "vga_y1": "xdut.xo1", "vga_y2": "xdut.xo2"}
+
+
+def boost_supplies(subckt, half, sizes=None):
+    sizes = sizes or CELLS[CELL]
+    return tuple(f"XMS{half}_{i}" for i in range(sizes[subckt[4:]].get("boost_supply", 0)))
+
+
 LOOPS = [Loop("px", CELL, "XX", 2, "in", "xdut"), Loop("py", CELL, "XY", 2, "ny", "xdut")] + [
-    Loop(f"l{subckt[4:]}{half}", subckt, f"XMS{half}", 1, f"d{half}", path)
+    Loop(f"l{subckt[4:]}{half}", subckt, f"XMS{half}", 1, f"d{half}", path, boost_supplies(subckt, half))
     for subckt, path in LOCAL_CELLS.items() for half in "ab"]
 LOCAL_LOOPS = [loop for loop in LOOPS if loop.name.startswith("l")]
 
@@ -97,7 +106,8 @@ def code_lines(code, vdd):
 def probed_netlist(netlist, loops=LOOPS):
     """The netlist with every loop broken at its pin and a probe across each break, all at zero injection."""
     for loop in loops:
-        netlist = break_pin(netlist, loop.subckt, loop.instance, loop.pin, f"{loop.name}_load")
+        for instance in (loop.instance, *loop.others):
+            netlist = break_pin(netlist, loop.subckt, instance, loop.pin, f"{loop.name}_load")
         netlist = insert_in_subckt(netlist, loop.subckt, probe_lines(loop.driver, f"{loop.name}_load", loop.name))
     return netlist
 

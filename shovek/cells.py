@@ -97,10 +97,11 @@ def vga_sizes():
     shift = {"w": 0.42, "l": 2}
     shift_bias = {"w": 0.42, "l": 20}
 
-    def cell(unit, reference, output, compensation_ff, split=0, shifted=False, supply=supply):
+    def cell(unit, reference, output, compensation_ff, split=0, shifted=False, supply=supply, boost_supply=0):
         side = round((compensation_ff / 1e3 / size_oxide()) ** 0.5, 2)
         return {"unit": unit, "reference": reference, "output": output, "split": split,
-                "supply": supply, "shift": shift if shifted else None, "shift_bias": shift_bias,
+                "supply": supply, "boost_supply": boost_supply, "shift": shift if shifted else None,
+                "shift_bias": shift_bias,
                 "cap": {"w": max(side, 0.42), "l": max(side, 0.42)}}
 
     return {
@@ -127,8 +128,11 @@ def vga_sizes():
         "y1_stack_units": 4,
         "y1_sink_units": 2,
         "y2_line_units": 2,
-        # compensation at 50 fF per nA of the reference current at the unity code
-        "x": cell(quad, 2, 4, 50 * VGA_IB2_NA),
+        # compensation at 50 fF per nA of the reference current at the unity code. At code 0, where IB2
+        # is four times larger, three more supply pfets are switched in beside each one, so that the
+        # references' drains (the IB2 sinks' headroom) sit where they do at the other codes; with one
+        # supply pfet the sinks fell into triode at ss_m20 and the code-0 THD read 5.9%
+        "x": cell(quad, 2, 4, 50 * VGA_IB2_NA, boost_supply=3),
         # the y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line
         "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20}),
         # the Y1 supply carries 2.5 Y1, 35 nA at code 15, and a square device keeps its drain (the

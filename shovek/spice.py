@@ -1,5 +1,6 @@
 """Batch ngspice runs and their printed figures."""
 
+import math
 import os
 import re
 import shutil
@@ -112,9 +113,13 @@ def figures(output, expected=()):
         if not match:
             continue
         try:
-            values[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError as error:
             raise SpiceError(f"garbled figure line: {line.strip()}") from error
+        # float() reads nan and inf, which a deck prints after a log of zero or a division by zero
+        if not math.isfinite(value):
+            raise SpiceError(f"garbled figure line: {line.strip()}")
+        values[match.group(1)] = value
 
     missing = [name for name in expected if name not in values]
     if missing:

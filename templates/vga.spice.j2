@@ -8,6 +8,7 @@
 {% endif %}
 {#- One translinear cell: two exponential pairs, each reference held at its sink current by a local loop
     whose supply pfet is driven from the reference's drain, directly or through a pfet level shift.
+    A cell with boost supplies switches that many more supply pfets in beside each one at code 0.
     Half A has its reference on gp and its output on gn, half B the reverse, so oa rises and ob falls
     with gp - gn. The study's ideal sleep switches, when asked for, isolate each pair's source and
     drains. -#}
@@ -20,7 +21,7 @@
 
 {% macro cell(name, c) -%}
 {% set sw = s.study_switches | default(false) -%}
-.subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb
+.subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb{% if c.boost_supply %} z0b{% endif %}
 {% for half, ref_gate, out_gate, out in [('a', 'gp', 'gn', 'oa'), ('b', 'gn', 'gp', 'ob')] -%}
 * half {{ half }}
 {% set drains = [('r' ~ half, 'd' ~ half), ('o' ~ half, out)] + ([('c' ~ half, 'oc')] if c.split and half == 'b' else []) -%}
@@ -42,6 +43,12 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 {{ d.pfet('MB' ~ half, 'g' ~ half, 'pb', 'vdd', c.shift_bias.w, c.shift_bias.l) }}
 {% else -%}
 {{ d.pfet('MS' ~ half, 's' ~ half, 'd' ~ half, top, c.supply.w, c.supply.l) }}
+{% endif -%}
+{% if c.boost_supply -%}
+{{ d.pfet('MZ' ~ half, 'z' ~ half, 'z0b', top, s.switch.w, s.switch.l) }}
+{% for i in range(c.boost_supply) -%}
+{{ d.pfet('MS' ~ half ~ '_' ~ i, 's' ~ half, 'd' ~ half, 'z' ~ half, c.supply.w, c.supply.l) }}
+{% endfor -%}
 {% endif -%}
 {{ d.pfet('MC' ~ half, 'vdd', 'd' ~ half, 'vdd', c.cap.w, c.cap.l) }}
 {% endfor -%}
@@ -137,7 +144,7 @@ XD vdd vss g0 g1 g2 g3 g0b g1b g2b g3b z0 z0b vga_decode
 {{ d.chain('p', 'MQS', 'qs', gxg, 'vdd', [[s.generator.stack.w, s.generator.stack.l]] * s.generator.stack.count) }}
 
 * x converter: in on Gx+, oa folded back onto in
-XX vdd vss {{ gin }} gxm xda xdb xf {{ gin }} pb vga_x
+XX vdd vss {{ gin }} gxm xda xdb xf {{ gin }} pb{% if s.x.boost_supply %} z0b{% endif %} vga_x
 {{ units('MF', 'xf', 'xf', s.fold_units, s.nunit) }}
 {{ units('MFC', gin, 'xf', s.fold_units, s.nunit) }}
 

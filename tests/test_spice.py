@@ -18,6 +18,12 @@ def test_garbled_figure_fails():
         spice.figures("gm_ratio = 1.0e-0x3\n", ["gm_ratio"])
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "NaN", "-Infinity"])
+def test_non_finite_figure_fails(value):
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.figures(f"gm_ratio = 1.0\nstatic_ratio = {value}\n", ["gm_ratio"])
+
+
 def test_truncated_output_fails():
     with pytest.raises(spice.SpiceError):
         spice.figures("", ["gm_ratio"])

@@ -17,7 +17,7 @@ from pathlib import Path
 from shovek import ekv, spice
 from shovek.cells import CELLS
 from shovek.layout.layers import MODELS
-from shovek.layout.spice_reader import NetlistError, _device, logical_lines
+from shovek.layout.spice_reader import Device, NetlistError, _device, logical_lines
 from shovek.optable import chains
 from shovek.render import CELL_DIR
 from shovek.size import (SizingError, chain_params, gate_area, load_table, node_capacitance, oxide_capacitance,
@@ -172,30 +172,42 @@ def model_keys(sizes):
 
 # Netlist
 
-def subcircuits(path):
-    """Ports and (line number, words) of the body of every .subckt in a file."""
+@dataclasses.dataclass
+class Transistor(Device):
+    """A transistor of the flattened netlist, with the m and mult copies that its w and nf already count."""
+    copies: int = 1
+
+
+def subcircuits(path, text=None):
+    """Ports and (line number, words) of the body of every .subckt in a file, or in text that path only names."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
+    if text is None:
+        if not path.is_file():
+            raise NetlistError(f"{path}: no such netlist")
+        text = path.read_text()
     found, current = {}, None
-    for number, text in logical_lines(path.read_text()):
-        words = text.split()
+    for number, line in logical_lines(text):
+        words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             if current is not None or len(words) < 3:
                 raise NetlistError(f"{path}:{number}: a .subckt needs a name and ports, outside any other")
             current = words[1].lower()
             found[current] = ([word.lower() for word in words[2:]], [])
+        elif current is None:
+            raise NetlistError(f"{path}:{number}: '{line[:60]}' lies outside any .subckt")
         elif head == ".ends":
             current = None
-        elif current is not None:
+        else:
             found[current][1].append((number, words))
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current} has no .ends")
     return found
 
 
-def flatten(path=NETLIST, top="vga"):
+def flatten(path=NETLIST, top="vga", text=None):
     """Ports and transistors of the top cell, with its instances' devices and inner nodes named from the top."""
-    cells = subcircuits(path)
+    cells = subcircuits(path, text)
     if top not in cells:
         raise NetlistError(f"{path}: no .subckt {top}")
     devices = expand(path, cells, top, "", "", {})
@@ -220,8 +232,13 @@ def expand(path, cells, cell, prefix, node_prefix, wiring):
                               dict(zip(ports, nets)))
             continue
         device = _device(words, where, number)
-        devices.append(dataclasses.replace(device, name=prefix + device.name, drain=net(device.drain),
-                                           gate=net(device.gate), source=net(device.source), bulk=net(device.bulk)))
+
+        # _device has checked that m and mult are whole numbers
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        copies = math.prod(int(float(values.get(key, "1"))) for key in ("m", "mult"))
+        devices.append(Transistor(**dataclasses.asdict(device) | {
+            "name": prefix + device.name, "drain": net(device.drain), "gate": net(device.gate),
+            "source": net(device.source), "bulk": net(device.bulk)}, copies=copies))
     return devices
 
 

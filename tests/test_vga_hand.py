@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 import decks
-from shovek import spice
-from shovek.layout.spice_reader import logical_lines
+from shovek import spice, variance
+from shovek.layout.layers import MODELS
 
 NETLIST = decks.ROOT / "cells" / "vga.spice"
 CORNER = "tt_27"
@@ -17,7 +17,6 @@ TOP = "vga"
 INSTANCE = "x1"
 X_CONVERTER = "xx"
 FOLD = f"{INSTANCE}.xf"
-KIT_PREFIX = "sky130_fd_pr__"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 IB2 = 4e-9
@@ -110,57 +109,29 @@ def within(found, hand, tolerance):
 
 # the in node's devices
 
-def kit_devices(text, top=TOP, instance=INSTANCE):
+def kit_devices(path=NETLIST, top=TOP, instance=INSTANCE, text=None):
     """Every kit transistor under the top subcircuit, by its ngspice name, with its drain, gate, source and
-    bulk as nets of the top level (inner nets qualified by their path) and its parameters."""
-    subcircuits, current = {}, None
-    for _, line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            current = subcircuits[words[1].lower()] = ([port.lower() for port in words[2:]], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            current[1].append(words)
-    if top not in subcircuits:
-        raise ValueError(f"the netlist has no .subckt {top}")
+    bulk as nets of the top level (inner nets qualified by their path) and its m and mult copies."""
+    ports, devices = variance.flatten(path, top, text)
 
-    found = {}
+    def net(node):
+        return node if node in ports else f"{instance}.{node}"
 
-    def expand(name, path, nets):
-        for words in subcircuits[name][1]:
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            model, connections = nodes[-1], [nets.get(node, f"{path}.{node}") for node in nodes[:-1]]
-            inner = f"{path}.{words[0].lower()}"
-            if model.startswith(KIT_PREFIX):
-                if len(connections) != 4:
-                    raise ValueError(f"{inner}: a kit transistor needs four nets")
-                found[f"m.{inner}.m{model}"] = (*connections, parameters)
-            elif model in subcircuits:
-                ports = subcircuits[model][0]
-                if len(ports) != len(connections):
-                    raise ValueError(f"{inner}: {model} has {len(ports)} ports, given {len(connections)}")
-                expand(model, inner, dict(zip(ports, connections)))
-            else:
-                raise ValueError(f"{inner}: no subcircuit or kit model {model}")
-
-    ports = subcircuits[top][0]
-    expand(top, instance, dict(zip(ports, ports)))
-    return found
+    return {f"m.{instance}.{device.name.lower()}.m{MODELS[device.kind]}":
+            (*(net(node) for node in (device.drain, device.gate, device.source, device.bulk)), device.copies)
+            for device in devices}
 
 
 def on_node(devices, node="in"):
     """The devices whose gate is on node and those whose drain is; any other terminal there is refused,
     because the hand figure counts gate and drain charge only."""
     gates, drains = [], []
-    for name, (drain, gate, source, bulk, parameters) in devices.items():
+    for name, (drain, gate, source, bulk, copies) in devices.items():
         if node not in (drain, gate, source, bulk):
             continue
         if node in (source, bulk):
             raise ValueError(f"{name} has its source or bulk on {node}")
-        if {"m", "mult"} & set(parameters):
+        if copies != 1:
             raise ValueError(f"{name} on {node} is multiplied, and ngspice reports one copy")
         if gate == node:
             gates.append(name)
@@ -223,7 +194,7 @@ def fold_node(output, gates, drains):
 
 @pytest.fixture(scope="module")
 def runs():
-    devices = kit_devices(NETLIST.read_text())
+    devices = kit_devices()
     gates, drains = on_node(devices)
     fold_gates, fold_drains = on_node(devices, FOLD)
     names = sorted(set(gates) | set(drains) | set(fold_gates) | set(fold_drains))
@@ -399,7 +370,7 @@ def test_within_refuses_no_figure(pair):
 # the in node's devices and their reading
 
 def test_devices_on_in():
-    gates, drains = on_node(kit_devices(NETLIST.read_text()))
+    gates, drains = on_node(kit_devices())
     pfet, nfet = "msky130_fd_pr__pfet_01v8_lvt", "msky130_fd_pr__nfet_01v8_lvt"
 
     # x converter 4 + 8, Y1 cell 2 + 8 and Y2 cell 1 + 4 gates, the x converter's Ib drains and the fold copies
@@ -413,7 +384,7 @@ def test_devices_on_in():
 
 
 def test_devices_on_the_fold():
-    gates, drains = on_node(kit_devices(NETLIST.read_text()), FOLD)
+    gates, drains = on_node(kit_devices(), FOLD)
     pfet, nfet = "msky130_fd_pr__pfet_01v8_lvt", "msky130_fd_pr__nfet_01v8_lvt"
 
     # MF and MFC units of a short and a long device each; the x converter's oa drains and the diodes' tops
@@ -436,10 +407,11 @@ XP out in inner vdd pair
 XM2 inner in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 .ends vga
 """
+HIERARCHY_FILE = "hierarchy.spice"
 
 
 def test_devices_follow_the_hierarchy():
-    devices = kit_devices(HIERARCHY)
+    devices = kit_devices(HIERARCHY_FILE, text=HIERARCHY)
 
     assert devices["m.x1.xp.xm1.msky130_fd_pr__pfet_01v8_lvt"][:4] == ("out", "in", "x1.inner", "vdd")
     assert on_node(devices) == (["m.x1.xp.xm1.msky130_fd_pr__pfet_01v8_lvt",
@@ -455,7 +427,7 @@ def test_devices_follow_the_hierarchy():
 ])
 def test_devices_refuse_what_the_hand_figure_cannot_count(netlist):
     with pytest.raises(ValueError):
-        on_node(kit_devices(netlist))
+        on_node(kit_devices(HIERARCHY_FILE, text=netlist))
 
 
 def op_output(values):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from shovek import render
+from shovek import render, variance
+from shovek.layout.spice_reader import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "cells" / "vga.spice"
@@ -17,10 +18,6 @@ IREF_UNITS = 9
 IB2_UNITS = 9
 CODE0_FACTOR = 4
 SUM = "yr"
-
-
-class NetlistError(ValueError):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -48,21 +45,8 @@ def element(tokens, number):
 
 def subcircuits(text):
     """Each subcircuit: name to (ports, elements)."""
-    cells, current = {}, None
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            current = cells[tokens[1]] = (tokens[2:], [])
-        elif keyword == ".ends":
-            current = None
-        elif keyword.startswith(".") or current is None:
-            raise NetlistError(f"line {number}: unexpected '{line}'")
-        else:
-            current[1].append(element(tokens, number))
+    cells = {name: (ports, [element(words, number) for number, words in body])
+             for name, (ports, body) in variance.subcircuits(COMMITTED.name, text).items()}
     if "vga" not in cells:
         raise NetlistError("no subcircuit vga")
     return cells
@@ -430,7 +414,7 @@ def test_short_pfet_fails(rendered):
 def test_garbled_netlist_fails(rendered):
     with pytest.raises(NetlistError, match="no subcircuit vga"):
         subcircuits(rendered.replace(".subckt vga ", ".subckt vgax "))
-    with pytest.raises(NetlistError, match="unexpected"):
+    with pytest.raises(NetlistError, match="outside any .subckt"):
         subcircuits(rendered + "XA a b c\n")
     with pytest.raises(NetlistError, match="no subcircuit vga_y1"):
         check_sum(rendered.replace(".subckt vga_y1 ", ".subckt vga_y1x "))

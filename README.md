@@ -36,6 +36,12 @@ arrangement (cold and wake transients at codes 0, 4 and 15 at every corner, then
 and the cold-start plot). The study's sleep switches and pre-charge sources are ideal elements of the study
 benches only, and no signed-off netlist contains them.
 
+The specification's benches of the VGA (ac, thd, unity, range and noise, in benches/) run under the sign-off
+command, and `signoff sim signoff/vga.toml BENCH --schematic` runs one of them while designing. `make mc
+RUNS=N` runs the unity and range benches with N fixed-seed mismatch samples at every corner (40 by default,
+as in CI) and writes their table to build/mc.md and their histograms to doc/vga_mismatch.png. The design
+note of the block is doc/vga.md.
+
 ## Sign-off
 
 The project needs the installed command `signoff` (see `signoff help`). It runs DRC, LVS and extraction of

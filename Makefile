@@ -75,6 +75,8 @@ probes: $(VENV)
 	$(PYTHON) benches/probes/ekv_joint_fit.py
 	$(PYTHON) benches/probes/sizer_accuracy.py
 	$(PYTHON) benches/probes/vga_mismatch.py
+	$(PYTHON) benches/probes/unit_top_length.py
+	$(PYTHON) benches/probes/vga_headroom.py
 
 signoff: $(VENV) netlists layout
 	@status=0; for config in $(CONFIGS); do \

@@ -54,7 +54,7 @@ class Loop:
     pin: int
     driver: str
     path: str
-    # instances whose same pin sits on the driver too, such as the x cell's code-0 supply pfets
+    # instances whose same pin sits on the driver too, such as the switched supply pfets
     others: tuple = ()
 
     @property
@@ -68,13 +68,15 @@ class Loop:
 LOCAL_CELLS = {"vga_x": "xdut.xx", "vga_y": "xdut.xy", "vga_y1": "xdut.xo1", "vga_y2": "xdut.xo2"}
 
 
-def boost_supplies(subckt, half, sizes=None):
-    sizes = sizes or CELLS[CELL]
-    return tuple(f"XMS{half}_{i}" for i in range(sizes[subckt[4:]].get("boost_supply", 0)))
+def extra_supplies(subckt, half, sizes=None):
+    """The supply pfets switched in beside a half's own: at code 0 (the x cell) or with a gain bit (Y1)."""
+    cell = (sizes or CELLS[CELL])[subckt[4:]]
+    return (tuple(f"XMS{half}_{i}" for i in range(cell.get("boost_supply", 0)))
+            + tuple(f"XMS{half}g{entry['bit']}" for entry in cell.get("bit_supply", ())))
 
 
 LOOPS = [Loop("px", CELL, "XX", 2, "in", "xdut"), Loop("py", CELL, "XY", 2, "ny", "xdut")] + [
-    Loop(f"l{subckt[4:]}{half}", subckt, f"XMS{half}", 1, f"d{half}", path, boost_supplies(subckt, half))
+    Loop(f"l{subckt[4:]}{half}", subckt, f"XMS{half}", 1, f"d{half}", path, extra_supplies(subckt, half))
     for subckt, path in LOCAL_CELLS.items() for half in "ab"]
 LOCAL_LOOPS = [loop for loop in LOOPS if loop.name.startswith("l")]
 

@@ -37,11 +37,12 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Bandwidth at code 15, tt_m20: matched devices put 4.3 pF on the signal node.
      - high
      - Only Gx+ carries the signal, and the node capacitance comes from the matching sizes.
-     - In part: the sizer's node table (`shovek size cell CELL`) gives each signal node's gate capacitance
-       from the device sizes, its conductance and its pole at tt_m20 (tests/test_size.py,
-       test_node_capacitance_conductance_and_time_constant). The proof cells have no internal signal node
-       with both a gate and a conductance, so the table is exercised on the VGA only when its core exists.
-       The bandwidth row comes with the VGA core.
+     - The bandwidth row at every corner, held on the schematic by the ac bench (code 15), and the sizer's
+       node table (tests/test_size.py, test_node_capacitance_conductance_and_time_constant). The ac deck is
+       checked on an ideal stand-in with a pole just under 10 kHz (tests/test_vga_benches.py), and the
+       drawn cell's bandwidth at tt_27 against two hand figures (tests/test_vga_hand.py): the in node's
+       single pole and the two-pole loop with the fold mirror both read well under the bench, so both
+       stand as listed misses of the plan's single-pole model (see "VGA", Benches).
    * - DR4
      - Start-up at ss_m20: the release tail after the boost takes more than 100 us.
      - high
@@ -65,13 +66,15 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Unity gain at tt_m20 with a multiplier-divider quad of k near 200: no area meets the row.
      - high
      - The quads are gone; every translinear pair shares its source and the pairs run at one density.
-     - Not covered yet: the unity_gain_spread row with the VGA core, the equal-unit generator test with the
-       layout.
+     - The unity_gain_spread row, 40 fixed-seed samples at every corner from the unity bench, held on the
+       schematic. The row misses at the hot corners (see the pending list). No test yet holds the netlist's
+       quad devices to whole units; the equal-unit generator test comes with the layout.
    * - DR7
      - y loop at code 15 with the x loop's compensation: 22 degrees of phase margin.
      - medium
      - The y loop is sized for its own span of transconductance.
-     - Not covered yet: the loop bench with the VGA core.
+     - The loop bench's pm_y row at all 16 codes at every corner, held on the schematic and missing at
+       codes 0 and 2 to 9 (see the pending list).
    * - DR8
      - The planted mis-sized device in a Y2 quad moves the unity gain by 0.45 dB only, so nothing fails.
      - medium
@@ -81,7 +84,8 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Translinear loop whose pairs run at different densities computes a power law (+1.57 dB at code 4).
      - high
      - Equal densities at the unity code, and a loop bench at real densities at codes 0, 4 and 15.
-     - Not covered yet: the loop bench with the VGA core.
+     - The translinear bench (make translinear, tests/test_translinear.py) at codes 0, 4 and 15 at every
+       corner, whose hot corners are listed misses, and the unity_gain_spread row at every corner.
    * - DR10
      - static_ratio once the bias is mirrored inside the cells: a 1 to 8 turnaround branch put it at 0.623.
      - medium
@@ -102,7 +106,8 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - Gain range at four corners under 24 dB: Y1 Y2 was taken as IBY squared, not (2 IBY) squared.
      - high
      - One convention (branch differences taken whole) and every figure recomputed from it.
-     - Not covered yet: the gain_range row and the loop bench at codes 0, 4 and 15, with the VGA core.
+     - The gain_range row at every corner, held on the schematic by the ac bench, the project's
+       gain_range_mismatch row over mismatch, and the translinear bench's code-15 over code-0 hold.
    * - DR13
      - Start-up at code 0, ss_m20: a Y copy made outside the y loop settled in 124 us.
      - high
@@ -148,9 +153,9 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - high
      - IBY = h. The Y1 references' sinks return their current to a node where the DAC and a Y2 copy take
        it out, so the Y1 sum equals Y2 + Iy by Kirchhoff's law and the sinks' mismatch leaves the gain.
-     - In part: the variance table's code-0 column, the translinear bench's code-15 over code-0 hold at
-       tt_27, ss_m20 and ff_85, and the 40-sample mismatch probe at tt_m20. The project's range row over
-       mismatch at every corner comes with the specification's benches.
+     - The project's row gain_range_mismatch (the range bench, codes 0 and 15 in one sample, 40 fixed-seed
+       samples at every corner, judged at mean minus 3 sigma against 24 dB), held on the schematic, the
+       gain_range row, and the variance table's code-0 column.
    * - DR17
      - The in port during sleep, with the amplifier before the VGA still driving 2 IB2.
      - high
@@ -184,20 +189,26 @@ core, bias and start-up, the layout, the planted faults, or the release views.
    * - DR21
      - The 0.42/10 local-loop supply pfet and the code-15 bandwidth.
      - high
-     - The x cell keeps 0.42/10, the y converter and the Y2 cell take 0.42/20, and the Y1 cell takes a
-       10/10 device, which its sinks' headroom at ss_m20 needs.
-     - In part: the study's code-15 bandwidth at the three -20 C corners and the loop bench's pm_x row.
-       The bandwidth row comes with the specification's ac bench.
+     - The x cell keeps 0.42/10, with three more switched in at code 0, where IB2 is four times larger.
+       The y converter and the Y2 cell take 0.42/20. The Y1 cell's supply grows with the code (1.68/10,
+       and 0.84/10, 1.68/10 and 6.72/10 switched in by g1, g2 and g3), which keeps its sinks' headroom
+       at ss_m20 and code 15 and its references' headroom at the hot corners.
+     - The bandwidth row at every corner, held on the schematic by the ac bench, and the loop bench's pm_x
+       and pm_local rows.
    * - DR22
      - References out of saturation at ff_85, and a narrow Gx- window.
      - high
      - The pfet level shift was drawn and removed, because it starves the local loops' sinks of headroom.
        With it the code-0 gain read -8.7 dB at tt_27 against -19.1 dB, and at ss_m20 the range fell to
        0.8 dB (the study's level_shift arrangement). The Gx- generator tracks the corner with one stack
-       segment, and the Y2 cell runs at a higher density. The y converter's and Y1 cell's references
-       still come within a few tens of mV of triode at ff_85.
-     - The loop bench's thd_gx_shift row at ff_85 and the translinear bench at ff_85, both held on the
-       schematic and both missing (see the pending list and the tests' listed misses).
+       segment, the Y2 cell runs at a higher density, and the Y1 cell's supply grows with the code. The
+       Y1 cell's references still come within 63 mV of their drains at ff_85 and code 4, and the y
+       converter's within a few mV. A hot-corner study of level shifts on one cell, other supply sizes, a
+       lower yr, a wider Gx- generator and bit-switched supplies found none that brings ff_85 within the
+       unity row without breaking the cold corners or the code-0 THD ("VGA", Open items).
+     - The thd and unity_gain_spread rows at ff_85 (the thd and unity benches), the loop bench's
+       thd_gx_shift row at ff_85 and the translinear bench at ff_85, all held on the schematic and all
+       missing at ff_85 (see the pending list and the tests' listed misses).
    * - DR23
      - The sleep switch in series with a supply pfet cannot be an nfet.
      - medium

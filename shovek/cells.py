@@ -83,12 +83,15 @@ def vga_nfet_unit():
     density = size_for_ic("nfet", VGA_H_NA * 1e-9, 0.003, 8, VGA_MATCH_CORNER)
     area = area_for_pair_sigma("nfet", VGA_UNIT_SIGMA, density.gm_over_id)
     w = round(area / 8, 2)
-    return {"w": w, "l": 8, "l_top": 0.5}
+    # The short top device of the chain sets most of the unit's mismatch in the kit's models, far more than
+    # its share of the squares. With a 0.5 um top the unity gain's sigma was 0.357 dB at ss_m20 and with a
+    # 2 um top 0.229 dB (benches/probes/unit_top_length.py, 40 samples each), so the top is 2 um long.
+    return {"w": w, "l": 8, "l_top": 2}
 
 
 def vga_sizes():
     nunit = vga_nfet_unit()
-    small = {"w": round(nunit["w"] / 4, 2), "l": 8, "l_top": 0.5}
+    small = {"w": round(nunit["w"] / 4, 2), "l": 8, "l_top": nunit["l_top"]}
     # a quad unit is two fingers, so the fitted widths cover it
     quad = {"w": round(QUAD_UNIT_AREA / QUAD_L / 2, 3), "l": QUAD_L, "fingers": 2}
     quarter = {"w": round(QUAD_UNIT_AREA / QUAD_L / 4, 3), "l": QUAD_L, "fingers": 1}
@@ -97,10 +100,12 @@ def vga_sizes():
     shift = {"w": 0.42, "l": 2}
     shift_bias = {"w": 0.42, "l": 20}
 
-    def cell(unit, reference, output, compensation_ff, split=0, shifted=False, supply=supply, boost_supply=0):
+    def cell(unit, reference, output, compensation_ff, split=0, shifted=False, supply=supply, boost_supply=0,
+             bit_supply=()):
         side = round((compensation_ff / 1e3 / size_oxide()) ** 0.5, 2)
         return {"unit": unit, "reference": reference, "output": output, "split": split,
-                "supply": supply, "boost_supply": boost_supply, "shift": shift if shifted else None,
+                "supply": supply, "boost_supply": boost_supply, "bit_supply": list(bit_supply),
+                "shift": shift if shifted else None,
                 "shift_bias": shift_bias,
                 "cap": {"w": max(side, 0.42), "l": max(side, 0.42)}}
 
@@ -126,6 +131,8 @@ def vga_sizes():
         "push_pull_units": 4,
         "y1_line_units": 1,
         "y1_stack_units": 4,
+        # four more lower-diode units switched in with g3, which give the Y1 sinks headroom at codes 8 to 15
+        "y1_stack_bit": {"bit": 3, "units": 4},
         "y1_sink_units": 2,
         "y2_line_units": 2,
         # compensation at 50 fF per nA of the reference current at the unity code. At code 0, where IB2
@@ -135,9 +142,13 @@ def vga_sizes():
         "x": cell(quad, 2, 4, 50 * VGA_IB2_NA, boost_supply=3),
         # the y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line
         "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20}),
-        # the Y1 supply carries 2.5 Y1, 35 nA at code 15, and a square device keeps its drain (the
-        # reference's drain) above the headroom of the sinks below it at ss_m20
-        "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 10.0, "l": 10}),
+        # The Y1 supply carries 2.5 Y1, from 10 nA at code 4 to 35 nA at code 15. One square device kept the
+        # reference's drain above its sinks' headroom at ss_m20 and code 15, but left the reference 42 mV
+        # at ff_85 and code 4. So the supply grows with the code: 1.68/10, and 0.84/10, 1.68/10 and 6.72/10
+        # switched in with g1, g2 and g3. The switches stay 0.42/4, since a wider one leaks at ff_85.
+        "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 1.68, "l": 10},
+                   bit_supply=[{"bit": bit, "w": w, "l": 10, "switch": {"w": 0.42, "l": 4}}
+                               for bit, w in ((1, 0.84), (2, 1.68), (3, 6.72))]),
         # the Y2 cell runs at a higher density than the quads' units, which lifts its source node and
         # keeps its references out of triode at ff_85
         "y2": cell({"w": 0.42, "l": QUAD_L, "fingers": 1}, 1, 4, 50 * 0.3, supply={"w": 0.42, "l": 20}),

@@ -8,7 +8,8 @@
 {% endif %}
 {#- One translinear cell: two exponential pairs, each reference held at its sink current by a local loop
     whose supply pfet is driven from the reference's drain, directly or through a pfet level shift.
-    A cell with boost supplies switches that many more supply pfets in beside each one at code 0.
+    A cell with boost supplies switches that many more supply pfets in beside each one at code 0, and a
+    cell with bit supplies switches one more in with each of the gain bits named.
     Half A has its reference on gp and its output on gn, half B the reverse, so oa rises and ob falls
     with gp - gn. The study's ideal sleep switches, when asked for, isolate each pair's source and
     drains. -#}
@@ -21,7 +22,7 @@
 
 {% macro cell(name, c) -%}
 {% set sw = s.study_switches | default(false) -%}
-.subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb{% if c.boost_supply %} z0b{% endif %}
+.subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb{% if c.boost_supply %} z0b{% endif %}{% for b in c.bit_supply %} g{{ b.bit }}b{% endfor %}
 {% for half, ref_gate, out_gate, out in [('a', 'gp', 'gn', 'oa'), ('b', 'gn', 'gp', 'ob')] -%}
 * half {{ half }}
 {% set drains = [('r' ~ half, 'd' ~ half), ('o' ~ half, out)] + ([('c' ~ half, 'oc')] if c.split and half == 'b' else []) -%}
@@ -50,6 +51,10 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 {{ d.pfet('MS' ~ half ~ '_' ~ i, 's' ~ half, 'd' ~ half, 'z' ~ half, c.supply.w, c.supply.l) }}
 {% endfor -%}
 {% endif -%}
+{% for b in c.bit_supply -%}
+{{ d.pfet('MW' ~ half ~ b.bit, 'w' ~ half ~ b.bit, 'g' ~ b.bit ~ 'b', top, b.switch.w, b.switch.l) }}
+{{ d.pfet('MS' ~ half ~ 'g' ~ b.bit, 's' ~ half, 'd' ~ half, 'w' ~ half ~ b.bit, b.w, b.l) }}
+{% endfor -%}
 {{ d.pfet('MC' ~ half, 'vdd', 'd' ~ half, 'vdd', c.cap.w, c.cap.l) }}
 {% endfor -%}
 .ends vga_{{ name }}
@@ -161,6 +166,9 @@ XY vdd vss ny gxm yda ydb gy2 ny gy1 pb vga_y
 {{ d.chain('n', 'MY1_' ~ i, 'gy1', 'gy1', 'gy1m', [[s.nunit.w, s.nunit.l_top], [s.nunit.w, s.nunit.l]]) }}
 {% endfor -%}
 {{ units('MY1S', 'gy1m', 'gy1m', s.y1_stack_units, s.nunit) }}
+* more of the lower diode with the top bit, which lowers yr at codes 8 to 15
+{{ units('MY1SG', 'gy1g', 'gy1m', s.y1_stack_bit.units, s.nunit) }}
+{{ d.nfet('MSY1G', 'gy1m', 'g' ~ s.y1_stack_bit.bit, 'gy1g', s.switch.w, s.switch.l) }}
 
 * output cells, their references at half of Y1 and of Y2
 {% for half in ['a', 'b'] -%}
@@ -170,7 +178,7 @@ XY vdd vss ny gxm yda ydb gy2 ny gy1 pb vga_y
 {% endfor -%}
 {{ units('MY2A', 'y2da', 'gy2', s.y2_line_units // 2, s.small) }}
 {{ units('MY2B', 'y2db', 'gy2', s.y2_line_units // 2, s.small) }}
-XO1 vdd vss {{ gin }} gxm y1da y1db out pp pb vga_y1
+XO1 vdd vss {{ gin }} gxm y1da y1db out pp pb{% for b in s.y1.bit_supply %} g{{ b.bit }}b{% endfor %} vga_y1
 XO2 vdd vss {{ gin }} gxm y2da y2db pp out pb vga_y2
 
 * push-pull mirror

@@ -44,6 +44,14 @@ beside each one at code 0, through a pfet switch from vdd whose gate is the code
 the sleep switch in series with a supply pfet, this switch sits near vdd, where an nfet would pass only
 picoamps.
 
+The Y1 cell's supply pfet carries 2.5 Y1, which grows from about 10 nA at code 4 to 35 nA at code 15. One
+square device kept the Y1 sinks out of triode at ss_m20 and code 15 but left the references in triode at
+the hot corners, so the supply now grows with the code. A 1.68/10 device is always on, and 0.84/10, 1.68/10
+and 6.72/10 devices are switched in by g1, g2 and g3 through 0.42/4 pfet switches (a wider switch leaked
+enough at ff_85 to spoil the low codes). Four more units of the Y1 sum's lower diode are switched in by g3,
+which lowers yr and gives the Y1 sinks room at codes 8 to 15. The loop bench breaks every switched supply
+pfet's gate together with its half's own.
+
 Each local loop has a MOS capacitor from the reference's drain to vdd, 50 fF per nA of the reference's
 current at the unity code, one value at every code. The loop bench (benches/loop.py) measures the phase
 margin of the x loop, the y loop and the eight local loops at all 16 codes.
@@ -62,18 +70,19 @@ margin of the x loop, the y loop and the eight local loops at all 16 codes.
 
 | Part | Device | Drawn |
 |---|---|---|
-| DAC, IB2 and bias units | nfet | 5.1/0.5 over 5.1/8 (one chain per unit), h = 0.444 nA each |
-| Y2 copy line | nfet | 1.27/0.5 over 1.27/8 |
+| DAC, IB2 and bias units | nfet | 5.1/2 over 5.1/8 (one chain per unit), h = 0.444 nA each |
+| Y2 copy line | nfet | 1.27/2 over 1.27/8 |
 | x converter quad | pfet | references 2 units, outputs 4 units, each unit two 4.375/20 fingers (175 um2) |
 | Y1 cell quad | pfet | references 1 unit, outputs 4 units of the same 175 um2 |
 | y converter, Y2 cell | pfet | 0.42/20 units, references 2 and 1, outputs 4 |
-| supply pfets | pfet | x 0.42/10 (four at code 0), y converter and Y2 0.42/20, Y1 10/10 |
+| supply pfets | pfet | x 0.42/10 (four at code 0), y converter and Y2 0.42/20, Y1 1.68/10 with 0.84/10, 1.68/10 and 6.72/10 switched in by g1, g2 and g3 |
 | compensation | pfet MOS capacitor | x 4.95/4.95, Y1 3.59/3.59, y converter 1.65/1.65, Y2 1.36/1.36 |
 | Gx- generator | pfet | one quad unit over a 0.42/20 segment, fed by nine DAC units |
 | fold and push-pull mirrors | nfet | four units each side |
-| steering, code-0 switch, logic | nfet, pfet | 0.42/4 |
+| Y1 sum diode | nfet | four units, four more switched in by g3 |
+| steering, supply switches, logic | nfet, pfet | 0.42/4 |
 
-The gate area of the netlist is about 12,800 um2, under the area stretch row's 20,000 um2 before wiring.
+The gate area of the netlist is 14,422 um2 (benches/probes/vga_headroom.py), under the area stretch row's 20,000 um2 before wiring.
 
 ## Benches
 
@@ -95,4 +104,81 @@ The decks are checked on a stand-in cell of ideal elements with a set gain per c
 distortion (tests/test_vga_benches.py), and the bandwidth and THD figures once against hand calculations
 on the drawn cell at tt_27 (tests/test_vga_hand.py).
 
-FIGURES
+## Figures on the schematic
+
+The table comes from `signoff sim signoff/vga.toml BENCH --schematic` for the ac, thd and noise benches at
+every corner, on the netlist as committed. The gains are at 100 Hz, and the law gives -19.1, 0.0 and
++10.7 dB at codes 0, 4 and 15. The THD is the worst of codes 0, 4 and 15, with its code.
+
+| Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | gain_range (dB) | gain_monotonic (dB) | bandwidth (kHz) | thd (%) | input_noise (pA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | -17.71 | -0.17 | +9.81 | 27.52 | 0.538 | 22.8 | 0.70 (0) | 21.1 |
+| tt_m20 | -17.81 | -0.08 | +10.07 | 27.88 | 0.552 | 23.9 | 0.60 (0) | 19.5 |
+| tt_85 | -18.38 | -0.34 | +9.80 | 28.18 | 0.540 | 20.5 | 0.88 (0) | 22.4 |
+| ss_m20 | -17.60 | +0.01 | +10.04 | 27.64 | 0.525 | 23.9 | 0.59 (0) | 19.1 |
+| ss_85 | -17.96 | -0.17 | +9.90 | 27.85 | 0.539 | 20.7 | 0.73 (0) | 22.1 |
+| ff_m20 | -18.00 | -0.20 | +9.99 | 27.99 | 0.552 | 23.9 | 0.65 (0) | 19.8 |
+| ff_85 | -20.69 | -1.44 | +9.59 | 30.27 | 0.566 | 20.3 | 2.29 (0) | 22.6 |
+| Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch |
+
+Every row holds at every corner except THD at ff_85. Code 0 reads 0.7 to 1.5 dB above the law except at
+ff_85, and code 15 reads 0.7 to 1.2 dB under it. This is the bend of the law that the plan expects from
+the spread of current densities over the codes (DR9), and it leaves the range above 27.5 dB.
+
+## Mismatch
+
+The unity and range benches run 40 fixed-seed samples at every corner, and the rows judge mean minus and
+plus 3 sigma. `make mc` runs both through `signoff sim` (`RUNS=N` for another count), then
+`python -m shovek.mismatch`, which writes the tables and the histograms (vga_mismatch.png). The tables
+below and the histograms come from those steps with 40 samples on the netlist as committed.
+
+Unity gain (unity.gain_db), with unity_gain_spread's mean minus and plus 3 sigma:
+
+| Corner | Samples | Mean (dB) | Sigma (dB) | Least | Greatest | unity_gain_spread |
+|---|---|---|---|---|---|---|
+| tt_27 | 40 | -0.161 | 0.178 | -0.611 | +0.175 | -0.694, +0.372 |
+| tt_m20 | 40 | -0.074 | 0.199 | -0.583 | +0.308 | -0.672, +0.523 |
+| tt_85 | 40 | -0.339 | 0.161 | -0.744 | -0.008 | -0.823, +0.145 |
+| ss_m20 | 40 | +0.021 | 0.200 | -0.485 | +0.412 | -0.578, +0.621 |
+| ss_85 | 40 | -0.164 | 0.159 | -0.561 | +0.151 | -0.642, +0.313 |
+| ff_m20 | 40 | -0.187 | 0.199 | -0.696 | +0.192 | -0.783, +0.409 |
+| ff_85 | 40 | -1.447 | 0.202 | -1.997 | -1.030 | -2.053, -0.842 |
+
+Gain range (range.gain_range_db), with gain_range_mismatch's mean minus and plus 3 sigma:
+
+| Corner | Samples | Mean (dB) | Sigma (dB) | Least | Greatest | gain_range_mismatch |
+|---|---|---|---|---|---|---|
+| tt_27 | 40 | +27.522 | 0.158 | +27.227 | +28.024 | 27.047, 27.996 |
+| tt_m20 | 40 | +27.888 | 0.185 | +27.550 | +28.503 | 27.334, 28.442 |
+| tt_85 | 40 | +28.187 | 0.163 | +27.869 | +28.654 | 27.698, 28.675 |
+| ss_m20 | 40 | +27.646 | 0.189 | +27.319 | +28.282 | 27.078, 28.215 |
+| ss_85 | 40 | +27.859 | 0.142 | +27.603 | +28.295 | 27.432, 28.287 |
+| ff_m20 | 40 | +27.994 | 0.186 | +27.659 | +28.611 | 27.436, 28.551 |
+| ff_85 | 40 | +30.290 | 0.292 | +29.737 | +31.118 | 29.414, 31.166 |
+
+![Histograms of the unity gain and the gain range over the samples](vga_mismatch.png)
+
+The unity gain's sigma is 0.16 to 0.20 dB. The nfet mirror unit's short top device set much of it. In
+the 40 samples of benches/probes/unit_top_length.py at ss_m20 the sigma was 0.357 dB with a 0.5 um top
+and 0.229 dB with the 2 um top, which the sizer's chain formula does not predict.
+
+## Open items
+
+The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far
+that the local loops cannot hold their references out of triode (DR22). The reference's drain sits one
+supply VSG below vdd, and the supply pfet's VSG must cover both the reference's and its own headroom.
+benches/probes/vga_headroom.py prints each cell's reference VSD, the Y1 sinks' headroom and the gain error,
+and `--set` renders a variant of the sizes. Three attempts besides the drawn one were run with it:
+
+| Attempt | ff_85, code 4 | Cost at ss_m20 |
+|---|---|---|
+| drawn: Y1 supply switched with the gain bits | -1.44 dB, Y1 reference at 63 mV | none (code 15 at -0.71 dB) |
+| one 4/10 Y1 supply (`{"y1.supply": {"w": 4.0, "l": 10}, "y1.bit_supply": []}`) | -1.20 dB | code 15 at -1.85 dB, Y1 sinks at 56 mV |
+| the Gx- generator's segment 1.68/20 wide (`{"generator.stack.w": 1.68}`) | -0.48 dB | code 0 at +1.93 dB, and Gx- moves at every corner (its THD was not run with the committed benches) |
+| a level shift in the Y1 cell (`{"y1.shift": {"w": 0.42, "l": 2}}`) | not reached | the probe fails: code 0's output step reverses sign |
+
+The window is too narrow for a supply pfet alone. A larger VSG keeps the hot references out of triode but
+pushes the cold sinks into it, and between ss_m20 and ff_85 the supply pfet's VSG at one current density
+moves by about as much as the two headrooms leave. The THD row misses at ff_85 and code 0 for the same reason. The y loop and the y converter's own
+loop b miss their phase-margin rows at codes 0 and 2 to 9, and the enable row waits for the bias block.
+Every miss stands on signoff/pending with its figure.

@@ -7,40 +7,38 @@ I is the current that sets the node's time constant C n UT / I. It is the diode 
 
 Within 5% past the fitted widths, the nfet finger of 5.1 um takes the parameters at 5 um.
 
-The fingers of XO1.MSa (10 um) and XO1.MSb (10 um) lie outside the fitted widths, so their n is I/(gm UT) at the operating point instead of the table's.
-
 The weight is the node's weight in the gain at code 0 from the variance table's model. A line's settling error moves every copy on it against its diode, and a reference's drain or source moves the outputs of its half. in carries the whole Iin path and weighs 1, and yr carries the Y1 sum, so it weighs Y1/Iy. ny and the gy2 line set Ya, which moves Y1 and Y2 by the same current, and gy1 with its lower diode gy1m sets only the voltage of yr, so all four weigh 0 in the static gain. So do the Gx- line, which is common to every quad, and the iref line, common to Iy, IB2 and IBY. The rule divides the allowed time constant by the weight only where the weight exceeds one, so a node is over the rule when C n UT / I times the larger of 1 and its weight exceeds 14 us.
 
 | Node | Role | Gate area (um2) | C (fF) | Charged by | I (nA) | n | n UT (mV) | C n UT / I (us) | Weight, code 0 | Times weight (us) | Over the rule |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| in | x loop node | 1967.0 | 16057.5 | XX.MOa, XX.MOb | 59.933 | 1.787 | 39.0 | 10.45 | +1.000 | 10.45 |  |
+| in | x loop node | 1967.0 | 16057.5 | XX.MOa, XX.MOb | 63.298 | 1.787 | 39.0 | 9.89 | +1.000 | 9.89 |  |
 | ny | y loop node | 58.8 | 480.0 | XY.MOb, XY.MOa | 2.488 | 1.871 | 40.8 | 7.87 | +0.000 | 7.87 |  |
-| yr | Y1 sum node | 0.0 | 0.0 | MY1A, MY1B | 2.133 | 1.000 | 21.8 | 0.00 | +1.207 | 0.00 |  |
-| gxm | Gx- line | 2200.8 | 17966.1 | MQR | 3.997 | 1.787 | 39.0 | 175.23 | +0.000 | 175.23 | over |
-| iref | DAC line | 6936.0 | 57740.9 | MI | 3.997 | 1.314 | 28.7 | 414.23 | +0.000 | 414.23 | over |
-| gy1 | Y1 sink line | 216.8 | 1804.4 | MY1 | 0.528 | 1.314 | 28.7 | 98.03 | +0.000 | 98.03 | over |
-| gy1m | Y1 sink line, lower diode | 173.4 | 1443.5 | MY1S | 0.526 | 1.314 | 28.7 | 78.73 | +0.000 | 78.73 | over |
-| gy2 | Y2 copy line | 86.4 | 718.9 | MY2 | 0.367 | 1.374 | 30.0 | 58.68 | +0.000 | 58.68 | over |
-| xf | x fold line | 346.8 | 2887.0 | MF | 30.240 | 1.314 | 28.7 | 2.74 | -0.500 | 2.74 |  |
-| pp | push-pull line | 346.8 | 2887.0 | MPP | 5.018 | 1.314 | 28.7 | 16.50 | +0.500 | 16.50 | over |
-| xda | x reference drain a | 28.7 | 234.3 | XX.MRa | 15.184 | 1.836 | 40.1 | 0.62 | -0.500 | 0.62 |  |
-| xx.sa | x source a | 0.0 | 0.0 | XX.MSa | 45.420 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
-| xdb | x reference drain b | 28.7 | 234.3 | XX.MRb | 15.201 | 1.836 | 40.1 | 0.62 | -0.500 | 0.62 |  |
-| xx.sb | x source b | 0.0 | 0.0 | XX.MSb | 44.896 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
-| yda | y reference drain a | 11.1 | 90.8 | XY.MRa | 0.451 | 1.871 | 40.8 | 8.21 | +0.000 | 8.21 |  |
-| xy.sa | y source a | 0.0 | 0.0 | XY.MSa | 0.815 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
-| ydb | y reference drain b | 11.1 | 90.8 | XY.MRb | 0.444 | 1.871 | 40.8 | 8.34 | +0.000 | 8.34 |  |
-| xy.sb | y source b | 0.0 | 0.0 | XY.MSb | 3.094 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
-| y1da | Y1 reference drain a | 112.9 | 921.6 | XO1.MRa | 1.066 | 2.090 | 45.6 | 39.40 | +0.604 | 39.40 | over |
-| xo1.sa | Y1 source a | 0.0 | 0.0 | XO1.MSa | 5.384 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
-| y1db | Y1 reference drain b | 112.9 | 921.6 | XO1.MRb | 1.067 | 2.089 | 45.6 | 39.36 | +0.604 | 39.36 | over |
-| xo1.sb | Y1 source b | 0.0 | 0.0 | XO1.MSb | 5.325 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
-| y2da | Y2 reference drain a | 10.2 | 83.7 | XO2.MRa | 0.185 | 1.871 | 40.8 | 18.43 | -0.104 | 18.43 | over |
-| xo2.sa | Y2 source a | 0.0 | 0.0 | XO2.MSa | 0.935 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
-| y2db | Y2 reference drain b | 10.2 | 83.7 | XO2.MRb | 0.185 | 1.871 | 40.8 | 18.43 | -0.104 | 18.43 | over |
-| xo2.sb | Y2 source b | 0.0 | 0.0 | XO2.MSb | 0.916 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
+| yr | Y1 sum node | 0.0 | 0.0 | MY1A, MY1B | 2.136 | 1.000 | 21.8 | 0.00 | +1.207 | 0.00 |  |
+| gxm | Gx- line | 2200.8 | 17966.1 | MQR | 3.999 | 1.787 | 39.0 | 175.17 | +0.000 | 175.17 | over |
+| iref | DAC line | 8160.0 | 67930.5 | MI | 3.997 | 1.317 | 28.7 | 488.31 | +0.000 | 488.31 | over |
+| gy1 | Y1 sink line | 255.0 | 2122.8 | MY1 | 0.529 | 1.317 | 28.7 | 115.32 | +0.000 | 115.32 | over |
+| gy1m | Y1 sink line, lower diode | 408.0 | 3396.5 | MY1S | 0.527 | 1.317 | 28.7 | 185.31 | +0.000 | 185.31 | over |
+| gy2 | Y2 copy line | 101.6 | 845.8 | MY2 | 0.364 | 1.362 | 29.7 | 69.10 | +0.000 | 69.10 | over |
+| xf | x fold line | 408.0 | 3396.5 | MF | 31.813 | 1.317 | 28.7 | 3.07 | -0.500 | 3.07 |  |
+| pp | push-pull line | 408.0 | 3396.5 | MPP | 5.008 | 1.317 | 28.7 | 19.49 | +0.500 | 19.49 | over |
+| xda | x reference drain a | 41.3 | 337.2 | XX.MRa | 15.906 | 1.836 | 40.1 | 0.85 | -0.500 | 0.85 |  |
+| xx.sa | x source a | 0.0 | 0.0 | XX.MSa | 47.714 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
+| xdb | x reference drain b | 41.3 | 337.2 | XX.MRb | 15.908 | 1.836 | 40.1 | 0.85 | -0.500 | 0.85 |  |
+| xx.sb | x source b | 0.0 | 0.0 | XX.MSb | 47.395 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
+| yda | y reference drain a | 11.1 | 90.8 | XY.MRa | 0.448 | 1.871 | 40.8 | 8.26 | +0.000 | 8.26 |  |
+| xy.sa | y source a | 0.0 | 0.0 | XY.MSa | 0.809 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
+| ydb | y reference drain b | 11.1 | 90.8 | XY.MRb | 0.444 | 1.871 | 40.8 | 8.35 | +0.000 | 8.35 |  |
+| xy.sb | y source b | 0.0 | 0.0 | XY.MSb | 3.099 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
+| y1da | Y1 reference drain a | 122.1 | 996.7 | XO1.MRa | 1.068 | 1.796 | 39.2 | 36.58 | +0.604 | 36.58 | over |
+| xo1.sa | Y1 source a | 0.0 | 0.0 | XO1.MSa | 5.340 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
+| y1db | Y1 reference drain b | 122.1 | 996.7 | XO1.MRb | 1.068 | 1.796 | 39.2 | 36.58 | +0.604 | 36.58 | over |
+| xo1.sb | Y1 source b | 0.0 | 0.0 | XO1.MSb | 5.326 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
+| y2da | Y2 reference drain a | 10.2 | 83.7 | XO2.MRa | 0.183 | 1.871 | 40.8 | 18.63 | -0.104 | 18.63 | over |
+| xo2.sa | Y2 source a | 0.0 | 0.0 | XO2.MSa | 0.922 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
+| y2db | Y2 reference drain b | 10.2 | 83.7 | XO2.MRb | 0.183 | 1.871 | 40.8 | 18.63 | -0.104 | 18.63 | over |
+| xo2.sb | Y2 source b | 0.0 | 0.0 | XO2.MSb | 0.909 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
 
-The three worst nodes are iref (414.2 us), gxm (175.2 us) and gy1 (98.0 us).
+The three worst nodes are iref (488.3 us), gy1m (185.3 us) and gxm (175.2 us).
 
 The nodes over the rule are gxm, iref, gy1, gy1m, gy2, pp, y1da, y1db, y2da and y2db.
 

@@ -9,6 +9,11 @@ arrangement that the netlist now carries.
 
 ## The netlist as drawn
 
+The study ran on the netlist of its own time. Three changes came after it with the specification's
+benches ("VGA", How it works): the x converter's supply pfet is four times wider at code 0, the Y1 cell's
+supply grows with the gain bits, and the nfet unit's top device is 2 um long instead of 0.5 um. The
+study's runs were not repeated on the changed netlist, so its settling figures belong to the earlier one.
+
 The signal path follows "shovek architecture" (The VGA, Core), with the changes below. The sizes are in
 shovek/cells.py and the variance and node tables in "VGA variance table" and "VGA node table".
 

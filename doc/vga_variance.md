@@ -19,57 +19,57 @@ Within 5% past the fitted widths, the nfet finger of 5.1 um takes the parameters
 | Quads | Y2 output a | XO2.MOa | 33.6 | 1.871 | 4.60 | -0.024 | -0.11 | -0.104 | -0.48 |
 | Quads | Y2 reference b | XO2.MRb | 8.4 | 1.871 | 9.21 | +0.024 | +0.22 | +0.104 | +0.95 |
 | Quads | Y2 output b | XO2.MOb | 33.6 | 1.871 | 4.60 | -0.024 | -0.11 | -0.104 | -0.48 |
-| Y2 copies | gy2 diode | MY2 (2 units) | 21.6 | 1.373 | 3.93 | +0.000 | +0.00 | +0.000 | +0.00 |
-| Y2 copies | Y2 copy into yr | MY2R (2 units) | 21.6 | 1.373 | 3.93 | +0.047 | +0.19 | +0.207 | +0.81 |
-| Y2 copies | Y2 reference sink a | MY2A (1 unit) | 10.8 | 1.373 | 5.56 | -0.024 | -0.13 | -0.104 | -0.58 |
-| Y2 copies | Y2 reference sink b | MY2B (1 unit) | 10.8 | 1.373 | 5.56 | -0.024 | -0.13 | -0.104 | -0.58 |
-| Y1 sum | Y1 reference sink a | MY1A (2 units) | 86.7 | 1.313 | 2.06 | +0.000 | +0.00 | +0.000 | +0.00 |
-| Y1 sum | Y1 reference sink b | MY1B (2 units) | 86.7 | 1.313 | 2.06 | +0.000 | +0.00 | +0.000 | +0.00 |
-| Y1 sum | gy1 diode | MY1 (1 unit) | 43.3 | 1.313 | 2.92 | +0.000 | +0.00 | +0.000 | +0.00 |
-| Y1 sum | gy1m diode | MY1S (4 units) | 173.4 | 1.313 | 1.46 | +0.000 | +0.00 | +0.000 | +0.00 |
+| Y2 copies | gy2 diode | MY2 (2 units) | 25.4 | 1.362 | 3.66 | +0.000 | +0.00 | +0.000 | +0.00 |
+| Y2 copies | Y2 copy into yr | MY2R (2 units) | 25.4 | 1.362 | 3.66 | +0.047 | +0.17 | +0.207 | +0.76 |
+| Y2 copies | Y2 reference sink a | MY2A (1 unit) | 12.7 | 1.362 | 5.18 | -0.024 | -0.12 | -0.104 | -0.54 |
+| Y2 copies | Y2 reference sink b | MY2B (1 unit) | 12.7 | 1.362 | 5.18 | -0.024 | -0.12 | -0.104 | -0.54 |
+| Y1 sum | Y1 reference sink a | MY1A (2 units) | 102.0 | 1.316 | 1.90 | +0.000 | +0.00 | +0.000 | +0.00 |
+| Y1 sum | Y1 reference sink b | MY1B (2 units) | 102.0 | 1.316 | 1.90 | +0.000 | +0.00 | +0.000 | +0.00 |
+| Y1 sum | gy1 diode | MY1 (1 unit) | 51.0 | 1.316 | 2.69 | +0.000 | +0.00 | +0.000 | +0.00 |
+| Y1 sum | gy1m diode | MY1S (4 units) | 204.0 | 1.316 | 1.35 | +0.000 | +0.00 | +0.000 | +0.00 |
 | Y1 sum | y split output into gy1 | XY.MObc | 8.4 | 1.871 | 9.21 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y reference a | XY.MRa | 16.8 | 1.871 | 6.51 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y output a into gy2 | XY.MOa | 33.6 | 1.871 | 4.60 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y reference b | XY.MRb | 16.8 | 1.871 | 6.51 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y output b into ny | XY.MOb | 33.6 | 1.871 | 4.60 | +0.000 | +0.00 | +0.000 | +0.00 |
-| y loop | IBY sink a | MYA (1 unit) | 43.3 | 1.313 | 2.92 | +0.000 | +0.00 | +0.000 | +0.00 |
-| y loop | IBY sink b | MYB (1 unit) | 43.3 | 1.313 | 2.92 | +0.000 | +0.00 | +0.000 | +0.00 |
-| y loop | Y2 copy into ny | MY2C (2 units) | 21.6 | 1.373 | 3.93 | +0.000 | +0.00 | +0.000 | +0.00 |
-| y loop | second DAC at code 4 | MYL, MGL2 (9 units) | 390.2 | 1.313 | 0.97 | +0.000 | +0.00 | not used |  |
-| y loop | second DAC at code 0 | MYL, MGZL (4 units) | 173.4 | 1.313 | 1.46 | not used |  | +0.000 | +0.00 |
-| Fold | xf diode | MF (4 units) | 173.4 | 1.313 | 1.46 | +0.500 | +0.73 | +0.500 | +0.73 |
-| Fold | xf copy into in | MFC (4 units) | 173.4 | 1.313 | 1.46 | -0.500 | -0.73 | -0.500 | -0.73 |
-| Push-pull | pp diode | MPP (4 units) | 173.4 | 1.313 | 1.46 | -0.500 | -0.73 | -0.500 | -0.73 |
-| Push-pull | pp copy into out | MPC (4 units) | 173.4 | 1.313 | 1.46 | +0.500 | +0.73 | +0.500 | +0.73 |
-| DAC | Iy units at code 4 | MY, MG2 (9 units) | 390.2 | 1.313 | 0.97 | +1.000 | +0.97 | not used |  |
-| DAC | IB2 units at code 4 | MXa, MXb (18 units) | 780.3 | 1.313 | 0.69 | -1.000 | -0.69 | not used |  |
-| DAC | Iy units at code 0 | MY, MGZ (4 units) | 173.4 | 1.313 | 1.46 | not used |  | +1.000 | +1.46 |
-| DAC | IB2 units at code 0 | MXa, MXZa, MXb, MXZb (72 units) | 3121.2 | 1.313 | 0.34 | not used |  | -1.000 | -0.34 |
-| Root sum of squares | | | | | | | 2.90 | | 3.70 |
-| Three sigma | | | | | | | 8.71 | | 11.09 |
+| y loop | IBY sink a | MYA (1 unit) | 51.0 | 1.316 | 2.69 | +0.000 | +0.00 | +0.000 | +0.00 |
+| y loop | IBY sink b | MYB (1 unit) | 51.0 | 1.316 | 2.69 | +0.000 | +0.00 | +0.000 | +0.00 |
+| y loop | Y2 copy into ny | MY2C (2 units) | 25.4 | 1.362 | 3.66 | +0.000 | +0.00 | +0.000 | +0.00 |
+| y loop | second DAC at code 4 | MYL, MGL2 (9 units) | 459.0 | 1.316 | 0.90 | +0.000 | +0.00 | not used |  |
+| y loop | second DAC at code 0 | MYL, MGZL (4 units) | 204.0 | 1.316 | 1.35 | not used |  | +0.000 | +0.00 |
+| Fold | xf diode | MF (4 units) | 204.0 | 1.316 | 1.35 | +0.500 | +0.67 | +0.500 | +0.67 |
+| Fold | xf copy into in | MFC (4 units) | 204.0 | 1.316 | 1.35 | -0.500 | -0.67 | -0.500 | -0.67 |
+| Push-pull | pp diode | MPP (4 units) | 204.0 | 1.316 | 1.35 | -0.500 | -0.67 | -0.500 | -0.67 |
+| Push-pull | pp copy into out | MPC (4 units) | 204.0 | 1.316 | 1.35 | +0.500 | +0.67 | +0.500 | +0.67 |
+| DAC | Iy units at code 4 | MY, MG2 (9 units) | 459.0 | 1.316 | 0.90 | +1.000 | +0.90 | not used |  |
+| DAC | IB2 units at code 4 | MXa, MXb (18 units) | 918.0 | 1.316 | 0.63 | -1.000 | -0.63 | not used |  |
+| DAC | Iy units at code 0 | MY, MGZ (4 units) | 204.0 | 1.316 | 1.35 | not used |  | +1.000 | +1.35 |
+| DAC | IB2 units at code 0 | MXa, MXZa, MXb, MXZb (72 units) | 3672.0 | 1.316 | 0.32 | not used |  | -1.000 | -0.32 |
+| Root sum of squares | | | | | | | 2.81 | | 3.58 |
+| Three sigma | | | | | | | 8.43 | | 10.75 |
 
 By part, the root sums of squares are below.
 
 | Part | Code 4 (%) | Code 0 (%) |
 |---|---|---|
 | Quads | 2.20 | 2.82 |
-| Y2 copies | 0.26 | 1.15 |
+| Y2 copies | 0.24 | 1.07 |
 | Y1 sum | 0.00 | 0.00 |
 | y loop | 0.00 | 0.00 |
-| Fold | 1.03 | 1.03 |
-| Push-pull | 1.03 | 1.03 |
-| DAC | 1.19 | 1.50 |
+| Fold | 0.95 | 0.95 |
+| Push-pull | 0.95 | 0.95 |
+| DAC | 1.10 | 1.38 |
 
 The largest part at code 4 is the quads, with 2.20%.
 
-The unity row allows 3 sigma of ln(gain) up to ln(10^(1/20)) = 0.115, which with a 20% margin puts sigma at 3.20% at most. At code 4 sigma is 2.90% (3 sigma 0.087), so the code-4 column passes.
+The unity row allows 3 sigma of ln(gain) up to ln(10^(1/20)) = 0.115, which with a 20% margin puts sigma at 3.20% at most. At code 4 sigma is 2.81% (3 sigma 0.084), so the code-4 column passes.
 
-The nominal range, code 15 over code 0, is 29.83 dB, 5.83 dB above the 24 dB floor. From the same model code 15 has a sigma of 2.71% and code 0 of 3.70%. The same devices set both codes, so the ratio's sigma comes from the difference of each device's two weights, with each DAC bit's units counted on their own. It is 2.49%, and 3 sigma of the range is 0.65 dB against 5.83 dB, so the code-0 column passes. Taken as independent, the two codes would give 1.19 dB.
+The nominal range, code 15 over code 0, is 29.83 dB, 5.83 dB above the 24 dB floor. From the same model code 15 has a sigma of 2.63% and code 0 of 3.58%. The same devices set both codes, so the ratio's sigma comes from the difference of each device's two weights, with each DAC bit's units counted on their own. It is 2.37%, and 3 sigma of the range is 0.62 dB against 5.83 dB, so the code-0 column passes. Taken as independent, the two codes would give 1.16 dB.
 
 Both columns pass.
 
 Kirchhoff's law at yr makes the sum of the two Y1 references the main DAC's Iy plus the copy of Y2 there (MY2R), whatever the Y1 sinks do. Their mismatch only shares Y1 unevenly between the two halves, which moves the output's quiescent current but not the gain, so MY1A and MY1B weigh 0. The gy1 and gy1m diodes and the y converter's split output set only the voltages of gy1 and yr, and weigh 0 for the same reason.
 
-The y loop's devices, its DAC and its copy of Y2 into ny set Ya, the current of the gy2 line. Ya reaches the Y1 sum through MY2R and the Y2 cell's references through MY2A and MY2B by the same amount, so Y1 - Y2 stays at Iy and these rows weigh 0. The gy2 diode scales every copy of Ya alike and weighs 0 as well. Only MY2R against MY2A and MY2B carries the Y2 path's weight, Y2/Iy. A row of weight 0 still reaches the gain through the product of its error and another device's, mostly those of the Y2 cell's references and of MY2R. Over every such pair the model's second derivatives add 0.067% at code 4 and 0.214% at code 0, which the root sums above leave out.
+The y loop's devices, its DAC and its copy of Y2 into ny set Ya, the current of the gy2 line. Ya reaches the Y1 sum through MY2R and the Y2 cell's references through MY2A and MY2B by the same amount, so Y1 - Y2 stays at Iy and these rows weigh 0. The gy2 diode scales every copy of Ya alike and weighs 0 as well. Only MY2R against MY2A and MY2B carries the Y2 path's weight, Y2/Iy. A row of weight 0 still reaches the gain through the product of its error and another device's, mostly those of the Y2 cell's references and of MY2R. Over every such pair the model's second derivatives add 0.063% at code 4 and 0.205% at code 0, which the root sums above leave out.
 
 The iref line's diode of 9 units scales Iy, IB2 and IBY alike and weighs nothing. The push-pull mirror carries half of the signal, so it weighs 1/2 at every code. Its quiescent current goes into the output offset, which this table does not cover.

@@ -42,7 +42,8 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        checked on an ideal stand-in with a pole just under 10 kHz (tests/test_vga_benches.py), and the
        drawn cell's bandwidth at tt_27 against two hand figures (tests/test_vga_hand.py): the in node's
        single pole and the two-pole loop with the fold mirror both read well under the bench, so both
-       stand as listed misses of the plan's single-pole model (see "VGA", Benches).
+       stand as listed misses of the single-pole model of "shovek architecture" (Dynamics); "VGA"
+       (Benches) gives the figures.
    * - DR4
      - Start-up at ss_m20: the release tail after the boost takes more than 100 us.
      - high
@@ -203,7 +204,7 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        0.8 dB (the study's level_shift arrangement). The Gx- generator tracks the corner with one stack
        segment, the Y2 cell runs at a higher density, and the Y1 cell's supply grows with the code. The
        Y1 cell's references still come within 63 mV of their drains at ff_85 and code 4, and the y
-       converter's within a few mV. A hot-corner study of level shifts on one cell, other supply sizes, a
+       converter's within 6 to 28 mV at codes 0, 4 and 15 (benches/probes/vga_headroom.py). A hot-corner study of level shifts on one cell, other supply sizes, a
        lower yr, a wider Gx- generator and bit-switched supplies found none that brings ff_85 within the
        unity row without breaking the cold corners or the code-0 THD ("VGA", Open items).
      - The thd and unity_gain_spread rows at ff_85 (the thd and unity benches), the loop bench's

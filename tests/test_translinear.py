@@ -9,11 +9,8 @@ from shovek.cells import CELLS
 
 BENCH_CORNERS = ("tt_27", "tt_m20", "tt_85", "ss_m20", "ss_85", "ff_m20", "ff_85")
 LISTED_MISSES = {
-    "tt_85": "listed miss: unity code at +0.321 dB, mostly the y1b quad at +0.777 dB; at the netlist's code-4 "
-             "drain levels the Y1 references sit 84 to 87 mV below their sources, under 4 UT",
-    "ff_85": "listed miss: unity code at +0.863 dB and code 15 over code 0 at 24.31 dB; at the netlist's drain "
-             "levels the Y1 references sit 40 to 43 mV below their sources at code 4 and 19 mV at code 0, and the "
-             "Y2 references 13 mV at code 15",
+    "ff_85": "listed miss: unity code at +0.431 dB (range 27.09 dB); at the netlist's drain levels the Y2 "
+             "references sit 13 mV below their sources at code 15, and the y1b quad reads +1.35 dB at code 4",
 }
 EQUAL_LEVEL = 0.43
 CODE0_FACTOR = 4

@@ -25,9 +25,11 @@ THD_DRIVE = 0.5
 
 # The hand figure leaves out every pole but in's (the fold mirror, the local loops), the gate charge that
 # the pairs' sources carry along (in reads 3.53 pF at 1 MHz against 3.83 pF summed) and the real IB2.
-# With the fold mirror replaced by an ideal copy the ac deck read 17.2 kHz, 24% over the hand figure.
+# With the fold mirror replaced by an ideal copy the ac deck read 17.2 kHz, 24% over the hand figure (a
+# one-off run, not kept).
 BANDWIDTH_TOLERANCE = 0.3
-# gm, C_in and wf read 3 to 7% off a voltage-driven ac run, worth 7% here, and 0.25 still fails a factor sqrt 2
+# gm, C_in and wf read 3 to 7% off a one-off voltage-driven ac run, worth 7% here, and 0.25 still fails a
+# factor sqrt 2
 TWO_POLE_TOLERANCE = 0.25
 # The bench reads 15% under the ideal law, and a peak off by sqrt(2) moves the THD by 0.52 or 1.83 times.
 THD_TOLERANCE = 0.25
@@ -228,9 +230,9 @@ def result(runs, name):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "bw_khz 23.0 kHz against 13.9 kHz by hand (n = 1.85, in at 3.83 pF), 66% over: the fold mirror's pole "
+    "bw_khz 22.8 kHz against 13.9 kHz by hand (n = 1.85, in at 3.83 pF), 64% over: the fold mirror's pole "
     "near 27 kHz lags half of the loop transconductance at crossover and lifts the -3 dB point, and with an "
-    "ideal fold the ac deck reads 17.2 kHz"))
+    "ideal fold the ac deck read 17.2 kHz in a one-off run on the netlist before the Y1 supply and unit changes"))
 def test_bandwidth_is_the_in_node_pole(runs):
     slope_ut, capacitance = result(runs, "op")
     temp_c = spice.corner(CORNER)[1]
@@ -243,14 +245,15 @@ def test_bandwidth_is_the_in_node_pole(runs):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "bw_khz 23.0 kHz against 15.9 kHz by the two-pole loop (fold pole 28.8 kHz from 229.6 nS over 1.267 pF), "
-    "45% over: T/(1+T) is the fed-back current, while the output cells copy in's voltage, which the fold's lag "
+    "bw_khz 22.8 kHz against 15.9 kHz by the two-pole loop (fold pole 26.3 kHz from 244.8 nS over 1.484 pF), "
+    "44% over: T/(1+T) is the fed-back current, while the output cells copy in's voltage, which the fold's lag "
     "lifts rather than cuts, and the x converter's local loops add their own lag to both halves"))
 def test_bandwidth_is_the_two_pole_loop(runs):
     # With in driven by a voltage source, the fold half of the loop current lags the direct half as a pole near
     # 27 kHz would, and sb moves with in by 0.17 of its swing at 14 kHz, so the local loops at da and db lag
     # both halves as well. in's voltage then falls 3 dB at 26.7 kHz and the output cells' transconductance at
-    # 57.7 kHz, which together give bw_khz.
+    # 57.7 kHz, which together give bw_khz. These figures come from one-off diagnostic decks that were not kept,
+    # run on the netlist before the Y1 supply and unit changes.
     slope_ut, capacitance = result(runs, "op")
     fold_gm, fold_capacitance = result(runs, "fold")
     temp_c = spice.corner(CORNER)[1]

@@ -3,13 +3,13 @@
 import argparse
 import concurrent.futures
 import copy
-import math
 import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 from shovek import render, spice
+from shovek.mismatch import spread
 from shovek.cells import CELLS
 
 CORNER = "ss_m20"
@@ -41,11 +41,6 @@ def deck(path, samples=SAMPLES, corner=CORNER):
         ".control", "let run = 0", f"dowhile run < {samples}", "let seed = run + 1", "setseed $&seed", "reset",
         "ac lin 1 100 100", "let gain = -20 * log10(1 / real(vout#branch))", 'echo "gain_$&run = $&gain"',
         "destroy all", "let run = run + 1", "end", ".endc", ".end"]) + "\n"
-
-
-def spread(values):
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def main(argv=None):

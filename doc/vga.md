@@ -102,7 +102,12 @@ log of a negative number.
 
 The decks are checked on a stand-in cell of ideal elements with a set gain per code, a pole and a cubic
 distortion (tests/test_vga_benches.py), and the bandwidth and THD figures once against hand calculations
-on the drawn cell at tt_27 (tests/test_vga_hand.py).
+on the drawn cell at tt_27 (tests/test_vga_hand.py). The THD of in's voltage at code 4 reads within 25%
+of the asinh law's 0.94%. The bandwidth does not agree with either hand model. The in node's single pole,
+4 IB2/(n UT) over its 3.8 pF, gives 13.9 kHz, and the loop with the fold mirror's pole gives 15.9 kHz,
+against the bench's 22.8 kHz. The output cells follow in's voltage rather than the fed-back current, and
+the local loops lag both halves of the x loop, so in's response is wider than the loop's. Both cases stay
+in the tests as listed misses of the single-pole model in "shovek architecture" (Dynamics).
 
 ## Figures on the schematic
 
@@ -122,8 +127,8 @@ every corner, on the netlist as committed. The gains are at 100 Hz, and the law 
 | Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch |
 
 Every row holds at every corner except THD at ff_85. Code 0 reads 0.7 to 1.5 dB above the law except at
-ff_85, and code 15 reads 0.7 to 1.2 dB under it. This is the bend of the law that the plan expects from
-the spread of current densities over the codes (DR9), and it leaves the range above 27.5 dB.
+ff_85, and code 15 reads 0.7 to 1.2 dB under it. This is the bend of the law that "shovek architecture"
+(Core) expects from the spread of current densities over the codes, and it leaves the range above 27.5 dB.
 
 ## Mismatch
 

@@ -271,7 +271,8 @@ def test_bandwidth_is_the_two_pole_loop(runs):
 def test_input_distortion_follows_the_sinh_law(runs):
     # The cell's third harmonic sits under the ideal law (0.70% against 0.94%) because its branches rest
     # at 16.7 nA rather than 4 IB2 and each branch's slope factor rises with its current. The fold mirror's
-    # lag on Ia alone adds 0.39% of second harmonic, which brings the total back up to 0.80%.
+    # lag on Ia alone adds 0.39% of second harmonic, which brings the total back up to 0.80%. These figures
+    # come from one-off DC sweeps and harmonic splits that were not kept.
     hand = asinh_thd_pct(THD_DRIVE)
     found = result(runs, "thd")["thd_in_pct_c4"]
 

@@ -156,3 +156,10 @@ def test_pending_row_states_the_fit_misses():
     else:
         assert row is not None, "the fit misses points but signoff/pending has no row for it"
         assert f"{count} points" in row.group(1)
+
+
+def test_pending_fit_row_is_the_project_own():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    row = re.search(r"^fit:ekv_model\s+(.*)$", pending, re.M)
+    if row is not None:
+        assert not row.group(1).startswith("tool:"), "signoff is not at fault for the fit's own requirement"

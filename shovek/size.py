@@ -14,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-from shovek import ekv, optable, spice
+from shovek import ekv, fit, optable, spice
 from shovek.layout.layers import MODELS
 from shovek.layout.spice_reader import NetlistError
 
@@ -124,7 +124,7 @@ def solve_width(table, device, current, l, ic_at):
             limit = f"the narrowest fitted width of {low:g} um"
         else:
             limit = f"the kit minimum of {MINIMUM_WIDTH[device]:g} um"
-        raise SizingError(f"W would be about {estimate:.3f} um, under {limit} for the {device} at L = {l:g} um; "
+        raise SizingError(f"W would be about {estimate:.3g} um, under {limit} for the {device} at L = {l:g} um; "
                           "lengthen the device or lower its IC")
 
     fingers = max(1, math.ceil(min(counts) * (1 - 1e-9)))
@@ -175,8 +175,18 @@ def size_for_gm_over_id(device, current, gm_over_id, l, corner, folder=ekv.FIT_D
 
     The IC for the gm/ID depends on n, and n on the finger width, so the IC is found afresh at every width tried.
     """
+    check_length(device, l)
+    limit = weak_limit(load_table(corner, folder), device, l)
+    if not 0 < gm_over_id < limit:
+        raise SizingError(f"gm/ID ({gm_over_id:g} per V) must be positive and below the weak-inversion limit "
+                          f"1/(n UT), which is {limit:.2f} per V for the {device} at L = {l:g} um at {corner}")
     return size_device(device, current, l, corner, folder,
                        lambda params, ut: ekv.ic_for_gm_over_id(gm_over_id, params.n, ut))
+
+
+def weak_limit(table, device, l):
+    """The least 1/(n UT) of a device over the finger widths the sizer may pick, the gm/ID it can never reach."""
+    return min(1 / (table.params(device, l, w).n * table.ut) for w in sample_widths(table, device))
 
 
 def models_folder(pdk_root=None, pdk=None):
@@ -483,6 +493,10 @@ def markdown(report):
     return "\n".join(lines) + "\n"
 
 
+# Command-line limits
+CURRENT_RANGE = (1e-12, 10e-6)
+
+
 def current(text):
     """A current in A, with an optional SPICE suffix (5n, 5e-9)."""
     scales = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -492,15 +506,63 @@ def current(text):
     return float(match.group(1)) * scales[match.group(2)]
 
 
+def amps(value):
+    for scale, suffix in ((1e-12, "pA"), (1e-9, "nA"), (1e-6, "uA"), (1e-3, "mA")):
+        if abs(value) < 1000 * scale:
+            return f"{value / scale:g} {suffix}"
+    return f"{value:g} A"
+
+
+def check_current(value, force=False):
+    """Refuse a current that is not positive, and one outside CURRENT_RANGE unless forced; return the warnings."""
+    if not value > 0:
+        raise SizingError(f"the current ({value:g} A) must be positive")
+    low, high = CURRENT_RANGE
+    if low <= value <= high:
+        return []
+    text = (f"the current of {amps(value)} is outside {amps(low)} to {amps(high)} (a current without a suffix is "
+            "in A, and 5n is 5 nA)")
+    if not force:
+        raise SizingError(f"{text}; give --force to size it anyway")
+    return [text]
+
+
+def check_band(ic, force=False):
+    """Refuse an IC outside the band where the fit was judged unless forced; return the warnings."""
+    if not ic > 0:
+        raise SizingError(f"the IC ({ic:g}) must be positive")
+    low, high = fit.JUDGED_BAND
+    if low <= ic <= high:
+        return []
+    text = f"IC {ic:.4g} is outside {low:g} to {high:g}, the band over which the fit was judged"
+    if not force:
+        raise SizingError(f"{text}; give --force to size it anyway")
+    return [text]
+
+
 def describe(sizing):
     voltage = "VGS" if sizing.device == "nfet" else "VSG"
+    drain = "VDS" if sizing.device == "nfet" else "VSD"
     if sizing.fingers == 1:
         width = f"W = {sizing.w:.3f} um"
     else:
         width = f"{sizing.fingers} fingers of W = {sizing.w:.3f} um ({sizing.total_w:.3f} um in all)"
     return (f"{sizing.device} at {sizing.corner}: {width}, L = {sizing.l:g} um, "
             f"ID = {sizing.current * 1e9:.4g} nA, IC = {sizing.ic:.4g}, gm/ID = {sizing.gm_over_id:.2f} per V, "
-            f"{voltage} = {sizing.gate_voltage:.4f} V with source and bulk tied")
+            f"{voltage} = {sizing.gate_voltage:.4f} V with source and bulk tied\n"
+            f"The fit holds in saturation: it was made at {drain} = {fit.VDS_SATURATED:g} V, and a device nearer "
+            "triode carries less current.")
+
+
+def joined(argv):
+    """An option and a negative value as one word (--current=-5n), which argparse would take for two options."""
+    words = []
+    for word in argv:
+        if words and words[-1].startswith("--") and "=" not in words[-1] and re.match(r"-[\d.]", word):
+            words[-1] += "=" + word
+        else:
+            words.append(word)
+    return words
 
 
 class Parser(argparse.ArgumentParser):
@@ -515,13 +577,21 @@ def main(argv=None):
 
     ic = commands.add_parser("ic", help="fingers and finger width for a current and an inversion coefficient")
     gmid = commands.add_parser("gmid", help="fingers and finger width for a current and a gm/ID")
+    low, high = fit.JUDGED_BAND
     for command in (ic, gmid):
         command.add_argument("--device", required=True)
-        command.add_argument("--current", required=True, type=current, help="drain current in A (5n or 5e-9)")
+        command.add_argument("--current", required=True, type=current,
+                             help=f"drain current in A (5n or 5e-9), from {amps(CURRENT_RANGE[0])} to "
+                                  f"{amps(CURRENT_RANGE[1])}")
         command.add_argument("--l", required=True, type=float, help="drawn length in um")
         command.add_argument("--corner", required=True)
-    ic.add_argument("--ic", required=True, type=float)
-    gmid.add_argument("--gmid", required=True, type=float, help="gm/ID per volt")
+        command.add_argument("--force", action="store_true",
+                             help=f"size an IC outside {low:g} to {high:g} (the band over which the fit was judged) "
+                                  "or a current outside its range, with a warning; without it they are refused")
+    ic.add_argument("--ic", required=True, type=float, help=f"inversion coefficient, from {low:g} to {high:g}")
+    gmid.add_argument("--gmid", required=True, type=float,
+                      help="gm/ID per volt, under the weak-inversion limit 1/(n UT); the IC it gives must lie "
+                           f"from {low:g} to {high:g}")
 
     area = commands.add_parser("area", help="gate area of each device of a pair for a current-mismatch sigma")
     area.add_argument("--device", required=True)
@@ -532,14 +602,20 @@ def main(argv=None):
     cell.add_argument("cell")
     cell.add_argument("--netlist", help="the cell's netlist (default cells/CELL.spice)")
 
+    warnings = []
     try:
-        arguments = parser.parse_args(argv)
+        arguments = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
         if arguments.command == "ic":
+            warnings += check_current(arguments.current, arguments.force)
+            warnings += check_band(arguments.ic, arguments.force)
             text = describe(size_for_ic(arguments.device, arguments.current, arguments.ic, arguments.l,
                                         arguments.corner, arguments.fits))
         elif arguments.command == "gmid":
-            text = describe(size_for_gm_over_id(arguments.device, arguments.current, arguments.gmid, arguments.l,
-                                                arguments.corner, arguments.fits))
+            warnings += check_current(arguments.current, arguments.force)
+            sizing = size_for_gm_over_id(arguments.device, arguments.current, arguments.gmid, arguments.l,
+                                         arguments.corner, arguments.fits)
+            warnings += check_band(sizing.ic, arguments.force)
+            text = describe(sizing)
         elif arguments.command == "area":
             product = area_for_pair_sigma(arguments.device, arguments.sigma_pct / 100, arguments.gmid)
             side = math.sqrt(product)
@@ -553,6 +629,8 @@ def main(argv=None):
     except (SizingError, ekv.ModelError, spice.SpiceError, NetlistError) as error:
         print(f"shovek size: {error}", file=sys.stderr)
         return 1
+    for warning in warnings:
+        print(f"shovek size: warning: {warning}", file=sys.stderr)
     print(text, end="" if text.endswith("\n") else "\n")
     return 0
 

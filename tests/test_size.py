@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shovek import ekv, size, spice
+from shovek import ekv, fit, size, spice
 from shovek.layout.spice_reader import Device
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -302,6 +302,125 @@ def test_command_errors_are_one_line_and_nonzero(capsys, argv, status):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.strip().splitlines()) == 1
+
+
+# Command-line inputs
+
+def sized(capsys, *words, corner="tt_27"):
+    status = size.main(["--fits", str(FITS), *words, "--corner", corner])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+@pytest.mark.parametrize("ic, accepted", [(0.0099, False), (0.01, True), (1.0, True), (1.01, False)])
+def test_ic_outside_the_judged_band_is_refused(capsys, ic, accepted):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "2u", "--ic", str(ic), "--l", "1")
+    if accepted:
+        assert (status, err) == (0, "")
+        assert f"IC = {ic:.4g}," in out
+    else:
+        assert (status, out) == (1, "")
+        assert f"IC {ic:g} is outside 0.01 to 1, the band over which the fit was judged; give --force" in err
+
+
+@pytest.mark.parametrize("ic", [0.0099, 1.01])
+def test_ic_outside_the_band_is_sized_with_a_warning_when_forced(capsys, ic):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "2u", "--ic", str(ic), "--l", "1",
+                             "--force")
+    assert status == 0
+    assert f"IC = {ic:.4g}," in out
+    assert err == f"shovek size: warning: IC {ic:g} is outside 0.01 to 1, the band over which the fit was judged\n"
+
+
+def test_gm_over_id_that_lands_outside_the_band_is_refused(capsys):
+    words = ["gmid", "--device", "nfet", "--current", "2u", "--l", "1", "--gmid"]
+    status, out, err = sized(capsys, *words, "15")
+    assert (status, out) == (1, "")
+    assert "IC 1.92 is outside 0.01 to 1, the band over which the fit was judged" in err
+    status, out, err = sized(capsys, *words, "15", "--force")
+    assert status == 0 and "gm/ID = 15.00 per V" in out and "warning: IC 1.92" in err
+    status, out, err = sized(capsys, *words, "18")
+    assert (status, err) == (0, "") and "IC = 0.8919" in out
+
+
+@pytest.mark.parametrize("text, accepted", [("0.99p", False), ("1.01p", True), ("9.99u", True), ("10.01u", False),
+                                            ("5", False)])
+def test_current_outside_one_picoamp_to_ten_microamps_is_refused(text, accepted):
+    value = size.current(text)
+    if accepted:
+        assert size.check_current(value) == []
+    else:
+        with pytest.raises(size.SizingError, match="outside 1 pA to 10 uA \\(a current without a suffix is in A"):
+            size.check_current(value)
+
+
+def test_current_just_past_the_range_through_the_command(capsys):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "10.01u", "--ic", "0.5", "--l", "0.15")
+    assert (status, out) == (1, "")
+    assert "the current of 10.01 uA is outside 1 pA to 10 uA" in err and "--force" in err
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "9.99u", "--ic", "0.5", "--l", "0.15")
+    assert (status, err) == (0, "") and "ID = 9990 nA" in out
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "0.99p", "--ic", "0.1", "--l", "4")
+    assert (status, out) == (1, "") and "the current of 0.99 pA is outside 1 pA to 10 uA" in err
+
+
+def test_current_just_inside_the_bottom_is_refused_only_for_its_width(capsys):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "1.01p", "--ic", "0.1", "--l", "4")
+    assert (status, out) == (1, "")
+    assert "outside 1 pA" not in err and "under the kit minimum of 0.42 um" in err
+
+
+def test_forced_current_is_sized_with_a_warning(capsys):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", "10.01u", "--ic", "0.5", "--l", "0.15",
+                             "--force")
+    assert status == 0 and "ID = 1.001e+04 nA" in out
+    assert err.startswith("shovek size: warning: the current of 10.01 uA is outside 1 pA to 10 uA")
+
+
+@pytest.mark.parametrize("text", ["-5n", "0", "-5e-9", "-0.1u"])
+def test_current_that_is_not_positive_is_refused(capsys, text):
+    status, out, err = sized(capsys, "ic", "--device", "nfet", "--current", text, "--ic", "0.1", "--l", "4")
+    assert (status, out) == (1, "")
+    assert "must be positive" in err and "expected one argument" not in err
+
+
+@pytest.mark.parametrize("value", ["0", "-5", "28.9"])
+def test_gm_over_id_past_its_limits_names_both(capsys, value):
+    table = hand_table()
+    limit = min(1 / (table.params("nfet", 4, w).n * table.ut) for w in (0.42, 2, 5))
+    assert 28.8 < limit < 28.9
+    status, out, err = sized(capsys, "gmid", "--device", "nfet", "--current", "5n", "--gmid", value, "--l", "4")
+    assert (status, out) == (1, "")
+    assert (f"gm/ID ({float(value):g} per V) must be positive and below the weak-inversion limit 1/(n UT), "
+            f"which is {limit:.2f} per V for the nfet at L = 4 um at tt_27") in err
+
+
+def test_gm_over_id_just_under_the_limit_is_accepted(capsys):
+    limit = size.weak_limit(hand_table(), "nfet", 4)
+    status, out, err = sized(capsys, "gmid", "--device", "nfet", "--current", "5n", "--gmid", f"{limit - 0.01:.4f}",
+                             "--l", "4", "--force")
+    assert status == 0 and "warning: IC" in err
+
+
+@pytest.mark.parametrize("words", [
+    ["ic", "--device", "nfet", "--current", "5n", "--ic", "x0.1", "--l", "4"],
+    ["ic", "--device", "nfet", "--current", "5nn", "--ic", "0.1", "--l", "4"],
+    ["ic", "--device", "nfet", "--current", "--ic", "0.1", "--l", "4"],
+    ["gmid", "--device", "nfet", "--current", "5n", "--l", "4"],
+    ["gmid", "--device", "nfet", "--current", "5n", "--gmid", "2O", "--l", "4"],
+])
+def test_garbled_or_missing_inputs_are_usage_errors(capsys, words):
+    status, out, err = sized(capsys, *words)
+    assert (status, out) == (2, "")
+    assert len(err.strip().splitlines()) == 1
+
+
+def test_output_states_the_drain_voltage_of_the_fit(capsys):
+    for device, drain in (("nfet", "VDS"), ("pfet", "VSD")):
+        status, out, _ = sized(capsys, "ic", "--device", device, "--current", "100n", "--ic", "0.1", "--l", "1")
+        assert status == 0
+        assert f"it was made at {drain} = {fit.VDS_SATURATED:g} V" in out
+    assert f"{fit.VDS_SATURATED:g}" == "0.5"
 
 
 # Simulations

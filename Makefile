@@ -19,7 +19,7 @@ venv: $(VENV)
 
 # The fitted tables are committed in data/fits; the tests fit again into build/fits and compare.
 fit: $(VENV)
-	$(PYTHON) -m shovek.fit
+	$(PYTHON) -m shovek.fit --out data/fits
 
 build/fits/report.txt: shovek/fit.py shovek/ekv.py shovek/spice.py signoff/vga.limits.toml | $(VENV)
 	mkdir -p build
@@ -33,21 +33,21 @@ fit-benchmark: $(VENV)
 netlists: $(CELLS:%=cells/%.spice)
 
 cells/%.spice: templates/%.spice.j2 templates/devices.j2 shovek/cells.py shovek/render.py shovek/size.py data/fits/tt_27.txt | $(VENV)
-	$(PYTHON) -m shovek.render $*
+	$(PYTHON) -m shovek.render --out cells $*
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: cells/%.spice $(wildcard shovek/layout/*.py) | $(VENV)
-	$(PYTHON) -m shovek.layout $*
+	$(PYTHON) -m shovek.layout --out build/gds $*
 
 proof-plot: netlists
 	$(PYTHON) -m shovek.proof plot --out doc/transconductor_proof.png
 
 optable: netlists
-	$(PYTHON) -m shovek.optable $(LAYOUT_CELLS)
+	$(PYTHON) -m shovek.optable --out doc $(LAYOUT_CELLS)
 
 vga-tables: cells/vga.spice
-	$(PYTHON) -m shovek.variance
+	$(PYTHON) -m shovek.variance --out doc
 
 translinear: cells/vga.spice
 	$(PYTHON) -m shovek.translinear

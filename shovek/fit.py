@@ -15,6 +15,7 @@ import os
 import shutil
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,7 @@ FIT_BAND = (0.003, 3.0)
 JUDGED_BAND = (0.01, 1.0)
 ERROR_LIMIT = 0.20
 SWEEPS = {"sat": VDS_SATURATED, "lin": VDS_SMALL}
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 class FitError(RuntimeError):
@@ -298,11 +300,17 @@ def run(corners, out, workers=None, library=None, keep=None):
     out.mkdir(parents=True, exist_ok=True)
     scratch = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="shovek_fit_"))
     workers = workers or min(len(corners), os.cpu_count() or 1)
+    start = time.monotonic()
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-            futures = {corner_name: pool.submit(fit_corner, corner_name, scratch / corner_name, library)
+            futures = {pool.submit(fit_corner, corner_name, scratch / corner_name, library): corner_name
                        for corner_name in corners}
-            results = {corner_name: future.result() for corner_name, future in futures.items()}
+            done = {}
+            for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                done[futures[future]] = future.result()
+                print(f"fit: {futures[future]} fitted ({count} of {len(corners)}, {time.monotonic() - start:.0f} s)",
+                      file=sys.stderr, flush=True)
+            results = {corner_name: done[corner_name] for corner_name in corners}
     finally:
         if not keep:
             shutil.rmtree(scratch, ignore_errors=True)
@@ -316,7 +324,8 @@ def run(corners, out, workers=None, library=None, keep=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="shovek fit", description="fit the EKV model of the lvt devices at the corners")
     parser.add_argument("--corner", action="append", help="a corner name (default: every corner of the specification)")
-    parser.add_argument("--out", default=str(ekv.FIT_DIR), help="folder for the tables and the report")
+    parser.add_argument("--out", default=str(BUILD / "fits"),
+                        help="folder for the tables and the report (default build/fits; make fit writes data/fits)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice jobs at once (default: one a core)")
     parser.add_argument("--keep", default=None, help="keep the decks, logs and raw files in this folder")
     arguments = parser.parse_args(argv)

@@ -178,17 +178,35 @@ def markdown(cell, corners=("ss_m20", "ff_85"), netlist=None):
 
 def main(argv=None):
     import argparse
+    import sys
 
-    parser = argparse.ArgumentParser(description="write operating-point tables")
-    parser.add_argument("cells", nargs="*", default=["sinh_gm", "tanh_gm"])
-    parser.add_argument("--out", default=str(ROOT / "doc"))
+    cells = ["sinh_gm", "tanh_gm"]
+    parser = argparse.ArgumentParser(prog="shovek optable", description="write operating-point tables")
+    parser.add_argument("cells", nargs="*", default=cells, metavar="CELL",
+                        help=f"a proof cell ({' or '.join(cells)}; default both)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "doc"),
+                        help="folder for op_CELL.md (default build/doc; make optable writes doc/)")
     args = parser.parse_args(argv)
+
+    from shovek.cells import CELLS
+
+    for cell in args.cells:
+        if cell not in CELLS:
+            print(f"shovek optable: unknown cell {cell}; the cells are {', '.join(sorted(CELLS))}", file=sys.stderr)
+            return 1
+        if cell not in cells:
+            print(f"shovek optable: {cell} has no operating-point table; the harness takes the proof cells "
+                  f"{' and '.join(cells)}", file=sys.stderr)
+            return 1
     for cell in args.cells:
         path = Path(args.out) / f"op_{cell}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(markdown(cell))
         print(path)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+
+    sys.exit(main())

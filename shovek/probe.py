@@ -20,11 +20,12 @@ def run(deck_path, corners):
         raise spice.SpiceError(f"{deck_path}: a probe deck needs a title line and a body")
 
     results = {}
-    for corner_name in corners:
+    for count, corner_name in enumerate(corners, 1):
         output = spice.run(spice.compose(f"{title[1:].strip()} at {corner_name}", body, corner_name))
         results[corner_name] = spice.figures(output)
         if not results[corner_name]:
             raise spice.SpiceError(f"{deck_path} printed no figure at {corner_name}")
+        print(f"probe {deck_path.name}: {corner_name} run ({count} of {len(corners)})", file=sys.stderr, flush=True)
 
     names = list(next(iter(results.values())))
     for corner_name, values in results.items():

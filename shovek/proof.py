@@ -16,6 +16,8 @@ from scipy.optimize import brentq
 
 from shovek import ekv
 
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
 
 @dataclasses.dataclass(frozen=True)
 class Pair:
@@ -182,7 +184,9 @@ def plot(corners, out, workers=None, folder=ekv.FIT_DIR):
     """One panel a corner: the simulated Iod of both cells with the predictions over their ranges."""
     import concurrent.futures
     import os
+    import sys
     import tempfile
+    import time
 
     import matplotlib
 
@@ -190,10 +194,16 @@ def plot(corners, out, workers=None, folder=ekv.FIT_DIR):
     import matplotlib.pyplot as pyplot
 
     sinh_pair, ib2, tanh_pair, ib1 = cell_pairs()
+    start = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="shovek_proof_") as scratch:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers or min(len(corners), os.cpu_count() or 1)) as pool:
-            futures = {corner: pool.submit(simulate_sweep, corner, Path(scratch) / corner) for corner in corners}
-            sweeps = {corner: future.result() for corner, future in futures.items()}
+            futures = {pool.submit(simulate_sweep, corner, Path(scratch) / corner): corner for corner in corners}
+            done = {}
+            for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                done[futures[future]] = future.result()
+                print(f"proof plot: {futures[future]} swept ({count} of {len(corners)}, "
+                      f"{time.monotonic() - start:.0f} s)", file=sys.stderr, flush=True)
+            sweeps = {corner: done[corner] for corner in corners}
 
     columns = 4
     rows = (len(corners) + columns - 1) // columns
@@ -218,9 +228,26 @@ def plot(corners, out, workers=None, folder=ekv.FIT_DIR):
     axes.flat[0].legend(fontsize=7)
     figure.suptitle("Iod of the proof cells (schematic) against the fitted-model predictions")
     figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90, metadata={"Software": None})
     pyplot.close(figure)
     return sweeps
+
+
+def fitted_corners(folder=ekv.FIT_DIR):
+    """The corners of the specification that have a fitted table in folder."""
+    from shovek import spice
+
+    return [corner for corner in spice.corner_names() if ekv.table_path(corner, folder).is_file()]
+
+
+def check_tables(corners, folder=ekv.FIT_DIR):
+    """Refuse a corner with no fitted table, naming the corners that have one."""
+    have = fitted_corners(folder)
+    for corner in corners:
+        if corner not in have:
+            raise ekv.ModelError(f"no fitted table for corner '{corner}' in {folder}; the corners with one are "
+                                 f"{', '.join(have) or 'none'}")
 
 
 def main(argv=None):
@@ -238,12 +265,15 @@ def main(argv=None):
     bias_parser = commands.add_parser("bias", help="print the recomputed bias condition at every corner")
     bias_parser.add_argument("--corner", action="append", help="a corner (default: every corner of the specification)")
     plot_parser = commands.add_parser("plot", help="simulate the sweep bench at every corner and plot it with the predictions")
-    plot_parser.add_argument("--out", default="doc/transconductor_proof.png")
+    plot_parser.add_argument("--out", default=str(BUILD / "doc" / "transconductor_proof.png"),
+                             help="the PNG (default build/doc/transconductor_proof.png; make proof-plot writes doc/)")
+    plot_parser.add_argument("--workers", type=int, default=None, help="ngspice jobs at once (default: one a core)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "plot":
         try:
-            plot(spice.corner_names(), arguments.out)
+            check_tables(spice.corner_names())
+            plot(spice.corner_names(), arguments.out, arguments.workers)
         except (ValueError, ekv.ModelError, spice.SpiceError) as error:
             print(f"shovek proof: {error}", file=sys.stderr)
             return 1
@@ -252,6 +282,7 @@ def main(argv=None):
 
     if arguments.command == "bias":
         try:
+            check_tables(arguments.corner or spice.corner_names())
             rows = bias_condition(arguments.corner or spice.corner_names())
         except (ekv.ModelError, spice.SpiceError) as error:
             print(f"shovek proof: {error}", file=sys.stderr)
@@ -268,6 +299,7 @@ def main(argv=None):
         print("shovek proof: no corner given and SIGNOFF_CORNER is not set", file=sys.stderr)
         return 2
     try:
+        check_tables([arguments.corner])
         vid, sinh_simulated, tanh_simulated = read_sweep(arguments.sweep)
         (sinh, sinh_at), (tanh, tanh_at) = compare(vid, sinh_simulated, tanh_simulated, arguments.corner)
     except (ValueError, ekv.ModelError) as error:

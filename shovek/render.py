@@ -40,16 +40,27 @@ def write(cell, out_dir=CELL_DIR):
 
 def main(argv=None):
     import argparse
+    import sys
 
     from shovek.cells import CELLS
 
-    parser = argparse.ArgumentParser(description="render cell netlists")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
-    parser.add_argument("--out", default=str(CELL_DIR))
+    parser = argparse.ArgumentParser(prog="shovek netlist", description="render cell netlists")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS), metavar="CELL",
+                        help=f"a cell ({', '.join(sorted(CELLS))}; default all of them)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "cells"),
+                        help="folder for CELL.spice (default build/cells; make netlists writes cells/)")
     args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in CELLS]
+    if unknown:
+        print(f"shovek netlist: unknown cell {', '.join(unknown)}; the cells are {', '.join(sorted(CELLS))}",
+              file=sys.stderr)
+        return 1
     for cell in args.cells:
         print(write(cell, args.out))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+
+    sys.exit(main())

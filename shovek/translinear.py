@@ -325,9 +325,11 @@ def main(argv=None):
 
     def work(corner_name):
         try:
-            return measure(corner_name), None
+            result = measure(corner_name), None
         except (spice.SpiceError, TranslinearError) as error:
-            return None, f"{corner_name}: {error}"
+            result = None, f"{corner_name}: {error}"
+        print(f"translinear: {corner_name} {'failed' if result[1] else 'measured'}", file=sys.stderr, flush=True)
+        return result
 
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(work, corners))

@@ -804,7 +804,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="shovek variance", description="variance and node tables of the VGA")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--fits", default=str(ekv.FIT_DIR), help="folder of the fitted tables")
-    parser.add_argument("--out", default=str(DOC))
+    parser.add_argument("--out", default=str(ROOT / "build" / "doc"),
+                        help="folder for vga_variance.md and vga_nodes.md (default build/doc; make vga-tables writes doc/)")
     arguments = parser.parse_args(argv)
     try:
         variance = variance_markdown(*variance_report(arguments.netlist, arguments.fits))

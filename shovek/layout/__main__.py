@@ -9,6 +9,7 @@ from .spice_reader import NetlistError
 from .primitives import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]
+DRAWN = ("sinh_gm", "tanh_gm")
 
 
 def main(argv=None):
@@ -18,9 +19,21 @@ def main(argv=None):
     parser.add_argument("--dummies", action="store_true", help="a shorted dummy gate at both ends of every device")
     parser.add_argument("--row-length", type=float, default=None, help="longest row in um")
     arguments = parser.parse_args(argv)
+
+    from shovek.cells import CELLS
+
+    named = [cell for cell in arguments.cells if not cell.endswith((".spice", ".sp", ".cir"))]
+    for cell in named:
+        if cell not in CELLS:
+            print(f"shovek layout: unknown cell {cell}; the cells are {', '.join(sorted(CELLS))}", file=sys.stderr)
+            return 1
+        if cell not in DRAWN:
+            print(f"shovek layout: {cell} has no layout yet; the generator draws {' and '.join(DRAWN)}", file=sys.stderr)
+            return 1
+
     failed = 0
     for cell in arguments.cells:
-        source = Path(cell) if cell.endswith((".spice", ".sp", ".cir")) else ROOT / "cells" / f"{cell}.spice"
+        source = Path(cell) if cell not in named else ROOT / "cells" / f"{cell}.spice"
         name = source.stem
         out = Path(arguments.out) / f"{name}.gds"
         try:

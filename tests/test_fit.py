@@ -156,3 +156,21 @@ def test_pending_row_states_the_fit_misses():
     else:
         assert row is not None, "the fit misses points but signoff/pending has no row for it"
         assert f"{count} points" in row.group(1)
+
+
+def fake_corner(corner_name, workdir, library=None):
+    row = {"is0_a": 5e-7, "n": 1.35, "vt0_v": 0.45, "worst_sat_pct": 1.0, "worst_small_vds_pct": 2.0,
+           "ic_low": 0.01, "ic_high": 1.0}
+    return spice.corner(corner_name)[1], {("nfet", 4.0, 2.0): row}, []
+
+
+def test_run_prints_a_line_per_corner(tmp_path, monkeypatch, capsys):
+    # the worker processes are forked, so they take the patched fit_corner
+    monkeypatch.setattr(fit, "fit_corner", fake_corner)
+    results, misses = fit.run(["tt_27", "ff_85", "ss_m20"], tmp_path, workers=2)
+    assert list(results) == ["tt_27", "ff_85", "ss_m20"] and misses == []
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 3
+    assert sorted(line.split()[1] for line in lines) == ["ff_85", "ss_m20", "tt_27"]
+    assert [line.split("(")[1].split(",")[0] for line in lines] == ["1 of 3", "2 of 3", "3 of 3"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["ff_85.txt", "report.txt", "ss_m20.txt", "tt_27.txt"]

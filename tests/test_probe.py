@@ -38,3 +38,11 @@ def test_probe_at_unknown_corner_fails():
 def test_main_reports_a_failing_deck(capsys):
     assert probe.main([str(CASES / "probe_silent.sp"), "--corner", "tt_27"]) == 1
     assert "no figure" in capsys.readouterr().err
+
+
+def test_main_prints_a_line_per_corner(capsys):
+    assert probe.main([str(CASES / "probe_divider.sp"), "--corner", "tt_27", "--corner", "ff_85"]) == 0
+    captured = capsys.readouterr()
+    assert captured.err.splitlines() == ["probe probe_divider.sp: tt_27 run (1 of 2)",
+                                         "probe probe_divider.sp: ff_85 run (2 of 2)"]
+    assert "| ff_85 | 0.5 |" in captured.out

@@ -101,3 +101,39 @@ def test_missing_and_garbled_sweeps_fail(tmp_path):
 def test_post_script_fails_without_its_sweep(tmp_path, capsys):
     assert proof.main(["compare", str(tmp_path / "iod.txt"), "--corner", "tt_27"]) == 1
     assert "wrote no" in capsys.readouterr().err
+
+
+def test_corner_without_a_table_names_the_corners_with_one(tmp_path, capsys):
+    (tmp_path / "ff_85.txt").write_text((ROOT / "data" / "fits" / "ff_85.txt").read_text())
+    proof.check_tables(["ff_85"], tmp_path)
+    with pytest.raises(ekv.ModelError, match=f"no fitted table for corner 'tt_27' in {tmp_path}; the corners with "
+                                             "one are ff_85$"):
+        proof.check_tables(["ff_85", "tt_27"], tmp_path)
+    with pytest.raises(ekv.ModelError, match="the corners with one are none$"):
+        proof.check_tables(["tt_27"], tmp_path / "absent")
+    assert proof.main(["bias", "--corner", "nokit_27"]) == 1
+    assert capsys.readouterr().err.startswith("shovek proof: no fitted table for corner 'nokit_27'")
+
+
+def flat_sweep(corner, workdir):
+    vid = np.linspace(-0.15, 0.15, 61)
+    return vid, np.zeros_like(vid), np.zeros_like(vid)
+
+
+def test_plot_prints_a_line_per_corner(tmp_path, monkeypatch, capsys):
+    # the worker processes are forked, so they take the patched sweep
+    monkeypatch.setattr(proof, "simulate_sweep", flat_sweep)
+    out = tmp_path / "plot" / "proof.png"
+    sweeps = proof.plot(["tt_27", "ss_m20", "ff_85"], out, workers=2)
+    assert list(sweeps) == ["tt_27", "ss_m20", "ff_85"]
+    lines = capsys.readouterr().err.splitlines()
+    assert sorted(line.split()[2] for line in lines) == ["ff_85", "ss_m20", "tt_27"]
+    assert [line.split("(")[1].split(",")[0] for line in lines] == ["1 of 3", "2 of 3", "3 of 3"]
+    assert out.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_plot_takes_a_worker_count(monkeypatch):
+    asked = []
+    monkeypatch.setattr(proof, "plot", lambda corners, out, workers=None: asked.append(workers))
+    assert proof.main(["plot", "--workers", "3", "--out", "unused.png"]) == 0
+    assert asked == [3]

@@ -1,0 +1,53 @@
+import shlex
+import subprocess
+import textwrap
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = ".venv/bin/shovek"
+WALK_THROUGH = ("readme_size_ic", "readme_size_gmid", "readme_size_cell")
+
+
+def case(name):
+    """The command of a README example and its printed lines."""
+    text = (CASES / f"{name}.txt").read_text()
+    command, *lines = text.splitlines()
+    assert command.startswith(f"$ {SCRIPT} "), command
+    return text, shlex.split(command[2:]), lines
+
+
+def run(words):
+    result = subprocess.run([str(ROOT / words[0]), *words[1:]], capture_output=True, text=True, cwd=ROOT)
+    assert (result.returncode, result.stderr) == (0, "")
+    return result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("name", WALK_THROUGH)
+def test_readme_block_is_the_case(name):
+    text, _, _ = case(name)
+    assert textwrap.indent(text, "    ") in (ROOT / "README.md").read_text()
+
+
+@pytest.mark.parametrize("name", ["readme_size_ic", "readme_size_gmid"])
+def test_sizing_answer_is_the_case(name):
+    _, words, lines = case(name)
+    assert run(words) == lines
+
+
+def devices(lines):
+    return [line.split("|")[1].strip() for line in lines if line.startswith("| ") and not line.startswith("| Device ")]
+
+
+def test_cell_table_heading_columns_and_devices_are_the_case():
+    _, words, lines = case("readme_size_cell")
+    printed = run(words)
+    heading, columns = lines[0], lines[2:4]
+    assert heading.startswith("## Devices at ")
+    start = printed.index(heading)
+    assert printed[start + 2:start + 4] == columns
+    shown = devices(lines)
+    assert len(shown) >= 3
+    assert devices(printed[start + 4:start + 4 + len(shown)]) == shown

@@ -23,7 +23,9 @@ Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-of
 signoff/vga.toml and prints signoff/pending.
 
 The package's tools are also one command, `.venv/bin/shovek COMMAND` (fit, size, proof, netlist, layout,
-optable, probe). `make fit` fits the EKV model of both lvt devices at every corner of the specification
+optable, probe). For the tools alone, `make venv` makes the virtual environment and nothing else. A command
+given no output path writes into build/, and only the make targets write the committed files in cells/,
+data/fits/ and doc/. `make fit` fits the EKV model of both lvt devices at every corner of the specification
 and writes the tables in data/fits/, and `shovek size` sizes a device from them or tabulates a cell's
 devices and nodes.
 `make probes` runs the short probe decks under benches/probes/ at every corner of the specification and
@@ -41,6 +43,43 @@ command, and `signoff sim signoff/vga.toml BENCH --schematic` runs one of them w
 RUNS=N` runs the unity and range benches with N fixed-seed mismatch samples at every corner (40 by default,
 as in CI) and writes their table to build/mc.md and their histograms to doc/vga_mismatch.png. The design
 note of the block is doc/vga.md.
+
+## Sizing a device
+
+The sizer reads the fitted tables in data/fits, so `make venv` is all it needs. To size an nfet for 20 nA at
+an inversion coefficient of 0.1 with L = 2 um at the slow corner at -20 C, run from the repository's root:
+
+    $ .venv/bin/shovek size ic --device nfet --current 20n --ic 0.1 --l 2 --corner ss_m20
+    nfet at ss_m20: W = 1.127 um, L = 2 um, ID = 20 nA, IC = 0.1, gm/ID = 29.38 per V, VGS = 0.4445 V with source and bulk tied
+    The fit holds in saturation: it was made at VDS = 0.5 V, and a device nearer triode carries less current.
+
+Given a gm/ID instead, the sizer finds the IC from the device's own slope factor at each finger width it tries.
+A pfet for 5 nA at 20 per volt with L = 2 um at tt_27:
+
+    $ .venv/bin/shovek size gmid --device pfet --current 5n --gmid 20 --l 2 --corner tt_27
+    pfet at tt_27: W = 0.900 um, L = 2 um, ID = 5 nA, IC = 0.09722, gm/ID = 20.00 per V, VSG = 0.3106 V with source and bulk tied
+    The fit holds in saturation: it was made at VSD = 0.5 V, and a device nearer triode carries less current.
+
+Both answers hold for a device in saturation, with source and bulk tied, as the model was fitted. The sizer
+refuses an IC outside 0.01 to 1, the band over which the fit was judged, and a current outside 1 pA to 10 uA,
+which is most often a missing unit suffix (`--current 5` is 5 A). `--force` sizes either with a warning.
+
+For a drawn cell, `shovek size cell` runs ngspice operating points of the cell at the corners that bound its
+margins and prints Markdown tables of every device's IC, gm/ID and margins and of its signal and bias nodes.
+For the class-AB transconductor the first device table begins:
+
+    $ .venv/bin/shovek size cell sinh_gm
+    ## Devices at ss_m20 (UT = 21.81 mV)
+
+    | Device | Type | W/L (um) | ID (nA) | IC | gm/ID (1/V) | VGS (V) | VGS margin (UT) | VDS (V) | VDS margin (UT) |
+    |---|---|---|---|---|---|---|---|---|---|
+    | MN0_1 to MN0_2 | nfet | 1.56/0.5 + 1.56/8 | 1.25 | 0.0143 | 31.6 | 0.380 | 13.4 | 0.380 | 13.4 |
+    | MN1a_1 to MN1a_2 | nfet | 1.56/0.5 + 1.56/8 | 1.22 | 0.014 | 31.7 | 0.380 | 13.4 | 0.262 | 8.0 |
+    | MR | pfet | 0.76/8 | 1.22 | 0.102 | 21.6 | 0.577 | 22.4 | 0.577 | 22.4 |
+    | MPA_1 to MPA_6 | pfet | 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 | 1.22 | 2.05 | 13.0 | 0.738 | 29.9 | 0.162 | 3.4 |
+
+tests/test_readme.py runs each of these commands and compares the first two answers in full, and the cell
+table's heading, columns and device names, with the text above.
 
 ## Sign-off
 

@@ -17,13 +17,13 @@ $(VENV): pyproject.toml
 
 venv: $(VENV)
 
-# The fitted tables are committed in data/fits; the tests fit again into build/fits and compare.
+# The fitted tables are committed in data/fits; the tests fit again into build/fit_check and compare.
 fit: $(VENV)
 	$(PYTHON) -m shovek.fit --out data/fits
 
-build/fits/report.txt: shovek/fit.py shovek/ekv.py shovek/spice.py signoff/vga.limits.toml | $(VENV)
+build/fit_check/report.txt: shovek/fit.py shovek/ekv.py shovek/spice.py signoff/vga.limits.toml | $(VENV)
 	mkdir -p build
-	$(PYTHON) -m shovek.fit --out build/fits > build/fit.txt || { cat build/fit.txt; exit 1; }
+	$(PYTHON) -m shovek.fit --out build/fit_check > build/fit.txt || { cat build/fit.txt; exit 1; }
 	head -n 8 build/fit.txt
 
 # Wall time of the seven-corner fit on two workers, as CI has them
@@ -41,7 +41,7 @@ build/gds/%.gds: cells/%.spice $(wildcard shovek/layout/*.py) | $(VENV)
 	$(PYTHON) -m shovek.layout --out build/gds $*
 
 proof-plot: netlists
-	$(PYTHON) -m shovek.proof plot --out doc/transconductor_proof.png
+	$(PYTHON) -m shovek.proof plot --workers $(WORKERS) --out doc/transconductor_proof.png
 
 optable: netlists
 	$(PYTHON) -m shovek.optable --out doc $(LAYOUT_CELLS)
@@ -83,7 +83,7 @@ signoff: $(VENV) netlists layout
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: $(VENV) netlists layout build/fits/report.txt
+test: $(VENV) netlists layout build/fit_check/report.txt
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -138,7 +138,7 @@ def rows_of(folder, corner_name):
 
 @pytest.mark.parametrize("corner_name", spice.corner_names())
 def test_committed_table_is_the_fit(corner_name):
-    built, committed = rows_of(ROOT / "build" / "fits", corner_name), rows_of(ekv.FIT_DIR, corner_name)
+    built, committed = rows_of(ROOT / "build" / "fit_check", corner_name), rows_of(ekv.FIT_DIR, corner_name)
     assert sorted(built) == sorted(committed)
     for key, row in committed.items():
         assert built[key]["is0_a"] == pytest.approx(row["is0_a"], rel=1e-4), key
@@ -147,7 +147,7 @@ def test_committed_table_is_the_fit(corner_name):
 
 
 def test_pending_row_states_the_fit_misses():
-    report = (ROOT / "build" / "fits" / "report.txt").read_text()
+    report = (ROOT / "build" / "fit_check" / "report.txt").read_text()
     count = int(re.search(r"points outside 20%: (\d+)", report).group(1))
     pending = (ROOT / "signoff" / "pending").read_text()
     row = re.search(r"^fit:ekv_model\s+(.*)$", pending, re.M)

@@ -1,10 +1,10 @@
 # EKV fit of the lvt devices
 
 The sizer works from three numbers for each device, drawn length, finger width and corner: the specific
-current per square IS0, the slope factor n and the threshold VT0 of the EKV charge-based model. `shovek fit` (or
-`make fit`) extracts them from the kit's own models and writes one table per corner to data/fits/, with
-the fit report in data/fits/report.txt. Every figure on this page comes from that run
-(`make fit`, 2026-12-23) unless another run is named beside it.
+current per square IS0, the slope factor n and the threshold VT0 of the EKV charge-based model. `make fit`
+extracts them from the kit's own models and writes one table per corner to data/fits/, with the fit report in
+data/fits/report.txt (`shovek fit` on its own writes the same into build/fits/). Every figure on this page
+comes from that run (`make fit`, 2026-12-23) unless another run is named beside it.
 
 ## How the fit is made
 

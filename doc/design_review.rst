@@ -216,3 +216,26 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - The study's supply-side switches are ideal. The real long pfet switch comes with bias and enable.
      - Not covered yet: the hold check with the real switch at ff_85, the idd bench and the
        powerdown_current row come with bias and enable.
+   * - DR31
+     - A pfet switch near vdd that leaks at ff_85 moves a low code's gain. The x converter's code-0 supply
+       switches (gate z0b) and the Y1 cell's bit switches (gates g1b to g3b) each pass 0.18 nA when off at
+       ff_85 (0.44 pA at tt_27), into supply pfets that feed the half's source node. The leakage lowers the
+       gain rather than lifting it. The six off switches lower code 0 by 0.43 dB and code 4 by 0.09 dB at
+       ff_85, and all eight lower code 1 by 0.54 dB there.
+     - medium
+     - None yet. The switches are pfets because an on switch must pass current with its drain at 0.989 to
+       0.998 V, where an nfet with its gate at vdd would pass only picoamps (as for the sleep switch of
+       DR23). They are 0.42/4, the size of the netlist's steering switches and logic, narrow to keep the off
+       current small, and drop 2 to 11 mV when on. The Y1 cell's switches set nearly all of the error (0.095
+       to 0.097 dB each in half a and 0.053 to 0.055 dB in half b at code 0, ff_85), against about 0.001 dB,
+       of the other sign, for each x converter switch at code 4. Cutting their leakage (stacked or longer
+       devices) is one of the fixes for code 1 at ff_85 in "Design review of the VGA plan" (Review of the
+       drawn signal path).
+     - In part: benches/probes/pfet_switch_leak.py (make probes) prints every pfet supply switch's state,
+       drain voltage and off current (@m[id]) at codes 0 and 4, ff_85 and tt_27, and the gain at 100 Hz of
+       the committed netlist minus that of a copy with the off switch tied out, one switch at a time and all
+       together. The figures above come from `python benches/probes/pfet_switch_leak.py`, and those of
+       code 1 from the same probe with `--corners ff_85 --codes 1`. "VGA" (pfet supply switches) gives the
+       table. tests/test_switch_leak.py tests the probe's reading of ngspice's output, its state and worst-of
+       picks, and its off current of XO1.XMWa1 at tt_27 and code 0 against a single-device deck within 5%.
+       The probe records the figures and holds no limit.

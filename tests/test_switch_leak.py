@@ -110,8 +110,8 @@ def test_off_current_against_a_single_device_deck():
     body = "\n".join([f"vs s 0 {vdd:g}", f"vg g 0 {values[f'gate_{switch.key}']:.9g}",
                       f"vd d 0 {values[f'drain_{switch.key}']:.9g}",
                       f"xm d g s s sky130_fd_pr__pfet_01v8_lvt w={device.w:g} l={device.l:g}",
-                      # ngspice's default gmin across the drain junction would add 1 pA per volt, a third of the
-                      # off current at tt_27
+                      # ngspice's default gmin across the drain junction would add 1 pA per volt, of the order of
+                      # the off current at tt_27
                       ".options gmin=1e-15", ".control", "op", "let off = i(vd)", 'echo "off = $&off"', ".endc"])
     single = spice.figures(spice.run(spice.compose("one pfet switch off", body, corner)), ["off"])["off"]
     assert single > 0

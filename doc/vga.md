@@ -167,6 +167,53 @@ The unity gain's sigma is 0.16 to 0.20 dB. The nfet mirror unit's short top devi
 the 40 samples of benches/probes/unit_top_length.py at ss_m20 the sigma was 0.357 dB with a 0.5 um top
 and 0.229 dB with the 2 um top, which the sizer's chain formula does not predict.
 
+## pfet supply switches
+
+Two sets of switches connect supply pfets near vdd: the x converter's code-0 switches (XX.XMZa and XX.XMZb,
+gate z0b) and the Y1 cell's bit switches (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b). They are pfets from
+vdd, like the sleep switch of DR23, because an on switch must pass current with its drain at 0.989 to 0.998
+V, where an nfet with its gate at vdd would pass only picoamps. They are 0.42/4, and their drains sit at
+0.82 to 0.88 V when off. An off switch passes the current of a 0.42/4 pfet at VSG = 0 into the supply pfets
+behind it, and those pass it on to the half's source node beside the always-on supply pfet.
+
+benches/probes/pfet_switch_leak.py (make probes) finds every such switch in the rendered netlist and reads
+its state at a code from its gate voltage. It prints the off current (@m[id] of the device) and the gain
+error, which is the committed netlist's gain at 100 Hz, taken as the unity bench takes it, minus the gain of
+a copy without the off switch. In the copy the switch is replaced by a 0 V tie from its drain to the half's
+source node, so the supply pfets behind it carry nothing. A floating drain would instead settle where
+junction leakage and ngspice's gmin balance, which at tt_27 is of the order of the off current itself. The
+decoder's own pfets are left out, because their drains only drive gates. Its output on the netlist as
+committed (`python benches/probes/pfet_switch_leak.py`, 3 min 54 s on two cores):
+
+| Corner | Switch | Gate | Code 0 | Drain (V) | Off current (pA) | Gain error (dB) | Code 4 | Drain (V) | Off current (pA) | Gain error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +1.04e-03 |
+| ff_85 | XX.XMZb | z0b | on | 0.990 |  |  | off | 0.848 | 184 | +4.69e-04 |
+| ff_85 | XO1.XMWa1 | g1b | off | 0.868 | 181 | -9.50e-02 | off | 0.879 | 180 | -3.27e-02 |
+| ff_85 | XO1.XMWa2 | g2b | off | 0.863 | 182 | -9.56e-02 | on | 0.998 |  |  |
+| ff_85 | XO1.XMWa3 | g3b | off | 0.847 | 184 | -9.71e-02 | off | 0.863 | 182 | -3.33e-02 |
+| ff_85 | XO1.XMWb1 | g1b | off | 0.867 | 181 | -5.32e-02 | off | 0.878 | 180 | -1.59e-02 |
+| ff_85 | XO1.XMWb2 | g2b | off | 0.861 | 182 | -5.36e-02 | on | 0.998 |  |  |
+| ff_85 | XO1.XMWb3 | g3b | off | 0.846 | 184 | -5.45e-02 | off | 0.863 | 182 | -1.62e-02 |
+| ff_85 | every off switch | | 6 off |  | 1.09e+03 | -4.29e-01 | 6 off |  | 1.09e+03 | -9.48e-02 |
+| tt_27 | XX.XMZa | z0b | on | 0.989 |  |  | off | 0.843 | 0.439 | -1.04e-06 |
+| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.843 | 0.438 | -1.32e-06 |
+| tt_27 | XO1.XMWa1 | g1b | off | 0.820 | 0.444 | -4.44e-06 | off | 0.844 | 0.438 | -1.73e-06 |
+| tt_27 | XO1.XMWa2 | g2b | off | 0.820 | 0.444 | -4.51e-06 | on | 0.998 |  |  |
+| tt_27 | XO1.XMWa3 | g3b | off | 0.820 | 0.444 | -3.70e-06 | off | 0.844 | 0.438 | -1.61e-06 |
+| tt_27 | XO1.XMWb1 | g1b | off | 0.821 | 0.444 | -2.13e-06 | off | 0.845 | 0.438 | -9.31e-07 |
+| tt_27 | XO1.XMWb2 | g2b | off | 0.820 | 0.444 | -2.03e-06 | on | 0.998 |  |  |
+| tt_27 | XO1.XMWb3 | g3b | off | 0.820 | 0.444 | -2.68e-06 | off | 0.845 | 0.438 | -8.85e-07 |
+| tt_27 | every off switch | | 6 off |  | 2.66 | -2.15e-05 | 6 off |  | 2.63 | -7.69e-06 |
+
+At ff_85 every off switch passes 0.18 nA, and the leakage lowers the gain. The six Y1 switches that are off
+at code 0 lower it by 0.43 dB, and the six off switches at code 4 by 0.09 dB, part of the unity row's miss
+there. Half a's switches weigh nearly twice half b's, and the x converter's move code 4 by 0.001 dB or less.
+Code 1, where all eight are off, loses 0.54 dB at ff_85 (`--corners ff_85 --codes 1`). At tt_27 each switch
+passes 0.44 pA and every error is under 1e-4 dB, at the solver's resolution. With `--reltol 1e-5` the
+code-0 error of all six together moved from -2.2e-5 to -7.8e-5 dB, while the ff_85 errors are more than a
+thousand times larger. The switches' size is not changed yet (DR31).
+
 ## Open items
 
 The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far

@@ -1,12 +1,12 @@
-"""Sizes of the transconductor proof cells.
+"""Sizes of the cells that the renderer writes: the two transconductor proof cells and the VGA's signal path.
 
-Both cells take a pin current of IB2/4 and share one bias scheme. The pair units, their replica and the
+The proof cells take a pin current of IB2/4 and share one bias scheme. The pair units, their replica and the
 nfet mirror units are sized by the sizer from the fitted model at tt_27, each for its current at an
 inversion coefficient, and rounded to 10 nm. The long bias pfets (the vcm stack, the class-A tail and the
 feedback devices) follow the pfet rule instead: small W/L, so that VSG stays above 4 UT at ff_85.
 """
 
-from shovek.size import area_for_pair_sigma, size_for_ic
+from shovek.size import area_for_pair_sigma, oxide_capacitance, size_for_ic
 
 IB2_NA = 5.0
 IB1_NA = 8 * IB2_NA
@@ -156,8 +156,6 @@ def vga_sizes():
 
 
 def size_oxide():
-    from shovek.size import oxide_capacitance
-
     return oxide_capacitance("pfet") * 1e12
 
 

@@ -1,38 +1,210 @@
-"""Operating-point tables of the proof cells at the corners that bound the margins.
+"""Operating points of a cell in its harness, and the operating-point tables of the proof cells.
 
-Each cell is biased as in the sweep bench (pin current IB2/4, inputs on the
-cell's own vcm line, outputs at half the supply) and every device's current,
-gate drive and drain-source voltage is read back. A series chain (one strip
-with several gates on one net) is judged as one device across its ends,
-because its inner nodes sit inside the composite channel by design.
+A harness holds every port of a cell at a voltage, feeds it a current or ties it to another port. The proof
+cells are biased as in the sweep bench (pin current IB2/4, inputs on the cell's own vcm line, outputs at half
+the supply) and the VGA as in its benches, and any other cell takes its holds from its caller. Every device's
+current, gate drive and drain-source voltage is read back. A series chain (one strip with several gates on one
+net) is judged as one device across its ends, because its inner nodes sit inside the composite channel by design.
 """
 
+import dataclasses
 import re
+import tomllib
 from pathlib import Path
 
 from shovek import spice
-from shovek.layout.spice_reader import read as read_subcircuit
-from shovek.render import CELL_DIR
+from shovek.netlist import MODELS, NetlistError, flatten
+from shovek.paths import CELL_DIR, DOC
 
-ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN_OVER_Q = 8.617333e-5
-HARNESS = """\
-vdd vdd 0 {vdd}
-ibias vdd ibias 1.25n
-xdut vdd 0 ibias vcm vcm outp outn vcm CELL
-voutp outp 0 {vdd/2}
-voutn outn 0 {vdd/2}
-"""
-PORT_NODES = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "inp": "vcm", "inn": "vcm",
-              "outp": "outp", "outn": "outn", "vcm": "vcm"}
-# ports that the harness drives from a source, so no table judges them as nodes of the cell
-HELD_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn")
+INSTANCE = "xdut"
+PROOF_CELLS = ("sinh_gm", "tanh_gm")
+PROOF_PORTS = ["vdd", "vss", "ibias", "inp", "inn", "outp", "outn", "vcm"]
+VGA_PORTS = ["vdd", "vss", "iref", "g0", "g1", "g2", "g3", "in", "out"]
+# the VGA's benches feed iref from 4 nA and run at the unity code unless told otherwise
+VGA_IREF = "4n"
+VGA_CODE = 4
+VGA_STEP = "0.4n"
+SMALL_VOLTAGE = 4e-3
+CURRENT_STEP = 0.1
+HOLD_SUFFIX = ".hold.toml"
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def parse(path):
-    """Ports and devices of the one subcircuit in a netlist file."""
-    subcircuit = read_subcircuit(path)
-    return subcircuit.ports, subcircuit.devices
+class HarnessError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Point:
+    """The bench node of each port and the sources around the cell, for one operating point."""
+    nodes: dict
+    sources: list
+
+
+@dataclasses.dataclass
+class Harness:
+    cell: str
+    quiet: Point
+    moved: Point
+    held: tuple
+    description: str
+
+
+def proof_harness(cell, vid=SMALL_VOLTAGE):
+    """The sweep bench's harness; the moved point splits the inputs about vcm by vid."""
+    nodes = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "inp": "vcm", "inn": "vcm",
+             "outp": "outp", "outn": "outn", "vcm": "vcm"}
+    sources = ["vdd vdd 0 {vdd}", "ibias vdd ibias 1.25n", "voutp outp 0 {vdd/2}", "voutn outn 0 {vdd/2}"]
+    moved = Point(dict(nodes, inp="inp", inn="inn"),
+                  sources + [f"vinp inp vcm {vid / 2:.6g}", f"vinn inn vcm {-vid / 2:.6g}"])
+    return Harness(cell, Point(nodes, sources), moved, ("vdd", "vss", "inp", "inn", "outp", "outn"),
+                   "pin current 1.25 nA, inputs on vcm, outputs at half the supply")
+
+
+def vga_harness(code=VGA_CODE, cell="vga"):
+    """The benches' harness of the VGA at a gain code; the moved point pushes a small current into in."""
+    if not 0 <= code <= 15:
+        raise HarnessError(f"code {code} is outside 0 to 15")
+    nodes = {port: port for port in VGA_PORTS} | {"vss": "0"}
+    bits = [f"vg{bit} g{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(4)]
+    sources = ["vdd vdd 0 {vdd}", f"iiref vdd iref {VGA_IREF}", *bits, "vout out 0 {vdd/2}"]
+    return Harness(cell, Point(nodes, sources + ["iin 0 in dc 0"]), Point(nodes, sources + [f"iin 0 in dc {VGA_STEP}"]),
+                   ("vdd", "vss", "g0", "g1", "g2", "g3", "out"),
+                   f"{VGA_IREF}A into iref, code {code}, in driven at 0 A and {VGA_STEP}A, out at half the supply")
+
+
+def held_harness(cell, ports, holds):
+    """A harness from a voltage or a current (A, into the port) for every port, with a step on the signal port.
+
+    The step is in volts on a held port (4 mV when not given) and in amperes on a fed one (a tenth of its
+    current when not given).
+    """
+    voltages, currents, signal, step = holds.voltages, holds.currents, holds.signal, holds.step
+    for port in list(voltages) + list(currents):
+        if port not in ports:
+            raise HarnessError(f"{cell} has no port {port}; its ports are {' '.join(ports)}")
+    both = sorted(set(voltages) & set(currents))
+    if both:
+        raise HarnessError(f"port {both[0]} of {cell} is both held and fed")
+    for port in ports:
+        if port not in voltages and port not in currents:
+            raise HarnessError(f"port {port} of {cell} is neither held at a voltage nor fed a current")
+    if signal is None:
+        raise HarnessError(f"no signal port of {cell} is named for the signal and bias split")
+    if signal not in ports:
+        raise HarnessError(f"{cell} has no port {signal} for the signal; its ports are {' '.join(ports)}")
+
+    def lines(port_step):
+        found = []
+        for port in ports:
+            extra = port_step if port == signal else 0.0
+            if port in voltages:
+                found.append(f"vh_{port} {port} 0 {voltages[port] + extra:.9g}")
+            else:
+                found.append(f"ih_{port} 0 {port} {currents[port] + extra:.9g}")
+        return found
+
+    if step is None:
+        step = SMALL_VOLTAGE if signal in voltages else CURRENT_STEP * currents[signal]
+    if not step:
+        raise HarnessError(f"the signal port {signal} of {cell} carries no current, so its step must be given")
+    nodes = {port: port for port in ports}
+    held = tuple(port for port in ports if port in voltages)
+    text = [f"{port} at {voltages[port]:g} V" if port in voltages else f"{currents[port] * 1e9:g} nA into {port}"
+            for port in ports]
+    unit = "V" if signal in voltages else "A"
+    return Harness(cell, Point(nodes, lines(0.0)), Point(nodes, lines(step)), held,
+                   ", ".join(text) + f", {signal} stepped by {step:g} {unit}")
+
+
+def builtin_harness(cell, code=None):
+    """The harness of a cell that carries its own: the proof cells and the VGA."""
+    if cell in PROOF_CELLS:
+        if code is not None:
+            raise HarnessError(f"{cell} has no gain code")
+        return proof_harness(cell)
+    if cell == "vga":
+        return vga_harness(VGA_CODE if code is None else code)
+    return None
+
+
+def quantity(value, unit):
+    """A voltage (unit v) or current (unit a) from a number or a text with a SPICE suffix (500m, 2n, 2e-9)."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    match = re.fullmatch(rf"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?){unit}?", str(value).strip().lower())
+    if not match or isinstance(value, bool):
+        name = "voltage" if unit == "v" else "current"
+        raise HarnessError(f"'{value}' is not a {name} (for example {'0.5 or 500m' if unit == 'v' else '2n or 2e-9'})")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+@dataclasses.dataclass
+class Holds:
+    """What the caller gives a cell's ports: voltages, currents into them, and the port stepped for the split."""
+    voltages: dict = dataclasses.field(default_factory=dict)
+    currents: dict = dataclasses.field(default_factory=dict)
+    signal: str = None
+    step: float = None
+
+    def __bool__(self):
+        return bool(self.voltages or self.currents or self.signal)
+
+    def hold(self, port, value):
+        self.currents.pop(port, None)
+        self.voltages[port] = quantity(value, "v")
+
+    def feed(self, port, value):
+        self.voltages.pop(port, None)
+        self.currents[port] = quantity(value, "a")
+
+    def stepped(self, port, value=None):
+        self.signal = port
+        self.step = None if value is None else quantity(value, "v" if port in self.voltages else "a")
+
+
+def read_holds(path):
+    """The holds of a hold file: signal = PORT, an optional step, and the tables hold (volts) and bias (amperes)."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise HarnessError(f"no hold file {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise HarnessError(f"{path}: {error}") from error
+    unknown = sorted(set(table) - {"signal", "step", "hold", "bias"})
+    if unknown:
+        raise HarnessError(f"{path}: unknown key {unknown[0]}; a hold file has signal, step, [hold] and [bias]")
+    holds = Holds()
+    try:
+        for key, action in (("hold", holds.hold), ("bias", holds.feed)):
+            entries = table.get(key, {})
+            if not isinstance(entries, dict):
+                raise HarnessError(f"[{key}] must be a table of port = value")
+            for port, value in entries.items():
+                if port.lower() in holds.voltages or port.lower() in holds.currents:
+                    raise HarnessError(f"port {port} is both held and fed")
+                action(port.lower(), value)
+        if "signal" in table:
+            if not isinstance(table["signal"], str):
+                raise HarnessError("signal must name a port")
+            holds.stepped(table["signal"].lower(), table.get("step"))
+        elif "step" in table:
+            raise HarnessError("a step needs a signal port")
+    except HarnessError as error:
+        raise HarnessError(f"{path}: {error}") from error
+    return holds
+
+
+def side_file(netlist):
+    """The hold file that sits next to a netlist (mirror.hold.toml for mirror.spice)."""
+    return Path(netlist).with_suffix(HOLD_SUFFIX)
+
+
+def parse(path, top=None):
+    """Ports and devices of the top cell of a netlist file, flattened."""
+    return flatten(path, top)
 
 
 def chains(devices, ports):
@@ -62,72 +234,96 @@ def chains(devices, ports):
     return groups
 
 
-def harness(cell, vid=0.0):
-    """The bench around a cell and the bench node of each port; a nonzero vid splits the inputs about vcm."""
-    if not vid:
-        return HARNESS.replace("CELL", cell), PORT_NODES
-    text = HARNESS.replace("ibias vcm vcm outp", "ibias inp inn outp").replace("CELL", cell)
-    text += f"vinp inp vcm {vid / 2:.6g}\nvinn inn vcm {-vid / 2:.6g}\n"
-    return text, dict(PORT_NODES, inp="inp", inn="inn")
+def bench(harness, ports, moved=False):
+    point = harness.moved if moved else harness.quiet
+    missing = [port for port in ports if port not in point.nodes]
+    if missing:
+        raise HarnessError(f"the harness of {harness.cell} holds no port {missing[0]}")
+    extra = sorted(set(point.nodes) - set(ports))
+    if extra:
+        raise HarnessError(f"{harness.cell} has no port {extra[0]}, which its harness holds")
+    instance = f"{INSTANCE} {' '.join(point.nodes[port] for port in ports)} {harness.cell}"
+    return "\n".join(point.sources + [instance]) + "\n"
 
 
-def deck(cell, corner_name, netlist, vid=0.0):
-    _, devices = parse(netlist)
-    probes = " ".join(f"@m.xdut.{d.name.lower()}.msky130_fd_pr__{d.kind}_01v8_lvt[id]" for d in devices)
-    nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(PORT_NODES))
-    bench, _ = harness(cell, vid)
-    lines = [bench, ".control", "op"]
-    lines += [f"print v({node})" for node in ("ibias", "vcm", "outp", "outn") + (("inp", "inn") if vid else ())]
-    lines += [f"print v(xdut.{node})" for node in nodes]
-    lines += [f"print {probe}" for probe in probes.split()]
+def probe(device, quantity="id"):
+    return f"@m.{INSTANCE}.{device.name.lower()}.m{MODELS[device.kind]}[{quantity}]"
+
+
+def deck(harness, corner_name, netlist, ports, devices, moved=False):
+    point = harness.moved if moved else harness.quiet
+    outside = sorted({node for node in point.nodes.values() if node != "0"})
+    inside = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - set(ports))
+    lines = [bench(harness, ports, moved), ".control", "op"]
+    lines += [f"print v({node})" for node in outside]
+    lines += [f"print v({INSTANCE}.{node})" for node in inside]
+    lines += [f"print {probe(device, quantity)}" for quantity in ("id", "gm") for device in devices]
     lines += [".endc", ".end"]
-    return spice.compose(f"operating point of {cell} at {corner_name}", "\n".join(lines), corner_name,
+    return spice.compose(f"operating point of {harness.cell} at {corner_name}", "\n".join(lines), corner_name,
                          includes=[netlist])
 
 
-def operating_point(cell, corner_name, netlist=None, vid=0.0):
-    netlist = Path(netlist or CELL_DIR / f"{cell}.spice")
-    ports, devices = parse(netlist)
-    output = spice.run(deck(cell, corner_name, netlist, vid))
-    _, port_nodes = harness(cell, vid)
-
-    voltages = {"vdd": 1.0, "0": 0.0}
-    currents = {}
+def read_point(output, harness, ports, devices, moved=False):
+    """Node voltages by port or inner net, and device currents and gm in magnitude, from a printed operating point."""
+    point = harness.moved if moved else harness.quiet
+    voltages = {"0": 0.0}
+    currents, gms = {}, {}
     for line in output.splitlines():
-        match = re.match(r"^v\((?:xdut\.)?([\w.]+)\)\s*=\s*(\S+)", line.strip())
+        text = line.strip()
+        match = re.match(rf"^v\((?:{INSTANCE}\.)?([\w.]+)\)\s*=\s*(\S+)", text)
         if match:
             voltages[match.group(1)] = float(match.group(2))
             continue
-        match = re.match(r"^@m\.xdut\.(\w+)\.msky130\S*\[id\]\s*=\s*(\S+)", line.strip())
+        match = re.match(rf"^@m\.{INSTANCE}\.([\w.]+)\.msky130\S*\[(id|gm)\]\s*=\s*(\S+)", text)
         if match:
-            currents[match.group(1)] = abs(float(match.group(2)))
+            (currents if match.group(2) == "id" else gms)[match.group(1)] = abs(float(match.group(3)))
 
-    for port in ports:
-        if port_nodes.get(port) in voltages:
-            voltages[port] = voltages[port_nodes[port]]
-
-    missing = [d.name for d in devices if d.name.lower() not in currents]
+    outside = {port: voltages.get(point.nodes[port]) for port in ports}
+    voltages.update({port: value for port, value in outside.items() if value is not None})
+    missing = [d.name for d in devices if d.name.lower() not in currents or d.name.lower() not in gms]
     missing += [n for d in devices for n in (d.drain, d.gate, d.source) if n not in voltages]
     if missing:
         raise spice.SpiceError("operating point lacks " + ", ".join(sorted(set(missing))))
-    return ports, devices, voltages, currents
+    return voltages, currents, gms
+
+
+def operating_point(harness, corner_name, netlist, moved=False):
+    """Ports, devices, voltages, currents and gm of the cell in its harness at a corner."""
+    netlist = Path(netlist)
+    ports, devices = parse(netlist, harness.cell)
+    output = spice.run(deck(harness, corner_name, netlist, ports, devices, moved))
+    return (ports, devices, *read_point(output, harness, ports, devices, moved))
 
 
 def thermal_voltage(temp):
     return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
+def label(group, paths=False):
+    """A device's or chain's name in the tables: by instance path in lower case in a hierarchy (xx.xmra_1),
+    else without the subcircuit call's X."""
+    if paths:
+        names = [device.name.lower() for device in (group[0], group[-1])]
+    else:
+        names = [device.name[1:] if device.name[:1] in "xX" else device.name for device in (group[0], group[-1])]
+    return names[0] if len(group) == 1 else f"{names[0]} to {names[1]}"
+
+
+def hierarchical(devices):
+    return any("." in device.name for device in devices)
+
+
 def judge(ports, devices, voltages, currents, temp):
     """One row for each device or chain, with its drive, span and margin over 4 UT."""
     ut = thermal_voltage(temp)
+    paths = hierarchical(devices)
     table = []
     for group in chains(devices, ports):
         first, last = group[0], group[-1]
         sign = 1 if first.kind == "nfet" else -1
         drive = sign * (voltages[first.gate] - voltages[last.source])
         span = sign * (voltages[first.drain] - voltages[last.source])
-        names = [d.name[1:] if d.name[:1] in "xX" else d.name for d in (first, last)]
-        name = names[0] if len(group) == 1 else f"{names[0]} to {names[1]}"
+        name = label(group, paths)
         size = " + ".join(f"{d.w / d.nf:g}/{d.l:g}" for d in group) + (f" x{first.nf}" if first.nf > 1 else "")
         table.append({
             "device": name,
@@ -149,7 +345,8 @@ def smallest_margin(table):
 
 
 def rows(cell, corner_name, netlist=None):
-    ports, devices, voltages, currents = operating_point(cell, corner_name, netlist)
+    netlist = netlist or CELL_DIR / f"{cell}.spice"
+    ports, devices, voltages, currents, _ = operating_point(proof_harness(cell), corner_name, netlist)
     _, temp = spice.corner(corner_name)
     return judge(ports, devices, voltages, currents, temp), 4 * thermal_voltage(temp)
 
@@ -181,7 +378,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="write operating-point tables")
     parser.add_argument("cells", nargs="*", default=["sinh_gm", "tanh_gm"])
-    parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--out", default=str(DOC))
     args = parser.parse_args(argv)
     for cell in args.cells:
         path = Path(args.out) / f"op_{cell}.md"

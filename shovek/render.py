@@ -5,16 +5,14 @@ from pathlib import Path
 
 import jinja2
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
-CELL_DIR = ROOT / "cells"
+from shovek.paths import CELL_DIR, TEMPLATES
 
 
 def render(cell, sizes=None, templates=TEMPLATES):
-    # the sizes come from the sizer, which imports this module through the operating-point tables
-    from shovek.cells import CELLS
-
     if sizes is None:
+        # the cell sizes are solved from the fitted tables on import, so only when a caller gives none
+        from shovek.cells import CELLS
+
         if cell not in CELLS:
             raise KeyError(f"no sizes for cell '{cell}'")
         sizes = CELLS[cell]

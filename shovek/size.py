@@ -14,9 +14,8 @@ import re
 import sys
 from pathlib import Path
 
-from shovek import ekv, optable, spice
-from shovek.layout.layers import MODELS
-from shovek.layout.spice_reader import NetlistError
+from shovek import ekv, netlist, optable, spice
+from shovek.netlist import MODELS, NetlistError
 
 EPSILON_0 = 8.8541878128e-12
 MINIMUM_WIDTH = {"nfet": 0.42, "pfet": 0.42}
@@ -29,8 +28,9 @@ DEVICE_CORNERS = ("ss_m20", "ff_85")
 SIGNAL_CORNER = "tt_m20"
 BIAS_CORNER = "ss_m20"
 FLAG_CORNER = "ff_85"
-SMALL_INPUT = 4e-3
 SIGNAL_THRESHOLD = 0.1e-3
+# A finger this far past the widest or narrowest fitted width takes the edge's parameters.
+EDGE_TOLERANCE = 0.05
 
 # Width solver
 SAMPLES_PER_SPAN = 8
@@ -267,14 +267,59 @@ def chain_params(group, table):
     return 1 / squares, weighted / squares
 
 
-def device_rows(ports, devices, voltages, currents, table):
+def outside(device, table):
+    """Whether the device's finger lies more than EDGE_TOLERANCE past the fitted widths."""
+    widths = table.widths(device.kind)
+    finger = device.w / device.nf
+    return finger > widths[-1] * (1 + EDGE_TOLERANCE) or finger < widths[0] * (1 - EDGE_TOLERANCE)
+
+
+def at_edge(device, table):
+    """The device with a finger up to EDGE_TOLERANCE past the fitted widths moved onto the edge, any other as it is."""
+    if outside(device, table):
+        return device
+    widths = table.widths(device.kind)
+    return dataclasses.replace(device, w=min(max(device.w / device.nf, widths[0]), widths[-1]) * device.nf)
+
+
+def edges(devices, table):
+    """The fingers that take an edge's parameters, as (kind, finger, edge) in um."""
+    moved = {(device.kind, device.w / device.nf, at_edge(device, table).w / device.nf) for device in devices}
+    return sorted(entry for entry in moved if entry[1] != entry[2])
+
+
+def law_gm_over_id(ic, n, ut):
+    """gm/ID from the EKV law at an IC, the weak-inversion limit 1/(n UT) where a device carries no current."""
+    return 1 / (n * ut) if ic <= 0 else float(ekv.gm_over_id(ic, n, ut))
+
+
+def channel(group, currents, table, gms=None):
+    """IC, n and gm/ID of a device or chain from the fitted IS.
+
+    Where simulated gms are given, a device whose finger lies outside the fitted widths has no IC, its gm/ID is
+    the simulated one and its n is I/(gm UT), which holds in weak inversion. Without them it fails.
+    """
+    name = group[0].name.lower()
+    current = currents[name]
+    if gms is not None and any(outside(device, table) for device in group):
+        if len(group) > 1:
+            raise SizingError(f"{group[0].name}: a chain with a finger outside the fitted widths")
+        gm = gms[name]
+        if not gm > 0 or not current > 0:
+            return None, None, None
+        return None, current / (gm * table.ut), gm / current
+    specific, n = chain_params([at_edge(device, table) for device in group], table)
+    ic = current / specific
+    return ic, n, law_gm_over_id(ic, n, table.ut)
+
+
+def device_rows(ports, devices, voltages, currents, table, gms=None):
     """The operating-point rows of optable with each device's IC, n, gm/ID and gate-drive margin added."""
     ut = table.ut
     rows = optable.judge(ports, devices, voltages, currents, table.temp)
     for row, group in zip(rows, optable.chains(devices, ports)):
-        specific, n = chain_params(group, table)
-        ic = row["id_na"] * 1e-9 / specific
-        row.update(ic=ic, n=n, gm_over_id=float(ekv.gm_over_id(ic, n, ut)), drive_margin_ut=row["drive_v"] / ut - 4)
+        ic, n, gm_over_id = channel(group, currents, table, gms)
+        row.update(ic=ic, n=n, gm_over_id=gm_over_id, drive_margin_ut=row["drive_v"] / ut - 4)
     return rows
 
 
@@ -291,11 +336,11 @@ def slowest(rows):
     return max(timed, key=lambda row: row["time_constant_s"])
 
 
-def cell_nodes(ports, devices):
-    """The nodes of a cell that the tables judge: neither held by the harness nor inside a chain."""
+def cell_nodes(ports, devices, held):
+    """The nodes of a cell that the tables judge: neither held at a voltage by the harness nor inside a chain."""
     inner = {device.source for group in optable.chains(devices, ports) for device in group[:-1]}
     nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
-    return sorted(nodes - inner - {port.lower() for port in ports if port.lower() in optable.HELD_PORTS})
+    return sorted(nodes - inner - {port.lower() for port in ports if port.lower() in held})
 
 
 def classify(nodes, quiet, moved, threshold=SIGNAL_THRESHOLD):
@@ -320,20 +365,20 @@ def node_capacitance(node, devices, oxide):
     return sum(area * oxide[kind] for kind, area in gate_area(node, devices).items())
 
 
-def label(group):
-    names = [device.name[1:] if device.name[:1] in "xX" else device.name for device in (group[0], group[-1])]
-    return names[0] if len(group) == 1 else f"{names[0]} to {names[1]}"
+def label(group, paths=False):
+    return optable.label(group, paths)
 
 
-def group_gm(group, currents, table):
+def group_gm(group, currents, table, gms=None):
     current = currents[group[0].name.lower()]
-    specific, n = chain_params(group, table)
-    return current * float(ekv.gm_over_id(current / specific, n, table.ut)), n, current
+    _, n, gm_over_id = channel(group, currents, table, gms)
+    return (0.0, 1.0, current) if gm_over_id is None else (current * gm_over_id, n, current)
 
 
-def signal_rows(nodes, quiet, moved, ports, devices, currents, table, oxide):
+def signal_rows(nodes, quiet, moved, ports, devices, currents, table, oxide, gms=None):
     """Capacitance, conductance and pole of each signal node."""
     groups = optable.chains(devices, ports)
+    paths = optable.hierarchical(devices)
     rows = []
     for node in nodes:
         conductance, parts = 0.0, []
@@ -343,13 +388,13 @@ def signal_rows(nodes, quiet, moved, ports, devices, currents, table, oxide):
             source = last.source == node
             if not diode and not source:
                 continue
-            gm, n, _ = group_gm(group, currents, table)
+            gm, n, _ = group_gm(group, currents, table, gms)
             if diode:
                 conductance += gm
-                parts.append(f"{label(group)} diode")
+                parts.append(f"{label(group, paths)} diode")
             if source:
                 conductance += n * gm
-                parts.append(f"{label(group)} source")
+                parts.append(f"{label(group, paths)} source")
         capacitance = node_capacitance(node, devices, oxide)
         pole = conductance / (2 * math.pi * capacitance) if capacitance > 0 and conductance > 0 else None
         rows.append({"node": node, "moved_v": moved[node] - quiet[node],
@@ -358,9 +403,10 @@ def signal_rows(nodes, quiet, moved, ports, devices, currents, table, oxide):
     return rows
 
 
-def bias_rows(nodes, ports, devices, currents, table, oxide):
+def bias_rows(nodes, ports, devices, currents, table, oxide, gms=None):
     """Capacitance and C n UT / I of each bias node that carries a gate."""
     groups = optable.chains(devices, ports)
+    paths = optable.hierarchical(devices)
     rows = []
     for node in nodes:
         capacitance = node_capacitance(node, devices, oxide)
@@ -369,10 +415,10 @@ def bias_rows(nodes, ports, devices, currents, table, oxide):
         current, weighted, diodes = 0.0, 0.0, []
         for group in groups:
             if group[0].drain == node and group[0].gate == node:
-                _, n, branch = group_gm(group, currents, table)
+                _, n, branch = group_gm(group, currents, table, gms)
                 current += branch
                 weighted += n * branch
-                diodes.append(label(group))
+                diodes.append(label(group, paths))
         n = weighted / current if current > 0 else None
         time_constant = capacitance * n * table.ut / current if current > 0 else None
         rows.append({"node": node, "area_um2": sum(gate_area(node, devices).values()), "capacitance_f": capacitance,
@@ -380,37 +426,122 @@ def bias_rows(nodes, ports, devices, currents, table, oxide):
     return rows
 
 
-def cell_report(cell, netlist=None, folder=ekv.FIT_DIR, models=None):
-    """Device rows at the margin corners and node rows, from the optable harness's operating points."""
-    tables = {corner: load_table(corner, folder) for corner in (*DEVICE_CORNERS, SIGNAL_CORNER, BIAS_CORNER)}
+def cell_report(harness, netlist, folder=ekv.FIT_DIR, models=None, corner=None, progress=None):
+    """Device rows at the margin corners and node rows, from operating points of the cell in its harness.
+
+    With a corner named, every table is taken at that one corner.
+    """
+    device_corners = (corner,) if corner else DEVICE_CORNERS
+    signal_corner, bias_corner = (corner, corner) if corner else (SIGNAL_CORNER, BIAS_CORNER)
+    tables = {name: load_table(name, folder) for name in (*device_corners, signal_corner, bias_corner)}
     oxide = {device: oxide_capacitance(device, models) for device in MODELS}
 
-    points = {corner: optable.operating_point(cell, corner, netlist) for corner in tables}
-    _, _, moved, _ = optable.operating_point(cell, SIGNAL_CORNER, netlist, vid=SMALL_INPUT)
-    ports, devices = points[SIGNAL_CORNER][:2]
+    steps = [(name, False) for name in tables] + [(signal_corner, True)]
+    points = {}
+    for number, (name, moved) in enumerate(steps, 1):
+        if progress:
+            step = "with the input stepped" if moved else "quiet"
+            progress(f"operating point {number} of {len(steps)}: {harness.cell} at {name}, {step}")
+        points[name, moved] = optable.operating_point(harness, name, netlist, moved)
+    ports, devices = points[signal_corner, False][:2]
+    quiet, moved = points[signal_corner, False][2], points[signal_corner, True][2]
 
-    report = {"cell": cell, "oxide": oxide, "devices": {}}
-    for corner in DEVICE_CORNERS:
-        _, _, voltages, currents = points[corner]
-        report["devices"][corner] = device_rows(ports, devices, voltages, currents, tables[corner])
+    report = {"cell": harness.cell, "bench": harness.description, "oxide": oxide, "devices": {},
+              "signal_corner": signal_corner, "bias_corner": bias_corner,
+              "flag_corner": corner or FLAG_CORNER}
+    for name in device_corners:
+        _, _, voltages, currents, gms = points[name, False]
+        report["devices"][name] = device_rows(ports, devices, voltages, currents, tables[name], gms)
 
-    nodes = cell_nodes(ports, devices)
-    signal, bias = classify(nodes, points[SIGNAL_CORNER][2], moved)
-    report["signal"] = signal_rows(signal, points[SIGNAL_CORNER][2], moved, ports, devices,
-                                   points[SIGNAL_CORNER][3], tables[SIGNAL_CORNER], oxide)
-    report["bias"] = bias_rows(bias, ports, devices, points[BIAS_CORNER][3], tables[BIAS_CORNER], oxide)
+    nodes = cell_nodes(ports, devices, harness.held)
+    signal, bias = classify(nodes, quiet, moved)
+    report["signal"] = signal_rows(signal, quiet, moved, ports, devices, points[signal_corner, False][3],
+                                   tables[signal_corner], oxide, points[signal_corner, False][4])
+    report["bias"] = bias_rows(bias, ports, devices, points[bias_corner, False][3], tables[bias_corner], oxide,
+                               points[bias_corner, False][4])
     report["ungated"] = [node for node in bias if node not in {row["node"] for row in report["bias"]}]
-    report["ut"] = {corner: table.ut for corner, table in tables.items()}
+    report["ut"] = {name: table.ut for name, table in tables.items()}
+    report["edges"] = sorted({entry for table in tables.values() for entry in edges(devices, table)})
     return report
+
+
+def port_value(text):
+    """PORT=VALUE of --hold and --bias, the value read later as a voltage or a current."""
+    port, _, value = text.partition("=")
+    if not port or not value:
+        raise argparse.ArgumentTypeError(f"'{text}' is not PORT=VALUE")
+    return port.strip().lower(), value.strip()
+
+
+def cell_harness(arguments):
+    """The netlist, top cell and harness of the cell command's arguments."""
+    if arguments.netlist is None and arguments.cell is None:
+        raise UsageError("name a cell or give --netlist")
+    path = Path(arguments.netlist) if arguments.netlist else optable.CELL_DIR / f"{arguments.cell}.spice"
+    top = netlist.top_cell(path, arguments.top or arguments.cell)
+
+    try:
+        holds = optable.Holds()
+        if arguments.hold_file or optable.side_file(path).is_file():
+            holds = optable.read_holds(arguments.hold_file or optable.side_file(path))
+        for port, value in arguments.hold:
+            holds.hold(port, value)
+        for port, value in arguments.bias:
+            holds.feed(port, value)
+        if arguments.signal:
+            port, _, step = arguments.signal.partition("=")
+            holds.stepped(port.strip().lower(), step.strip() or None)
+
+        builtin = None if holds else optable.builtin_harness(top.name.lower(), arguments.code)
+        if builtin is not None:
+            return path, builtin
+        if arguments.code is not None:
+            raise optable.HarnessError("--code sets the gain bits of the vga's own harness only")
+        return path, optable.held_harness(top.name, top.ports, holds)
+    except optable.HarnessError as error:
+        raise SizingError(str(error)) from error
+
+
+def cell_text(arguments):
+    path, harness = cell_harness(arguments)
+
+    def progress(text):
+        print(f"shovek size: {text}", file=sys.stderr, flush=True)
+
+    return markdown(cell_report(harness, path, arguments.fits, corner=arguments.corner, progress=progress))
+
+
+HOLD_HELP = """A cell of cells/ with a harness of its own (sinh_gm, tanh_gm, vga) is biased as in its benches. Any other
+cell needs every port held at a voltage (--hold PORT=VOLTS) or fed a current into the port (--bias
+PORT=AMPS), and one port named with --signal, which is stepped for the signal and bias split (by 4 mV on a
+held port and by a tenth of its current on a fed one, unless --signal PORT=STEP says otherwise). The same can
+sit in a hold file next to the netlist, mirror.hold.toml for mirror.spice, which the options override:
+
+  signal = "in"
+
+  [hold]
+  vss = 0
+  out = 0.5
+
+  [bias]
+  in = "2n"
+"""
 
 
 def markdown(report):
     cell, oxide = report["cell"], report["oxide"]
     lines = [f"# Sizing tables of {cell}", "",
-             "The cell is biased as in its operating-point table (pin current 1.25 nA, inputs on vcm, outputs at "
-             "half the supply). IC is the simulated current over the fitted IS at the device's own finger width, "
+             f"The cell is biased in its harness ({report['bench']}). IC is the simulated current over the fitted IS at the device's own finger width, "
              "fingers and L, and gm/ID follows from the EKV law at that IC. A chain counts as one channel whose squares add. Both "
              "margins are the voltage in units of UT above 4 UT, as magnitudes (VSG and VSD for a pfet).", ""]
+    if report["edges"]:
+        parts = [f"the {kind} finger of {finger:g} um takes the parameters at {edge:g} um"
+                 for kind, finger, edge in report["edges"]]
+        lines += [f"Within {EDGE_TOLERANCE:.0%} past the fitted widths, {', '.join(parts)}.", ""]
+    wide = sorted({row["device"] for rows in report["devices"].values() for row in rows if row["ic"] is None})
+    if wide:
+        lines += [f"The fingers of {', '.join(wide)} lie outside the fitted widths, so they have no IC and their "
+                  "gm/ID is the simulated one (none where the device carries no current).", ""]
 
     for corner, rows in report["devices"].items():
         ut = report["ut"][corner]
@@ -419,20 +550,22 @@ def markdown(report):
                   "|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             flag = " (VSG under 4 UT)" if row["bias_pfet_low"] else ""
-            lines.append(f"| {row['device']} | {row['kind']} | {row['size']} | {row['id_na']:.2f} | {row['ic']:.3g} | "
-                         f"{row['gm_over_id']:.1f} | {row['drive_v']:.3f}{flag} | {row['drive_margin_ut']:.1f} | "
+            ic = "none" if row["ic"] is None else f"{row['ic']:.3g}"
+            gm_over_id = "none" if row["gm_over_id"] is None else f"{row['gm_over_id']:.1f}"
+            lines.append(f"| {row['device']} | {row['kind']} | {row['size']} | {row['id_na']:.2f} | {ic} | "
+                         f"{gm_over_id} | {row['drive_v']:.3f}{flag} | {row['drive_margin_ut']:.1f} | "
                          f"{row['span_v']:.3f} | {row['margin_ut']:.1f} |")
         drain, gate = smallest(rows, "margin_ut"), smallest(rows, "drive_margin_ut")
         lines += ["", f"Smallest VDS margin at {corner}: {drain['device']}, {drain['margin_ut']:.1f} UT. "
                       f"Smallest VGS margin: {gate['device']}, {gate['drive_margin_ut']:.1f} UT.", ""]
-        if corner == FLAG_CORNER:
+        if corner == report["flag_corner"]:
             low = [row["device"] for row in rows if row["bias_pfet_low"]]
             lines += [f"pfets with VSG under 4 UT at {corner}: {', '.join(low) if low else 'none'}.", ""]
 
-    lines += [f"## Signal nodes at {SIGNAL_CORNER}", "",
+    lines += [f"## Signal nodes at {report['signal_corner']}", "",
               f"A node is a signal node when it moves by more than {SIGNAL_THRESHOLD * 1e3:g} mV between the operating "
-              f"points at zero and at {SMALL_INPUT * 1e3:g} mV of differential input; the other nodes are bias nodes. "
-              "Nodes held by the harness (supply, inputs, outputs) and the inner nodes of chains are left out. "
+              "points with the input quiet and stepped; the other nodes are bias nodes. Ports that the harness holds "
+              "at a voltage and the inner nodes of chains are left out. "
               f"C counts W L Cox of every gate on the node (Cox of {oxide['nfet'] * 1e15:.2f} fF/um2 for the nfet and "
               f"{oxide['pfet'] * 1e15:.2f} fF/um2 for the pfet, from toxe and epsrox of the kit's model cards). It leaves "
               "out overlap, junction and wiring capacitance, and it is the full oxide capacitance, while in weak "
@@ -457,7 +590,7 @@ def markdown(report):
         lines.append("No node of the cell moves with the input.")
     lines.append("")
 
-    lines += [f"## Bias nodes at {BIAS_CORNER} (UT = {report['ut'][BIAS_CORNER] * 1e3:.2f} mV)", "",
+    lines += [f"## Bias nodes at {report['bias_corner']} (UT = {report['ut'][report['bias_corner']] * 1e3:.2f} mV)", "",
               "I is the current of the diode-connected devices on the node and n their slope factor, so C n UT / I "
               "is the node's settling time constant. C is counted as for the signal nodes.", ""]
     if report["bias"]:
@@ -528,9 +661,18 @@ def main(argv=None):
     area.add_argument("--sigma-pct", required=True, type=float, help="sigma of the pair's relative current difference, in %%")
     area.add_argument("--gmid", required=True, type=float, help="gm/ID per volt")
 
-    cell = commands.add_parser("cell", help="operating-point and node tables of a cell")
-    cell.add_argument("cell")
+    cell = commands.add_parser("cell", help="operating-point and node tables of a cell", epilog=HOLD_HELP,
+                               formatter_class=argparse.RawDescriptionHelpFormatter)
+    cell.add_argument("cell", nargs="?", help="the cell, and the top subcircuit of its netlist")
     cell.add_argument("--netlist", help="the cell's netlist (default cells/CELL.spice)")
+    cell.add_argument("--top", help="the top subcircuit, where the netlist holds several top cells")
+    cell.add_argument("--hold", action="append", default=[], type=port_value, metavar="PORT=VOLTS")
+    cell.add_argument("--bias", action="append", default=[], type=port_value, metavar="PORT=AMPS",
+                      help="a current into the port (2n or 2e-9)")
+    cell.add_argument("--signal", metavar="PORT[=STEP]", help="the port stepped for the signal and bias split")
+    cell.add_argument("--hold-file", help="a hold file (default NETLIST's own .hold.toml, when there is one)")
+    cell.add_argument("--code", type=int, help="the vga's gain code (default 4)")
+    cell.add_argument("--corner", help="take every table at this one corner instead of ss_m20, ff_85 and tt_m20")
 
     try:
         arguments = parser.parse_args(argv)
@@ -546,7 +688,7 @@ def main(argv=None):
             text = (f"{arguments.device} pair at gm/ID = {arguments.gmid:g} per V, sigma {arguments.sigma_pct:g}%: "
                     f"W L = {product:.2f} um2 for each device (for example {side:.2f}/{side:.2f})")
         else:
-            text = markdown(cell_report(arguments.cell, arguments.netlist, arguments.fits))
+            text = cell_text(arguments)
     except UsageError as error:
         print(f"shovek size: {error}", file=sys.stderr)
         return 2

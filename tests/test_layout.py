@@ -5,8 +5,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from shovek import netlist
 from shovek.layout import layers as lay
-from shovek.layout import spice_reader
 from shovek.layout.cell import build_cell
 from shovek.layout.mos import Mos
 from shovek.layout.primitives import LayoutError, TAP_WIDTH, guard_ring, nanometres, ring_encloses, stack, wire
@@ -63,7 +63,7 @@ def gate_boxes(cell):
 def test_mos_has_the_size_of_its_netlist_line(tmp_path, dummies):
     spice = tmp_path / "one.spice"
     spice.write_text(".subckt one d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=4\n.ends\n")
-    device = spice_reader.read(spice).devices[0]
+    device = netlist.read(spice).devices[0]
     mos = Mos(device.kind, device.w, device.l, device.nf, dummies=dummies)
     gates = gate_boxes(mos.cell)
     assert len(gates) == device.nf + 2 * dummies
@@ -85,7 +85,7 @@ def test_pfet_sits_in_nwell_with_psdm():
 
 def test_cell_draws_every_finger_of_the_netlist(demo):
     top = demo.top_level()[0]
-    devices = spice_reader.read(DEMO).devices
+    devices = netlist.read(DEMO).devices
     gates = gate_boxes(top)
     assert len(gates) == sum(device.nf for device in devices)
     drawn = sorted((round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in gates)
@@ -140,7 +140,7 @@ def test_cell_is_inside_its_guard_ring(demo):
 def test_every_port_is_labelled_on_metal_in_the_top_cell(demo):
     (top,) = demo.top_level()
     assert not top.references
-    ports = spice_reader.read(DEMO).ports
+    ports = netlist.read(DEMO).ports
     found = {}
     for label in top.labels:
         for metal, purpose in lay.LABEL_OF.items():
@@ -154,34 +154,6 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(demo):
 # Netlist errors
 
 GOOD = "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1"
-
-
-@pytest.mark.parametrize("line, message", [
-    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt l=4", "no w="),
-    ("XM1 d g s sky130_fd_pr__nfet_01v8_lvt w=1 l=4", "needs drain gate source bulk model"),
-    ("XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=4", "only .* can be drawn"),
-    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=abc l=4", "w=abc is not a length"),
-    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1.5", "nf=1.5"),
-    ("R1 a b 1k", "only lvt transistors"),
-])
-def test_garbled_line_fails_clearly(tmp_path, line, message):
-    spice = tmp_path / "bad.spice"
-    spice.write_text(f"* test\n.subckt bad d g s b\n{GOOD}\n{line}\n.ends\n")
-    with pytest.raises(spice_reader.NetlistError, match=message) as caught:
-        spice_reader.read(spice)
-    assert "bad.spice:4" in str(caught.value)
-
-
-def test_missing_file_subcircuit_or_ends_fails_clearly(tmp_path):
-    with pytest.raises(spice_reader.NetlistError, match="no such netlist"):
-        spice_reader.read(tmp_path / "absent.spice")
-    spice = tmp_path / "open.spice"
-    spice.write_text(f".subckt open d g s b\n{GOOD}\n")
-    with pytest.raises(spice_reader.NetlistError, match="has no .ends"):
-        spice_reader.read(spice)
-    spice.write_text(f".subckt one d g s b\n{GOOD}\n.ends\n")
-    with pytest.raises(spice_reader.NetlistError, match="no .subckt two"):
-        spice_reader.read(spice, "two")
 
 
 def test_port_with_no_device_is_refused(tmp_path):

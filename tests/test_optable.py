@@ -1,7 +1,7 @@
 import pytest
 
 from shovek import optable
-from shovek.layout.spice_reader import Device, NetlistError
+from shovek.netlist import Device, NetlistError
 
 PORTS = ["vdd", "vss", "a", "b"]
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from shovek import ekv, size, spice
-from shovek.layout.spice_reader import Device
+from shovek.netlist import Device
 
 CASES = Path(__file__).resolve().parent / "cases"
 FITS = CASES / "size_fits"
@@ -244,7 +244,7 @@ def test_nodes_split_at_the_threshold():
 def test_held_ports_and_chain_inner_nodes_are_left_out():
     ports = ["vdd", "vss", "inp", "outp", "bias"]
     devices = [nfet("X1", "bias", "bias", "m", l=1), nfet("X2", "m", "bias", "vss"), pfet("XP", "outp", "inp", "vdd")]
-    assert size.cell_nodes(ports, devices) == ["bias"]
+    assert size.cell_nodes(ports, devices, ("vdd", "vss", "inp", "inn", "outp", "outn")) == ["bias"]
 
 
 def test_node_capacitance_conductance_and_time_constant():

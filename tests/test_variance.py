@@ -8,7 +8,7 @@ import pytest
 
 from shovek import ekv, spice, variance
 from shovek.cells import CELLS
-from shovek.layout.spice_reader import Device, NetlistError
+from shovek.netlist import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "tests" / "cases" / "size_fits"
@@ -177,68 +177,6 @@ def test_node_table_holds_yr_and_the_y1_sink_lines():
     assert variance.weight(0, specs["yr"].weight_keys) == pytest.approx((4 + y2_in_h(4)) / 4, rel=1e-6)
     assert variance.weight(0, specs["gy1"].weight_keys) == pytest.approx(0, abs=1e-9)
     assert variance.weight(0, specs["ny"].weight_keys) == pytest.approx(0, abs=1e-9)
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(NetlistError):
-        variance.flatten(tmp_path / "vga.spice")
-
-
-HIERARCHY = """\
-.subckt pair a b c
-XM1 a b s c sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=2
-.ends pair
-.subckt top in out
-XP out in inner pair
-XM2 inner in out out sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=2 mult=3
-XM3 inner in out out sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=1
-.ends top
-"""
-
-
-def flat(text):
-    ports, devices = variance.flatten("hierarchy.spice", "top", text)
-    return ports, {device.name: device for device in devices}
-
-
-def test_flatten_names_devices_and_inner_nets_from_the_top():
-    ports, devices = flat(HIERARCHY)
-
-    assert ports == ["in", "out"]
-    assert list(devices) == ["XP.XM1", "XM2", "XM3"]
-    pair = devices["XP.XM1"]
-    assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("out", "in", "xp.s", "inner")
-    assert (pair.w, pair.nf, pair.copies) == (1, 2, 1)
-
-
-def test_flatten_counts_m_and_mult_copies():
-    devices = flat(HIERARCHY)[1]
-
-    # w and nf already hold the copies, so only the count tells six devices from one of six fingers
-    assert (devices["XM2"].w, devices["XM2"].nf, devices["XM2"].copies) == (6, 6, 6)
-    assert (devices["XM3"].w, devices["XM3"].nf, devices["XM3"].copies) == (1, 1, 1)
-    swapped = HIERARCHY.replace("m=2 mult=3", "m=3 mult=2")
-    assert flat(swapped)[1]["XM2"].copies == 6
-
-
-@pytest.mark.parametrize("multiplier", ["m=0", "m=1.5", "mult=x", "m="])
-def test_flatten_refuses_a_garbled_multiplier(multiplier):
-    with pytest.raises(NetlistError):
-        flat(HIERARCHY.replace("m=2 mult=3", multiplier))
-
-
-@pytest.mark.parametrize("text, message", [
-    (HIERARCHY + "XM4 out in out out sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n", "outside any .subckt"),
-    (".ends pair\n" + HIERARCHY, "outside any .subckt"),
-    (HIERARCHY.replace(".ends top\n", ""), "top has no .ends"),
-    (HIERARCHY.replace(".subckt top in out", ".subckt top"), "needs a name and ports"),
-    (HIERARCHY.replace(".ends pair\n", ""), "needs a name and ports"),
-    (HIERARCHY.replace(".subckt top", ".subckt amp"), "no .subckt top"),
-    (HIERARCHY.replace("XP out in inner pair", "XP out in pair"), "2 nets for the 3 ports of pair"),
-])
-def test_garbled_hierarchy_fails(text, message):
-    with pytest.raises(NetlistError, match=message):
-        flat(text)
 
 
 def test_slope_factor_of_a_finger_past_the_fitted_widths_comes_from_the_operating_point():

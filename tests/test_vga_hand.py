@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 import decks
-from shovek import spice, variance
-from shovek.layout.layers import MODELS
+from shovek import netlist, spice
+from shovek.netlist import MODELS
 
 NETLIST = decks.ROOT / "cells" / "vga.spice"
 CORNER = "tt_27"
@@ -114,7 +114,7 @@ def within(found, hand, tolerance):
 def kit_devices(path=NETLIST, top=TOP, instance=INSTANCE, text=None):
     """Every kit transistor under the top subcircuit, by its ngspice name, with its drain, gate, source and
     bulk as nets of the top level (inner nets qualified by their path) and its m and mult copies."""
-    ports, devices = variance.flatten(path, top, text)
+    ports, devices = netlist.flatten(path, top, text)
 
     def net(node):
         return node if node in ports else f"{instance}.{node}"

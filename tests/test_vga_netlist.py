@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from shovek import render, variance
-from shovek.layout.spice_reader import NetlistError
+from shovek import render
+from shovek.netlist import NetlistError, subcircuits as read_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "cells" / "vga.spice"
@@ -45,8 +45,8 @@ def element(tokens, number):
 
 def subcircuits(text):
     """Each subcircuit: name to (ports, elements)."""
-    cells = {name: (ports, [element(words, number) for number, words in body])
-             for name, (ports, body) in variance.subcircuits(COMMITTED.name, text).items()}
+    cells = {name: (cell.ports, [element(words, number) for number, words in cell.body])
+             for name, cell in read_cells(COMMITTED.name, text).items()}
     if "vga" not in cells:
         raise NetlistError("no subcircuit vga")
     return cells

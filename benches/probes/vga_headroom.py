@@ -8,9 +8,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from shovek import render, spice, variance
+from shovek import netlist, render, spice
 from shovek.cells import CELLS
-from shovek.render import CELL_DIR
+from shovek.paths import CELL_DIR
 
 CODES = (0, 4, 15)
 STEP_NA = 0.4
@@ -64,7 +64,7 @@ def main(argv=None):
         f"gain_db_c{code}" for code in CODES]
 
     try:
-        _, devices = variance.flatten(arguments.netlist)
+        _, devices = netlist.flatten(arguments.netlist, "vga")
         print(f"Gate area of the netlist: {sum(device.w * device.l for device in devices):.0f} um2 "
               "(W L over every device)\n")
         print("Reference VSD of each cell's half a and the Y1 sinks' headroom (y1d - yr) in mV, and the gain's "
@@ -76,7 +76,7 @@ def main(argv=None):
                 headroom = " | ".join(f"{found[f'vsd_{cell}_c{code}'] * 1e3:.0f}" for cell in REFERENCES)
                 print(f"| {corner} | {code} | {headroom} | {found[f'sink_c{code}'] * 1e3:.0f} | "
                       f"{found[f'gain_db_c{code}'] - LAW_DB[code]:+.2f} |")
-    except (OSError, KeyError, spice.SpiceError, variance.NetlistError) as error:
+    except (OSError, KeyError, spice.SpiceError, netlist.NetlistError) as error:
         print(f"vga headroom: {error}", file=sys.stderr)
         return 1
     return 0

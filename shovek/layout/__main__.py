@@ -4,8 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from shovek.netlist import NetlistError
+
 from .cell import build_cell
-from .spice_reader import NetlistError
 from .primitives import LayoutError
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -14,8 +14,9 @@ from pathlib import Path
 
 import gdstk
 
+from shovek import netlist
+
 from . import layers as lay
-from . import spice_reader
 from .mos import Mos, STRIP, STUB, TERMINAL_Y
 from .primitives import LayoutError, TAP_METAL_INSET, TAP_WIDTH, VIA_PAD_WIDE, guard_ring, pin, rect, snap, snap_up, tap, via1
 
@@ -39,7 +40,7 @@ SUBSTRATE_NAMES = re.compile(r"vss|gnd|vnb|vsub", re.I)
 
 @dataclasses.dataclass
 class Placed:
-    device: spice_reader.Device
+    device: netlist.Device
     mos: Mos
     x: float
 
@@ -276,7 +277,7 @@ def _pins(top, circuit, rows, columns, well, substrate, outer):
 
 def build_cell(spice_path, out_gds, name=None, dummies=False, row_length=None):
     """Draw the subcircuit name (the first one when None) of spice_path into out_gds; returns the top cell."""
-    circuit = spice_reader.read(spice_path, name)
+    circuit = netlist.read(spice_path, name)
     top = build(circuit, dummies, row_length)
     top.flatten()
     library = gdstk.Library(unit=1e-6, precision=1e-9)

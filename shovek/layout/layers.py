@@ -5,6 +5,8 @@ KLayout deck (klayout/drc/sky130A_mr.drc) and from the drc and cifoutput section
 rule name after each value is the one that those files print. All lengths are in um.
 """
 
+from shovek.netlist import MODELS
+
 # GDS layer and datatype
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -109,5 +111,3 @@ LVTN_SPACE = 0.38                  # lvtn.2
 
 # Latch-up: every diffusion within this distance of a tap contact of the other kind (LU.2, LU.3)
 TAP_REACH = 15.0
-
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}

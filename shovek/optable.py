@@ -22,9 +22,9 @@ PROOF_CELLS = ("sinh_gm", "tanh_gm")
 PROOF_PORTS = ["vdd", "vss", "ibias", "inp", "inn", "outp", "outn", "vcm"]
 VGA_PORTS = ["vdd", "vss", "iref", "g0", "g1", "g2", "g3", "in", "out"]
 # the VGA's benches feed iref from 4 nA and run at the unity code unless told otherwise
-VGA_IREF = "4n"
+VGA_IREF_NA = 4
 VGA_CODE = 4
-VGA_STEP = "0.4n"
+VGA_STEP_NA = 0.4
 SMALL_VOLTAGE = 4e-3
 CURRENT_STEP = 0.1
 HOLD_SUFFIX = ".hold.toml"
@@ -68,10 +68,12 @@ def vga_harness(code=VGA_CODE, cell="vga"):
         raise HarnessError(f"code {code} is outside 0 to 15")
     nodes = {port: port for port in VGA_PORTS} | {"vss": "0"}
     bits = [f"vg{bit} g{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(4)]
-    sources = ["vdd vdd 0 {vdd}", f"iiref vdd iref {VGA_IREF}", *bits, "vout out 0 {vdd/2}"]
-    return Harness(cell, Point(nodes, sources + ["iin 0 in dc 0"]), Point(nodes, sources + [f"iin 0 in dc {VGA_STEP}"]),
+    sources = ["vdd vdd 0 {vdd}", f"iiref vdd iref {VGA_IREF_NA:g}n", *bits, "vout out 0 {vdd/2}"]
+    return Harness(cell, Point(nodes, sources + ["iin 0 in dc 0"]),
+                   Point(nodes, sources + [f"iin 0 in dc {VGA_STEP_NA:g}n"]),
                    ("vdd", "vss", "g0", "g1", "g2", "g3", "out"),
-                   f"{VGA_IREF}A into iref, code {code}, in driven at 0 A and {VGA_STEP}A, out at half the supply")
+                   f"{VGA_IREF_NA:g} nA into iref, code {code}, no current into in and {VGA_STEP_NA:g} nA for the "
+                   "signal split, out at half the supply")
 
 
 def held_harness(cell, ports, holds):
@@ -113,9 +115,9 @@ def held_harness(cell, ports, holds):
     held = tuple(port for port in ports if port in voltages)
     text = [f"{port} at {voltages[port]:g} V" if port in voltages else f"{currents[port] * 1e9:g} nA into {port}"
             for port in ports]
-    unit = "V" if signal in voltages else "A"
+    stepped = f"{step * 1e3:g} mV" if signal in voltages else f"{step * 1e9:g} nA"
     return Harness(cell, Point(nodes, lines(0.0)), Point(nodes, lines(step)), held,
-                   ", ".join(text) + f", {signal} stepped by {step:g} {unit}")
+                   ", ".join(text) + f", {signal} stepped by {stepped}")
 
 
 def builtin_harness(cell, code=None):
@@ -129,14 +131,14 @@ def builtin_harness(cell, code=None):
     return None
 
 
-def quantity(value, unit):
-    """A voltage (unit v) or current (unit a) from a number or a text with a SPICE suffix (500m, 2n, 2e-9)."""
+def quantity(value, unit, port):
+    """A port's voltage (unit v) or current (unit a) from a number or a text with a SPICE suffix (500m, 2n, 2e-9)."""
     if isinstance(value, (int, float)) and not isinstance(value, bool):
         return float(value)
     match = re.fullmatch(rf"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?){unit}?", str(value).strip().lower())
     if not match or isinstance(value, bool):
         name = "voltage" if unit == "v" else "current"
-        raise HarnessError(f"'{value}' is not a {name} (for example {'0.5 or 500m' if unit == 'v' else '2n or 2e-9'})")
+        raise HarnessError(f"{port}: '{value}' is not a {name} (for example {'0.5 or 500m' if unit == 'v' else '2n or 2e-9'})")
     return float(match.group(1)) * SCALES[match.group(2)]
 
 
@@ -153,15 +155,15 @@ class Holds:
 
     def hold(self, port, value):
         self.currents.pop(port, None)
-        self.voltages[port] = quantity(value, "v")
+        self.voltages[port] = quantity(value, "v", port)
 
     def feed(self, port, value):
         self.voltages.pop(port, None)
-        self.currents[port] = quantity(value, "a")
+        self.currents[port] = quantity(value, "a", port)
 
     def stepped(self, port, value=None):
         self.signal = port
-        self.step = None if value is None else quantity(value, "v" if port in self.voltages else "a")
+        self.step = None if value is None else quantity(value, "v" if port in self.voltages else "a", port)
 
 
 def read_holds(path):

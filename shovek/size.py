@@ -479,6 +479,7 @@ def cell_harness(arguments):
         raise UsageError("name a cell or give --netlist")
     path = Path(arguments.netlist) if arguments.netlist else optable.CELL_DIR / f"{arguments.cell}.spice"
     top = netlist.top_cell(path, arguments.top or arguments.cell)
+    ports, _ = netlist.flatten(path, top.name)
 
     try:
         holds = optable.Holds()
@@ -497,7 +498,7 @@ def cell_harness(arguments):
             return path, builtin
         if arguments.code is not None:
             raise optable.HarnessError("--code sets the gain bits of the vga's own harness only")
-        return path, optable.held_harness(top.name, top.ports, holds)
+        return path, optable.held_harness(top.name, ports, holds)
     except optable.HarnessError as error:
         raise SizingError(str(error)) from error
 

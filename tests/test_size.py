@@ -207,6 +207,42 @@ def test_finger_width_outside_the_fitted_widths_fails():
     assert rows[0]["ic"] > 0
 
 
+def test_finger_just_past_the_widest_fit_takes_the_edge():
+    table = hand_table()
+    voltages = {"vdd": 1.0, "vss": 0.0, "a": 0.3, "b": 0.5}
+    inside, edge = nfet("XN", "b", "a", "vss", w=5.24), nfet("XE", "b", "a", "vss", w=5.0)
+    assert size.at_edge(inside, table).w == 5.0
+    assert size.edges([inside, edge], table) == [("nfet", 5.24, 5.0)]
+    rows = size.device_rows(PORTS, [inside, edge], voltages, {"xn": 5e-9, "xe": 5e-9}, table)
+    assert rows[0]["ic"] == pytest.approx(rows[1]["ic"])
+
+    past = nfet("XP", "b", "a", "vss", w=5.26)
+    assert size.at_edge(past, table) is past and size.edges([past], table) == []
+    with pytest.raises(ekv.ModelError, match="W = 5.26 um is outside"):
+        size.device_rows(PORTS, [past], voltages, {"xp": 5e-9}, table)
+
+
+def test_finger_outside_the_fits_takes_the_simulated_gm_over_id_where_given():
+    table = hand_table()
+    voltages = {"vdd": 1.0, "vss": 0.0, "a": 0.3, "b": 0.5}
+    wide = [nfet("XW", "b", "a", "vss", w=12)]
+    (row,) = size.device_rows(PORTS, wide, voltages, {"xw": 5e-9}, table, gms={"xw": 1.25e-7})
+    assert row["ic"] is None and row["gm_over_id"] == pytest.approx(25.0)
+    assert row["n"] == pytest.approx(1 / (25.0 * table.ut))
+    (off,) = size.device_rows(PORTS, wide, voltages, {"xw": 0.0}, table, gms={"xw": 0.0})
+    assert off["ic"] is None and off["gm_over_id"] is None
+    chain = [nfet("X1", "b", "a", "m", w=12), nfet("X2", "m", "a", "vss", w=12)]
+    with pytest.raises(size.SizingError, match="a chain with a finger outside"):
+        size.device_rows(PORTS, chain, voltages, {"x1": 5e-9, "x2": 5e-9}, table, gms={"x1": 1e-7, "x2": 1e-7})
+
+
+def test_device_without_current_takes_the_weak_inversion_limit():
+    table = hand_table()
+    voltages = {"vdd": 1.0, "vss": 0.0, "a": 0.0, "b": 0.5}
+    (row,) = size.device_rows(PORTS, [nfet("XO", "b", "a", "vss")], voltages, {"xo": 0.0}, table)
+    assert row["ic"] == 0 and row["gm_over_id"] == pytest.approx(1 / (row["n"] * table.ut))
+
+
 def test_chain_adds_its_squares():
     table = hand_table()
     chain = [nfet("X1", "b", "a", "m", w=2, l=1), nfet("X2", "m", "a", "vss", w=2, l=4)]
@@ -363,3 +399,165 @@ def test_nfet_pair_sigma_against_monte_carlo():
 def test_pfet_pair_sigma_against_monte_carlo():
     simulated, predicted = pair_spread("pfet", 2, 4, 0.05)
     assert simulated == pytest.approx(predicted, rel=0.15)
+
+
+# Cell tables of the VGA and of a netlist given by path
+
+MIRROR = CASES / "size_mirror.spice"
+MIRROR_HOLDS = ["--hold", "vss=0", "--hold", "sub=0", "--hold", "out=500m", "--bias", "in=2n", "--signal", "in"]
+QUICK = ["--corner", "tt_27"]
+VGA_DEVICE = "xx.xmra_0"
+
+
+def cell_command(capsys, argv):
+    status = size.main(["cell", *argv])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def table_row(text, device):
+    """The cells of a device's row in the device table."""
+    (line,) = [line for line in text.splitlines() if line.startswith(f"| {device} |")]
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def mirror_copy(folder, holds):
+    netlist = folder / "mirror.spice"
+    netlist.write_text(MIRROR.read_text())
+    netlist.with_suffix(".hold.toml").write_text(holds.read_text())
+    return netlist
+
+
+def test_mirror_held_from_the_options_and_from_its_hold_file_alike(capsys, tmp_path):
+    status, options, progress = cell_command(capsys, ["--netlist", str(MIRROR), *MIRROR_HOLDS, *QUICK])
+    assert status == 0, progress
+    assert progress.splitlines() == ["shovek size: operating point 1 of 2: nmirror at tt_27, quiet",
+                                     "shovek size: operating point 2 of 2: nmirror at tt_27, with the input stepped"]
+
+    # the diode carries the 2 nA fed into in and the copy twice as much, less what its higher VDS adds
+    diode, copy = table_row(options, "MD"), table_row(options, "MO")
+    assert float(diode[3]) == pytest.approx(2.0, rel=0.01)
+    assert 4.0 < float(copy[3]) < 5.2
+    assert float(copy[8]) == pytest.approx(0.5, abs=1e-3)
+    assert "| in | +" in options
+    assert "2 nA into in, out at 0.5 V, vss at 0 V, sub at 0 V, in stepped by 0.2 nA" in options
+
+    status, side, _ = cell_command(capsys, ["--netlist", str(mirror_copy(tmp_path, CASES / "size_mirror_holds.toml")),
+                                            *QUICK])
+    assert status == 0
+    assert side.replace("mirror.spice", "size_mirror.spice") == options
+
+    status, named, _ = cell_command(capsys, ["--netlist", str(MIRROR), "--hold-file",
+                                             str(CASES / "size_mirror_holds.toml"), *QUICK])
+    assert status == 0 and named == options
+
+
+@pytest.mark.parametrize("argv, message", [
+    (MIRROR_HOLDS[2:], "port vss of nmirror is neither held at a voltage nor fed a current"),
+    (MIRROR_HOLDS[:4] + MIRROR_HOLDS[6:], "port out of nmirror is neither held"),
+    (MIRROR_HOLDS[:-2], "no signal port of nmirror"),
+    (MIRROR_HOLDS + ["--hold", "vdd=1"], "nmirror has no port vdd"),
+    (MIRROR_HOLDS[:6] + ["--bias", "in=0", "--signal", "in"], "the signal port in of nmirror carries no current"),
+    (MIRROR_HOLDS + ["--code", "3"], "--code"),
+    (MIRROR_HOLDS + ["--top", "mirror"], "no .subckt mirror"),
+])
+def test_mirror_not_fully_held_fails_in_one_line(capsys, argv, message):
+    status, out, err = cell_command(capsys, ["--netlist", str(MIRROR), *argv, *QUICK])
+    assert status == 1 and out == ""
+    assert len(err.strip().splitlines()) == 1 and message in err
+
+
+@pytest.mark.parametrize("argv", [["--hold", "out"], ["--bias", "=2n"], ["--hold", "out=half"], []])
+def test_garbled_hold_option_fails_in_one_line(capsys, argv):
+    full = ["--netlist", str(MIRROR), *MIRROR_HOLDS, *argv, *QUICK] if argv else ["--corner", "tt_27"]
+    status, out, err = cell_command(capsys, full)
+    assert status in (1, 2) and out == ""
+    assert len(err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "size_mirror_garbled_holds.toml: out: 'half' is not a voltage"),
+    ('signal = "in"\n[hold\nvss = 0\n', "size_garbled.hold.toml"),
+    ('signal = "in"\nvss = 0\n', "unknown key vss"),
+    ('signal = 3\n[hold]\nvss = 0\n', "signal must name a port"),
+    ('hold = 0.5\n', "[hold] must be a table"),
+    ('step = "1m"\n[hold]\nvss = 0\n', "a step needs a signal port"),
+    ('signal = "in"\n[hold]\nin = 0.5\n[bias]\nin = "2n"\n', "port in is both held and fed"),
+])
+def test_garbled_hold_file_fails_in_one_line(capsys, tmp_path, text, message):
+    holds = CASES / "size_mirror_garbled_holds.toml"
+    if text is not None:
+        holds = tmp_path / "size_garbled.hold.toml"
+        holds.write_text(text)
+    status, out, err = cell_command(capsys, ["--netlist", str(MIRROR), "--hold-file", str(holds), *QUICK])
+    assert status == 1 and out == ""
+    assert len(err.strip().splitlines()) == 1 and message in err
+
+
+def test_missing_hold_file_fails(capsys, tmp_path):
+    status, _, err = cell_command(capsys, ["--netlist", str(MIRROR), "--hold-file", str(tmp_path / "none.toml")])
+    assert status == 1 and "no hold file" in err
+
+
+def test_hierarchy_that_cannot_be_flattened_fails_in_one_line(capsys):
+    argv = ["--netlist", str(CASES / "size_unflattened.spice"), "--hold", "in=0.3", "--hold", "out=0.5",
+            "--hold", "vss=0", "--signal", "in", *QUICK]
+    status, out, err = cell_command(capsys, argv)
+    assert status == 1 and out == ""
+    assert len(err.strip().splitlines()) == 1
+    assert "size_unflattened.spice:4: XI instantiates inner, which is neither" in err
+
+
+def independent_point(device, corner="tt_27", code=4):
+    """id and gm of one VGA device from an op deck of its own, the VGA biased as its unity bench biases it."""
+    bits = "\n".join(f"vg{bit} g{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(4))
+    model = "msky130_fd_pr__pfet_01v8_lvt"
+    body = f"""vdd vdd 0 {{vdd}}
+iref vdd iref 4n
+{bits}
+iin 0 in dc 0
+vout out 0 {{vdd/2}}
+x1 vdd 0 iref g0 g1 g2 g3 in out vga
+.control
+op
+let id_a = abs(@m.x1.{device}.{model}[id])
+let gm_s = abs(@m.x1.{device}.{model}[gm])
+echo "id_a = $&id_a"
+echo "gm_s = $&gm_s"
+.endc
+"""
+    deck = spice.compose(f"operating point of {device} in the vga", body, corner,
+                         includes=[CASES.parent.parent / "cells" / "vga.spice"])
+    found = measured(deck, ["id_a", "gm_s"])
+    return found["id_a"], found["gm_s"]
+
+
+def quad_unit_size():
+    """W and L of the x converter's reference unit, read from its line of the committed netlist."""
+    text = (CASES.parent.parent / "cells" / "vga.spice").read_text()
+    block = text[text.index(".subckt vga_x "):text.index(".ends vga_x")]
+    line = next(line for line in block.splitlines() if line.startswith("XMRa_0 "))
+    values = dict(word.split("=") for word in line.split() if "=" in word)
+    return float(values["w"]), float(values["l"])
+
+
+def test_vga_table_against_an_operating_point_of_its_own(capsys):
+    status, text, progress = cell_command(capsys, ["vga", *QUICK])
+    assert status == 0, progress
+    assert len(progress.splitlines()) == 2 and "vga at tt_27" in progress
+
+    # every level is flattened: the decoder's, the converters' and the top's own devices are there
+    for device in ("xd.xmn0", "xy.xmrb_0", "xo2.xmoa_0", "xmf_0_1 to xmf_0_2", VGA_DEVICE):
+        assert table_row(text, device)
+
+    row = table_row(text, VGA_DEVICE)
+    current, gm = independent_point(VGA_DEVICE)
+    w, l = quad_unit_size()
+    table = ekv.load("tt_27")
+    ic = current / table.params("pfet", l, w).specific_current(w, l)
+
+    # the same netlist and bias give the same current, and the EKV law's gm/ID at tt_27 stays within 10% of
+    # the simulator's gm/id
+    assert float(row[3]) == pytest.approx(current * 1e9, rel=0.01)
+    assert float(row[4]) == pytest.approx(ic, rel=0.02)
+    assert float(row[5]) == pytest.approx(gm / current, rel=0.1)

@@ -22,6 +22,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from shovek import ekv, spice
+from shovek.paths import BUILD
 
 LENGTHS = {"nfet": [0.15, 0.25, 0.5, 1, 2, 4, 8, 10], "pfet": [0.35, 0.5, 1, 1.5, 2, 4, 8, 10, 20]}
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -33,7 +34,6 @@ FIT_BAND = (0.003, 3.0)
 JUDGED_BAND = (0.01, 1.0)
 ERROR_LIMIT = 0.20
 SWEEPS = {"sat": VDS_SATURATED, "lin": VDS_SMALL}
-BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 class FitError(RuntimeError):

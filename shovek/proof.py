@@ -15,8 +15,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from shovek import ekv
+from shovek.paths import BUILD
 
-BUILD = Path(__file__).resolve().parent.parent / "build"
 
 
 @dataclasses.dataclass(frozen=True)

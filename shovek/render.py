@@ -5,16 +5,14 @@ from pathlib import Path
 
 import jinja2
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
-CELL_DIR = ROOT / "cells"
+from shovek.paths import BUILD, CELL_DIR, TEMPLATES
 
 
 def render(cell, sizes=None, templates=TEMPLATES):
-    # the sizes come from the sizer, which imports this module through the operating-point tables
-    from shovek.cells import CELLS
-
     if sizes is None:
+        # the cell sizes are solved from the fitted tables on import, so only when a caller gives none
+        from shovek.cells import CELLS
+
         if cell not in CELLS:
             raise KeyError(f"no sizes for cell '{cell}'")
         sizes = CELLS[cell]
@@ -47,7 +45,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="shovek netlist", description="render cell netlists")
     parser.add_argument("cells", nargs="*", default=sorted(CELLS), metavar="CELL",
                         help=f"a cell ({', '.join(sorted(CELLS))}; default all of them)")
-    parser.add_argument("--out", default=str(ROOT / "build" / "cells"),
+    parser.add_argument("--out", default=str(BUILD / "cells"),
                         help="folder for CELL.spice (default build/cells; make netlists writes cells/)")
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in CELLS]

@@ -61,7 +61,7 @@ def built(root):
 
 
 def test_netlist_without_an_output_path_writes_under_build(tmp_path, monkeypatch):
-    monkeypatch.setattr(render, "ROOT", tmp_path)
+    monkeypatch.setattr(render, "BUILD", tmp_path / "build")
     assert render.main(["sinh_gm"]) == 0
     assert built(tmp_path) == ["build/cells/sinh_gm.spice"]
 
@@ -69,20 +69,21 @@ def test_netlist_without_an_output_path_writes_under_build(tmp_path, monkeypatch
 def test_layout_without_an_output_path_writes_under_build(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "sinh_gm.spice").write_text((ROOT / "cells" / "sinh_gm.spice").read_text())
-    monkeypatch.setattr(layout_main, "ROOT", tmp_path)
+    monkeypatch.setattr(layout_main, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(layout_main, "CELL_DIR", tmp_path / "cells")
     assert layout_main.main(["sinh_gm"]) == 0
     assert built(tmp_path) == ["build/gds/sinh_gm.gds", "cells/sinh_gm.spice"]
 
 
 def test_optable_without_an_output_path_writes_under_build(tmp_path, monkeypatch):
-    monkeypatch.setattr(optable, "ROOT", tmp_path)
+    monkeypatch.setattr(optable, "BUILD", tmp_path / "build")
     monkeypatch.setattr(optable, "markdown", lambda cell: f"table of {cell}\n")
     assert optable.main([]) == 0
     assert built(tmp_path) == ["build/doc/op_sinh_gm.md", "build/doc/op_tanh_gm.md"]
 
 
 def test_vga_tables_without_an_output_path_write_under_build(tmp_path, monkeypatch):
-    monkeypatch.setattr(variance, "ROOT", tmp_path)
+    monkeypatch.setattr(variance, "BUILD", tmp_path / "build")
     monkeypatch.setattr(variance, "variance_report", lambda netlist, fits: ())
     monkeypatch.setattr(variance, "node_report", lambda netlist, fits: ())
     monkeypatch.setattr(variance, "variance_markdown", lambda: "variance\n")
@@ -119,7 +120,7 @@ def test_startup_study_writes_under_build(tmp_path, monkeypatch):
 def test_make_targets_name_their_outputs():
     text = (ROOT / "Makefile").read_text()
     for command in ("shovek.fit --out data/fits", "shovek.render --out cells", "shovek.layout --out build/gds",
-                    "shovek.proof plot --out doc/", "shovek.optable --out doc", "shovek.variance --out doc",
+                    "shovek.proof plot --workers $(WORKERS) --out doc/", "shovek.optable --out doc", "shovek.variance --out doc",
                     "--plot doc/vga_startup_study.png"):
         assert command in text
 

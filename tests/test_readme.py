@@ -19,9 +19,11 @@ def case(name):
     return text, shlex.split(command[2:]), lines
 
 
-def run(words):
+def run(words, progress=False):
+    """The printed lines of a command; only a command that reports its progress may write to stderr."""
     result = subprocess.run([str(ROOT / words[0]), *words[1:]], capture_output=True, text=True, cwd=ROOT)
-    assert (result.returncode, result.stderr) == (0, "")
+    assert result.returncode == 0, result.stderr
+    assert progress or result.stderr == ""
     return result.stdout.splitlines()
 
 
@@ -43,7 +45,7 @@ def devices(lines):
 
 def test_cell_table_heading_columns_and_devices_are_the_case():
     _, words, lines = case("readme_size_cell")
-    printed = run(words)
+    printed = run(words, progress=True)
     heading, columns = lines[0], lines[2:4]
     assert heading.startswith("## Devices at ")
     start = printed.index(heading)

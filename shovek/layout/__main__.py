@@ -4,18 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
+from shovek.netlist import NetlistError
+from shovek.paths import BUILD, CELL_DIR
+
 from .cell import build_cell
-from .spice_reader import NetlistError
 from .primitives import LayoutError
 
-ROOT = Path(__file__).resolve().parents[2]
 DRAWN = ("sinh_gm", "tanh_gm")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shovek.layout", description="Draw cells from their SPICE subcircuits.")
     parser.add_argument("cells", nargs="+", metavar="CELL", help="a subcircuit name, or a path to a .spice file")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds"), help="folder for CELL.gds")
+    parser.add_argument("--out", default=str(BUILD / "gds"), help="folder for CELL.gds")
     parser.add_argument("--dummies", action="store_true", help="a shorted dummy gate at both ends of every device")
     parser.add_argument("--row-length", type=float, default=None, help="longest row in um")
     arguments = parser.parse_args(argv)
@@ -33,7 +34,7 @@ def main(argv=None):
 
     failed = 0
     for cell in arguments.cells:
-        source = Path(cell) if cell not in named else ROOT / "cells" / f"{cell}.spice"
+        source = Path(cell) if cell not in named else CELL_DIR / f"{cell}.spice"
         name = source.stem
         out = Path(arguments.out) / f"{name}.gds"
         try:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from shovek import spice, variance
+from shovek import netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,13 +34,13 @@ def test_switch_that_cannot_be_dropped_fails(case, message):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(variance.NetlistError, match="no such netlist"):
+    with pytest.raises(netlist.NetlistError, match="no such netlist"):
         probe.switches(tmp_path / "absent.spice")
 
 
 def test_copy_ties_the_switch_out_and_renames_every_cell():
     path = CASES / "switch_leak_cell.spice"
-    text = probe.copy_netlist(variance.subcircuits(path), probe.switches(path), "_copy")
+    text = probe.copy_netlist(probe.subcircuits(path), probe.switches(path), "_copy")
     lines = text.splitlines()
     assert "VXMZ z s 0" in lines
     assert not any(line.startswith("XMZ ") for line in lines)
@@ -105,7 +105,7 @@ def test_off_current_against_a_single_device_deck():
     values = probe.read(spice.run(probe.deck(corner, code, COMMITTED, found=[switch], gain=False)), names)
     assert probe.states(values, [switch], vdd) == {switch.name: "off"}
 
-    _, devices = variance.flatten(COMMITTED)
+    _, devices = netlist.flatten(COMMITTED)
     device = next(device for device in devices if device.name == switch.name)
     body = "\n".join([f"vs s 0 {vdd:g}", f"vg g 0 {values[f'gate_{switch.key}']:.9g}",
                       f"vd d 0 {values[f'drain_{switch.key}']:.9g}",

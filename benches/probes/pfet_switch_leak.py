@@ -17,8 +17,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shovek import spice, variance
-from shovek.render import CELL_DIR
+from shovek import netlist as netlists, spice
+from shovek.paths import CELL_DIR
 
 CORNERS = ("ff_85", "tt_27")
 CODES = (0, 4)
@@ -49,6 +49,11 @@ class Switch:
 
 
 # Netlist
+
+def subcircuits(path):
+    """Ports and (line number, words) of the body of every .subckt, by name."""
+    return {name: (cell.ports, cell.body) for name, cell in netlists.subcircuits(path).items()}
+
 
 def decoder(cells, top="vga"):
     """The top cell's decoder instance, the one wired to every gain bit, and its code lines (its other nets)."""
@@ -98,8 +103,8 @@ def local_supply_drain(cells, cell, local):
 
 def switches(netlist, top="vga"):
     """Every pfet supply switch of the netlist, in netlist order."""
-    cells = variance.subcircuits(netlist)
-    _, devices = variance.flatten(netlist, top)
+    cells = subcircuits(netlist)
+    _, devices = netlists.flatten(netlist, top)
     instance, lines = decoder(cells, top)
     sources = {device.source for device in devices if device.kind == "pfet"}
     found = []
@@ -216,7 +221,7 @@ def operating_point(corner, code, netlist, found, reltol=None):
 
 def copy_gain(corner, code, netlist, removed, path, reltol=None):
     """The gain of a copy of the netlist without the removed switches."""
-    path.write_text(copy_netlist(variance.subcircuits(netlist), removed, "_copy"))
+    path.write_text(copy_netlist(subcircuits(netlist), removed, "_copy"))
     return read(spice.run(deck(corner, code, path, "vga_copy", reltol=reltol), TIMEOUT_S), ["gain"])["gain"]
 
 
@@ -299,7 +304,7 @@ def main(argv=None):
         print(table(results, found))
         print()
         print(summary(results))
-    except (OSError, spice.SpiceError, variance.NetlistError, ProbeError) as error:
+    except (OSError, spice.SpiceError, netlists.NetlistError, ProbeError) as error:
         print(f"pfet switch leak: {error}", file=sys.stderr)
         return 1
     finally:

@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 from shovek import spice
-from shovek.netlist import MODELS, NetlistError, flatten
+from shovek.netlist import MODELS, flatten
 from shovek.paths import CELL_DIR, DOC
 
 BOLTZMANN_OVER_Q = 8.617333e-5

@@ -512,7 +512,8 @@ def cell_text(arguments):
     return markdown(cell_report(harness, path, arguments.fits, corner=arguments.corner, progress=progress))
 
 
-HOLD_HELP = """A cell of cells/ with a harness of its own (sinh_gm, tanh_gm, vga) is biased as in its benches. Any other
+HOLD_HELP = """\
+A cell of cells/ with a harness of its own (sinh_gm, tanh_gm, vga) is biased as in its benches. Any other
 cell needs every port held at a voltage (--hold PORT=VOLTS) or fed a current into the port (--bias
 PORT=AMPS), and one port named with --signal, which is stepped for the signal and bias split (by 4 mV on a
 held port and by a tenth of its current on a fed one, unless --signal PORT=STEP says otherwise). The same can
@@ -532,8 +533,8 @@ sit in a hold file next to the netlist, mirror.hold.toml for mirror.spice, which
 def markdown(report):
     cell, oxide = report["cell"], report["oxide"]
     lines = [f"# Sizing tables of {cell}", "",
-             f"The cell is biased in its harness ({report['bench']}). IC is the simulated current over the fitted IS at the device's own finger width, "
-             "fingers and L, and gm/ID follows from the EKV law at that IC. A chain counts as one channel whose squares add. Both "
+             f"The cell is biased in its harness ({report['bench']}). IC is the simulated current over the fitted IS "
+             "at the device's own finger width, fingers and L, and gm/ID follows from the EKV law at that IC. A chain counts as one channel whose squares add. Both "
              "margins are the voltage in units of UT above 4 UT, as magnitudes (VSG and VSD for a pfet).", ""]
     if report["edges"]:
         parts = [f"the {kind} finger of {finger:g} um takes the parameters at {edge:g} um"
@@ -673,7 +674,8 @@ def main(argv=None):
     cell.add_argument("--signal", metavar="PORT[=STEP]", help="the port stepped for the signal and bias split")
     cell.add_argument("--hold-file", help="a hold file (default NETLIST's own .hold.toml, when there is one)")
     cell.add_argument("--code", type=int, help="the vga's gain code (default 4)")
-    cell.add_argument("--corner", help="take every table at this one corner instead of ss_m20, ff_85 and tt_m20")
+    cell.add_argument("--corner", help="take every table at this one corner instead of "
+                      f"{', '.join(dict.fromkeys((*DEVICE_CORNERS, SIGNAL_CORNER, BIAS_CORNER)))}")
 
     try:
         arguments = parser.parse_args(argv)

@@ -32,12 +32,12 @@ fit-benchmark: $(VENV)
 
 netlists: $(CELLS:%=cells/%.spice)
 
-cells/%.spice: templates/%.spice.j2 templates/devices.j2 shovek/cells.py shovek/render.py shovek/size.py data/fits/tt_27.txt | $(VENV)
+cells/%.spice: templates/%.spice.j2 templates/devices.j2 shovek/cells.py shovek/render.py shovek/paths.py shovek/size.py data/fits/tt_27.txt | $(VENV)
 	$(PYTHON) -m shovek.render --out cells $*
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.spice $(wildcard shovek/layout/*.py) | $(VENV)
+build/gds/%.gds: cells/%.spice $(wildcard shovek/layout/*.py) shovek/netlist.py | $(VENV)
 	$(PYTHON) -m shovek.layout --out build/gds $*
 
 proof-plot: netlists

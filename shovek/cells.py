@@ -94,7 +94,6 @@ def vga_sizes():
     small = {"w": round(nunit["w"] / 4, 2), "l": 8, "l_top": nunit["l_top"]}
     # a quad unit is two fingers, so the fitted widths cover it
     quad = {"w": round(QUAD_UNIT_AREA / QUAD_L / 2, 3), "l": QUAD_L, "fingers": 2}
-    quarter = {"w": round(QUAD_UNIT_AREA / QUAD_L / 4, 3), "l": QUAD_L, "fingers": 1}
     y_unit = {"w": 0.42, "l": 20, "fingers": 1}
     supply = {"w": 0.42, "l": 10}
     shift = {"w": 0.42, "l": 2}

@@ -95,7 +95,6 @@ def deck(corner_name, library=None):
 
 def simulate(corner_name, workdir, library=None, timeout=300):
     """Run the corner's deck through spicelib and return the gate sweep and every device's current."""
-    from spicelib import RawRead
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     if shutil.which("ngspice") is None:

@@ -8,7 +8,6 @@ the two output branch currents, positive when outp carries more.
 """
 
 import dataclasses
-import math
 from pathlib import Path
 
 import numpy as np

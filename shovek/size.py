@@ -4,7 +4,7 @@ A device's finger width follows from its drawn L, its current and its inversion 
 IS = IS0(W, L) fingers W / L, where IS0 moves with the finger width, and the gate area for a mismatch target
 from the kit's threshold sigma of one device. For a cell, every device's IC and gm/ID come from the fitted
 IS at its own finger width, fingers and L and its simulated current, and every node is sorted into signal
-and bias by how far it moves with a small differential input.
+and bias by how far it moves with a small step of the cell's signal port.
 """
 
 import argparse

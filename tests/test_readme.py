@@ -39,17 +39,9 @@ def test_sizing_answer_is_the_case(name):
     assert run(words) == lines
 
 
-def devices(lines):
-    return [line.split("|")[1].strip() for line in lines if line.startswith("| ") and not line.startswith("| Device ")]
-
-
-def test_cell_table_heading_columns_and_devices_are_the_case():
+def test_cell_table_is_the_case():
     _, words, lines = case("readme_size_cell")
     printed = run(words, progress=True)
-    heading, columns = lines[0], lines[2:4]
-    assert heading.startswith("## Devices at ")
-    start = printed.index(heading)
-    assert printed[start + 2:start + 4] == columns
-    shown = devices(lines)
-    assert len(shown) >= 3
-    assert devices(printed[start + 4:start + 4 + len(shown)]) == shown
+    assert lines[0].startswith("## Devices at ") and len(lines) >= 7
+    start = printed.index(lines[0])
+    assert printed[start:start + len(lines)] == lines

@@ -78,8 +78,19 @@ For the class-AB transconductor the first device table begins:
     | MR | pfet | 0.76/8 | 1.22 | 0.102 | 21.6 | 0.577 | 22.4 | 0.577 | 22.4 |
     | MPA_1 to MPA_6 | pfet | 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 + 0.42/20 | 1.22 | 2.05 | 13.0 | 0.738 | 29.9 | 0.162 | 3.4 |
 
-tests/test_readme.py runs each of these commands and compares the first two answers in full, and the cell
-table's heading, columns and device names, with the text above.
+tests/test_readme.py runs each of these commands and compares its printed lines with the text above.
+
+The VGA is tabulated the same way (`shovek size cell vga`, at the unity code unless `--code` gives another),
+with every device of the hierarchy named by its instance path (xx.xmra_1 is a unit of the x converter XX's
+reference device MRa). A cell of your own is given by path, with each port held at a voltage or fed a current
+and one port stepped for the signal and bias split, for example the nfet mirror of
+tests/cases/size_mirror.spice:
+
+    .venv/bin/shovek size cell nmirror --netlist tests/cases/size_mirror.spice --hold vss=0 --hold sub=0 \
+        --hold out=0.5 --bias in=2n --signal in
+
+The same holds can sit in size_mirror.hold.toml beside the netlist, and `shovek size cell --help` gives its
+form. A port that is neither held nor fed is refused with its name.
 
 ## Sign-off
 
@@ -92,7 +103,7 @@ pending list, signoff/pending, which holds every row, cell and fault that is not
 
 | Path | Contents |
 |---|---|
-| shovek/ | the Python package: EKV model and fitter, sizer, proof predictions, cell sizes, netlist renderer (render.py), ngspice runner, probe runner, operating-point tables, layout generators with their netlist reader (layout/spice_reader.py) |
+| shovek/ | the Python package: EKV model and fitter, sizer, proof predictions, cell sizes, netlist renderer (render.py), ngspice runner, probe runner, operating-point tables, netlist reader (netlist.py), layout generators |
 | templates/ | Jinja2 SPICE templates of every cell |
 | cells/ | netlists rendered from templates/ (generated, committed) |
 | benches/ | ngspice testbenches, and short probe decks under benches/probes/ |

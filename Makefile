@@ -62,13 +62,20 @@ startup-study: cells/vga.spice
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --small-signal --workers $(WORKERS) | tee -a build/study/$(ARRANGEMENT).md
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --plot doc/vga_startup_study.png
 
-# Mismatch runs of the unity and range benches with RUNS fixed-seed samples at every corner, then their
-# table (build/mc.md) and histograms
+# Mismatch runs with RUNS fixed-seed samples at every corner (the unity bench, codes 4, 0 and 15 in each
+# sample), then their tables (build/mc.md) and histograms from the samples that ran. Every sim runs even
+# when one fails or a row misses, and the target fails afterwards, naming them.
 RUNS := 40
+MC_BENCHES := unity
 mc: cells/vga.spice
-	signoff sim signoff/vga.toml unity --schematic --samples $(RUNS) -j $(WORKERS)
-	signoff sim signoff/vga.toml range --schematic --samples $(RUNS) -j $(WORKERS)
-	$(PYTHON) -m shovek.mismatch --plot doc/vga_mismatch.png > build/mc.md && cat build/mc.md
+	@mkdir -p build; failed=""; \
+	for bench in $(MC_BENCHES); do \
+	  signoff sim signoff/vga.toml $$bench --schematic --samples $(RUNS) -j $(WORKERS) || failed="$$failed $$bench (exit $$?)"; \
+	done; \
+	$(PYTHON) -m shovek.mismatch --samples $(RUNS) --plot doc/vga_mismatch.png > build/mc.md; status=$$?; \
+	cat build/mc.md; \
+	if [ -n "$$failed" ]; then echo "make mc: signoff sim ended non-zero, for a failed run or a missed row:$$failed" >&2; status=1; fi; \
+	exit $$status
 
 probes: $(VENV)
 	$(PYTHON) -m shovek.probe $(PROBES)

@@ -24,7 +24,7 @@ RESISTANCE = 1e6
 
 AC = [f"gain_db_c{code}" for code in CODES] + ["gain_range_db", "min_step_db", "bw_khz"]
 THD = [f"{name}_c{code}" for code in THD_CODES for name in ("thd_pct", "thd_in_pct", "gain")] + ["thd_pct"]
-RANGE = ["gain_db_c0", "gain_db_c15", "gain_range_db"]
+UNITY = ["gain_db", "gain_db_c0", "gain_db_c15", "gain_range_db"]
 NOISE = ["input_pa_rms", "output_pa_rms"]
 
 
@@ -118,21 +118,23 @@ def test_worst_distortion_in_either_place(tmp_path, worst_code):
     assert found["thd_pct"] > 2
 
 
-# unity code and range deck
+# unity deck: the unity code, and the range over the same sample
 
 @pytest.mark.parametrize("unity_db", [1.02, -1.02])
 def test_unity_just_outside(tmp_path, unity_db):
     gains = list(LAW)
     gains[UNITY_CODE] = 10 ** (unity_db / 20)
-    found = decks.run("unity", standin(tmp_path, gains), ["gain_db"])
+    found = decks.run("unity", standin(tmp_path, gains), UNITY)
     assert found["gain_db"] == pytest.approx(unity_db, abs=1e-3)
     assert abs(found["gain_db"]) > 1
+    assert found["gain_range_db"] == pytest.approx(db(31), abs=1e-3)
 
 
 @pytest.mark.parametrize("range_db", [db(31), 23.95])
-def test_range_deck_reads_the_set_range(tmp_path, range_db):
+def test_unity_deck_reads_the_set_range(tmp_path, range_db):
     gains_db = [-12 + range_db * code / 15 for code in CODES]
-    found = decks.run("range", standin(tmp_path, from_db(gains_db)), RANGE)
+    found = decks.run("unity", standin(tmp_path, from_db(gains_db)), UNITY)
+    assert found["gain_db"] == pytest.approx(-12 + range_db * UNITY_CODE / 15, abs=1e-3)
     assert found["gain_db_c0"] == pytest.approx(-12, abs=1e-3)
     assert found["gain_db_c15"] == pytest.approx(-12 + range_db, abs=1e-3)
     assert found["gain_range_db"] == pytest.approx(range_db, abs=1e-3)
@@ -159,17 +161,24 @@ def test_bandwidth_beyond_the_sweep_fails(tmp_path):
         decks.run("ac", standin(tmp_path, LAW, pole_hz=2e6), AC)
 
 
-@pytest.mark.parametrize("bench, expected", [("ac", AC), ("unity", ["gain_db"]), ("range", RANGE), ("thd", THD),
-                                             ("noise", NOISE)])
+@pytest.mark.parametrize("bench, expected", [("ac", AC), ("unity", UNITY), ("thd", THD), ("noise", NOISE)])
 def test_reversed_output_fails(tmp_path, bench, expected):
     with pytest.raises(spice.SpiceError, match="log10"):
         decks.run(bench, standin(tmp_path, [-gain for gain in LAW]), expected)
 
 
-@pytest.mark.parametrize("bench, expected", [("ac", AC), ("range", RANGE)])
+@pytest.mark.parametrize("bench, expected", [("ac", AC), ("unity", UNITY)])
 def test_dead_code_0_fails(tmp_path, bench, expected):
     with pytest.raises(spice.SpiceError, match="divide"):
         decks.run(bench, standin(tmp_path, [0.0] + LAW[1:]), expected)
+
+
+@pytest.mark.parametrize("code", [UNITY_CODE, 15])
+def test_dead_unity_or_code_15_fails_the_unity_deck(tmp_path, code):
+    gains = list(LAW)
+    gains[code] = 0.0
+    with pytest.raises(spice.SpiceError, match="divide"):
+        decks.run("unity", standin(tmp_path, gains), UNITY)
 
 
 def test_dead_code_15_noise_fails(tmp_path):

@@ -36,11 +36,14 @@ arrangement (cold and wake transients at codes 0, 4 and 15 at every corner, then
 and the cold-start plot). The study's sleep switches and pre-charge sources are ideal elements of the study
 benches only, and no signed-off netlist contains them.
 
-The specification's benches of the VGA (ac, thd, unity, range and noise, in benches/) run under the sign-off
+The specification's benches of the VGA (ac, thd, unity and noise, in benches/) run under the sign-off
 command, and `signoff sim signoff/vga.toml BENCH --schematic` runs one of them while designing. `make mc
-RUNS=N` runs the unity and range benches with N fixed-seed mismatch samples at every corner (40 by default,
-as in CI) and writes their table to build/mc.md and their histograms to doc/vga_mismatch.png. The design
-note of the block is doc/vga.md.
+RUNS=N` runs the unity bench with N fixed-seed mismatch samples at every corner (40 by default, as in CI).
+Each sample runs codes 4, 0 and 15, so the unity_gain_spread and gain_range_mismatch rows judge the same
+simulations. The target writes the tables of both figures to build/mc.md and their histograms to
+doc/vga_mismatch.png from the samples that ran, and then fails if a run failed or a row missed, naming
+them. A sample that did not run, or whose log shows an ngspice error, is listed as missing, and its corner
+gets no mean or sigma. The design note of the block is doc/vga.md.
 
 ## Sign-off
 

@@ -27,6 +27,12 @@ OUT_V = 0.5
 WORKERS = 3
 DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
 
+# Corners where a hold misses and the miss is listed, with the reason that the report prints
+LISTED_MISSES = {
+    "ff_85": "listed miss: unity code at +0.431 dB (range 27.09 dB); at the netlist's drain levels the Y2 "
+             "references sit 13 mV below their sources at code 15, and the y1b quad reads +1.35 dB at code 4",
+}
+
 CELL_NAMES = ("x", "y1", "y2")
 HALVES = ("a", "b")
 QUADS = tuple(cell + half for cell in ("y1", "y2") for half in HALVES)
@@ -341,8 +347,13 @@ def main(argv=None):
     for error in failures:
         print(f"failed: {error}", file=sys.stderr)
     missed = [result.corner for result in results if misses(result.unity_error_db, result.range_db)]
+    for corner in missed:
+        if corner in LISTED_MISSES:
+            print(f"{corner}: {LISTED_MISSES[corner]}")
     if missed:
-        print(f"holds missed at {', '.join(missed)}", file=sys.stderr)
+        unlisted = [corner for corner in missed if corner not in LISTED_MISSES]
+        print(f"holds missed at {', '.join(missed)}" + (f", not listed at {', '.join(unlisted)}" if unlisted else ""),
+              file=sys.stderr)
     return 1 if failures or missed else 0
 
 

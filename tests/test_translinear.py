@@ -1,17 +1,13 @@
 import copy
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from shovek import spice, translinear
 from shovek.cells import CELLS
 
-BENCH_CORNERS = ("tt_27", "tt_m20", "tt_85", "ss_m20", "ss_85", "ff_m20", "ff_85")
-LISTED_MISSES = {
-    "ff_85": "listed miss: unity code at +0.431 dB (range 27.09 dB); at the netlist's drain levels the Y2 "
-             "references sit 13 mV below their sources at code 15, and the y1b quad reads +1.35 dB at code 4",
-}
+# The seven-corner run is make translinear; the tests run one corner against the law.
+HAND_CORNER = "tt_27"
 EQUAL_LEVEL = 0.43
 CODE0_FACTOR = 4
 EQUAL_NODES = ("gxm", "in", "out", "xf", "pp", "xda", "xdb", "y1da", "y1db", "y2da", "y2db")
@@ -33,29 +29,34 @@ def bench_output(cases, gain=1.0, skip=None):
     return "\n".join(lines) + "\n"
 
 
-# bench at the corners
+# bench at one corner
 
 @pytest.fixture(scope="module")
 def bench():
-    def work(corner):
-        try:
-            return translinear.measure(corner)
-        except (spice.SpiceError, translinear.TranslinearError) as error:
-            return error
-
-    with ThreadPoolExecutor(translinear.WORKERS) as pool:
-        return dict(zip(BENCH_CORNERS, pool.map(work, BENCH_CORNERS)))
+    return translinear.measure(HAND_CORNER)
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=False, raises=AssertionError, reason=LISTED_MISSES[corner]))
-    if corner in LISTED_MISSES else corner
-    for corner in BENCH_CORNERS])
-def test_bench_holds(bench, corner):
-    found = bench[corner]
-    if isinstance(found, Exception):
-        raise found
-    assert translinear.misses(found.unity_error_db, found.range_db) == []
+def test_bench_holds_against_the_law(bench):
+    # The law (2c + 1)/9 gives 9/9 at code 4, and 31/1 from code 0 to code 15, which is 29.83 dB. The spread
+    # of current densities over the codes can only bend the law inwards, so the range lies under that.
+    unity_hand = (2 * 4 + 1) / 9
+    range_hand_db = 20 * math.log10((2 * 15 + 1) / (2 * 0 + 1))
+    unity_db = 20 * math.log10(bench.gains[4] / unity_hand)
+
+    assert abs(unity_db) <= translinear.UNITY_LIMIT_DB
+    assert translinear.RANGE_LIMIT_DB < bench.range_db < range_hand_db
+    assert translinear.misses(bench.unity_error_db, bench.range_db) == []
+
+
+def test_listed_miss_is_printed(monkeypatch, capsys):
+    # the seven-corner run prints the listed miss's reason beside its table
+    listed = next(iter(translinear.LISTED_MISSES))
+    gains = {0: 0.143, 4: 1.051, 15: 3.24}
+    quads = {code: {quad: 0.0 for quad in translinear.QUADS} for code in translinear.CODES}
+    found = translinear.Result(listed, gains, 0.431, 27.09, quads, (0.013, "y2a at code 15"))
+    monkeypatch.setattr(translinear, "measure", lambda corner: found)
+    assert translinear.main(["--corner", listed]) == 1
+    assert translinear.LISTED_MISSES[listed] in capsys.readouterr().out
 
 
 # hand checks

@@ -96,8 +96,7 @@ log of a negative number.
 |---|---|---|---|
 | ac | benches/ac.sp | AC at 100 Hz at all 16 codes, and a sweep from 10 Hz to 1 MHz at code 15 | gain_range_db (code 15 minus code 0), min_step_db, bw_khz |
 | thd | benches/thd.sp | 1 kHz sine of peak 2 IB2 (32 nA at code 0, 8 nA otherwise) at codes 0, 4 and 15, harmonics 1 to 9 of the third period | thd_pct (worst) |
-| unity | benches/unity.sp | AC at 100 Hz at code 4 | gain_db |
-| range | benches/range.sp | AC at 100 Hz at codes 0 and 15 in one sample | gain_range_db |
+| unity | benches/unity.sp | AC at 100 Hz at codes 4, 0 and 15 in one sample | gain_db (code 4), gain_range_db (code 15 minus code 0) |
 | noise | benches/noise.sp | noise from 1 Hz to 10 kHz at code 15, input-referred to in | input_pa_rms |
 
 The decks are checked on a stand-in cell of ideal elements with a set gain per code, a pole and a cubic
@@ -130,12 +129,36 @@ Every row holds at every corner except THD at ff_85. Code 0 reads 0.7 to 1.5 dB 
 ff_85, and code 15 reads 0.7 to 1.2 dB under it. This is the bend of the law that "shovek architecture"
 (Core) expects from the spread of current densities over the codes, and it leaves the range above 27.5 dB.
 
+## Translinear bench
+
+`make translinear` (shovek/translinear.py) takes the four quads' kit devices at the netlist's sizes and
+runs them at the current densities of codes 0, 4 and 15. Ideal local loops hold each reference at its sink
+current, every drain sits at the level of the netlist's own operating point, and an ideal x loop forces
+Ia - Ib to the input current. The bench holds the unity code within 0.2 dB of the law and the range from
+code 0 to code 15 above 25 dB. The table comes from one run at every corner on the netlist as committed.
+
+| Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | Range (dB) | Least reference VSD (mV) | Holds |
+|---|---|---|---|---|---|---|
+| tt_27 | -17.482 | +0.063 | +10.022 | 27.50 | 76 (y2a at code 15) | pass |
+| tt_m20 | -17.751 | +0.021 | +10.182 | 27.93 | 197 (y2a at code 15) | pass |
+| tt_85 | -17.441 | +0.199 | +10.140 | 27.58 | 22 (y2a at code 15) | pass |
+| ss_m20 | -17.709 | -0.010 | +10.117 | 27.83 | 298 (y2b at code 15) | pass |
+| ss_85 | -17.610 | +0.106 | +10.113 | 27.72 | 59 (y2a at code 15) | pass |
+| ff_m20 | -17.777 | +0.055 | +10.237 | 28.01 | 97 (y2a at code 15) | pass |
+| ff_85 | -16.879 | +0.431 | +10.215 | 27.09 | 13 (y2a at code 15) | unity code off by +0.431 dB |
+
+The ff_85 miss is listed, and the make target prints its reason beside the table. At the netlist's drain
+levels the Y2 references sit 13 mV below their sources at code 15, and the y1b quad reads +1.35 dB at
+code 4. The tests run the bench at tt_27 only (tests/test_translinear.py), against the law's 0 dB at
+code 4 and its 29.83 dB range.
+
 ## Mismatch
 
-The unity and range benches run 40 fixed-seed samples at every corner, and the rows judge mean minus and
-plus 3 sigma. `make mc` runs both through `signoff sim` (`RUNS=N` for another count), then
-`python -m shovek.mismatch`, which writes the tables and the histograms (vga_mismatch.png). The tables
-below and the histograms come from those steps with 40 samples on the netlist as committed.
+The unity bench runs 40 fixed-seed samples at every corner, each at codes 4, 0 and 15, and the
+unity_gain_spread and gain_range_mismatch rows judge mean minus and plus 3 sigma of the same samples.
+`make mc` runs it through `signoff sim` (`RUNS=N` for another count), then `python -m shovek.mismatch`,
+which writes the tables and the histograms (vga_mismatch.png). The tables below and the histograms come
+from those steps with 40 samples on the netlist as committed.
 
 Unity gain (unity.gain_db), with unity_gain_spread's mean minus and plus 3 sigma:
 
@@ -149,17 +172,17 @@ Unity gain (unity.gain_db), with unity_gain_spread's mean minus and plus 3 sigma
 | ff_m20 | 40 | -0.187 | 0.199 | -0.696 | +0.192 | -0.783, +0.409 |
 | ff_85 | 40 | -1.447 | 0.202 | -1.997 | -1.030 | -2.053, -0.842 |
 
-Gain range (range.gain_range_db), with gain_range_mismatch's mean minus and plus 3 sigma:
+Gain range (unity.gain_range_db), with gain_range_mismatch's mean minus and plus 3 sigma:
 
 | Corner | Samples | Mean (dB) | Sigma (dB) | Least | Greatest | gain_range_mismatch |
 |---|---|---|---|---|---|---|
-| tt_27 | 40 | +27.522 | 0.158 | +27.227 | +28.024 | 27.047, 27.996 |
-| tt_m20 | 40 | +27.888 | 0.185 | +27.550 | +28.503 | 27.334, 28.442 |
-| tt_85 | 40 | +28.187 | 0.163 | +27.869 | +28.654 | 27.698, 28.675 |
-| ss_m20 | 40 | +27.646 | 0.189 | +27.319 | +28.282 | 27.078, 28.215 |
-| ss_85 | 40 | +27.859 | 0.142 | +27.603 | +28.295 | 27.432, 28.287 |
-| ff_m20 | 40 | +27.994 | 0.186 | +27.659 | +28.611 | 27.436, 28.551 |
-| ff_85 | 40 | +30.290 | 0.292 | +29.737 | +31.118 | 29.414, 31.166 |
+| tt_27 | 40 | +27.522 | 0.158 | +27.227 | +28.024 | +27.047, +27.996 |
+| tt_m20 | 40 | +27.888 | 0.185 | +27.550 | +28.503 | +27.334, +28.442 |
+| tt_85 | 40 | +28.187 | 0.163 | +27.869 | +28.654 | +27.698, +28.675 |
+| ss_m20 | 40 | +27.646 | 0.189 | +27.319 | +28.282 | +27.078, +28.215 |
+| ss_85 | 40 | +27.859 | 0.142 | +27.603 | +28.295 | +27.432, +28.287 |
+| ff_m20 | 40 | +27.994 | 0.186 | +27.659 | +28.611 | +27.436, +28.551 |
+| ff_85 | 40 | +30.290 | 0.292 | +29.737 | +31.118 | +29.414, +31.166 |
 
 ![Histograms of the unity gain and the gain range over the samples](vga_mismatch.png)
 

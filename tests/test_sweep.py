@@ -1,4 +1,4 @@
-"""The sweep bench against a hand calculation at tt_27."""
+"""The sweep bench against a hand calculation at tt_27, and against the whole sweep of the predict bench."""
 
 from pathlib import Path
 
@@ -15,13 +15,19 @@ SLOPE = 2.0
 UT = 0.02585
 
 
+FIGURES = ["gm_sinh_ns", "gm_tanh_ns", "static_sinh_na", "static_tanh_na", "gm_ratio", "static_ratio"]
+
+
+def run_deck(name):
+    body = (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+    cells = [ROOT / "cells" / "sinh_gm.spice", ROOT / "cells" / "tanh_gm.spice"]
+    output = spice.run(spice.compose(f"{name} at tt_27", body, "tt_27", includes=cells))
+    return spice.figures(output, FIGURES)
+
+
 @pytest.fixture(scope="module")
 def sweep():
-    body = (ROOT / "benches" / "sweep.sp").read_text().split("\n", 1)[1]
-    cells = [ROOT / "cells" / "sinh_gm.spice", ROOT / "cells" / "tanh_gm.spice"]
-    output = spice.run(spice.compose("sweep at tt_27", body, "tt_27", includes=cells))
-    return spice.figures(output, ["gm_sinh_ns", "gm_tanh_ns", "static_sinh_na", "static_tanh_na",
-                                  "gm_ratio", "static_ratio"])
+    return run_deck("sweep_gm.sp")
 
 
 def test_gm_against_hand_calculation(sweep):
@@ -51,3 +57,11 @@ def test_predicted_static_ratio_against_the_sweep(sweep):
     predicted = proof.bias_condition(["tt_27"])[0]
     assert predicted["ratio"] == pytest.approx(8.0, rel=1e-6)
     assert predicted["drawn_static_ratio"] == pytest.approx(sweep["static_ratio"], rel=0.03)
+
+
+def test_sweep_bench_agrees_with_the_whole_sweep(sweep):
+    # Both decks read gm between -1 mV and +1 mV; the whole sweep reaches those points from its neighbours,
+    # so only the solver's tolerance may part them.
+    whole = run_deck("sweep.sp")
+    for name in FIGURES:
+        assert sweep[name] == pytest.approx(whole[name], rel=1e-3), name

@@ -24,6 +24,12 @@ vson son 0 {vdd/2}
 vtop top 0 {vdd/2}
 vton ton 0 {vdd/2}
 
+* The sign-off command runs ngspice in its HSPICE compatibility mode, where the first Newton attempt at
+* each operating point fails and gmin stepping follows. noopiter goes to gmin stepping at once, which
+* takes a third less time. The printed figures moved only in their sixth digit (static_ratio 0.780248
+* to 0.780247 at ff_85).
+.option noopiter
+
 .control
 op
 let static_s = -i(vdds)

@@ -15,6 +15,11 @@ vout out 0 {vdd/2}
 
 x1 vdd 0 iref g0 g1 g2 g3 in out vga
 
+* The sign-off command runs ngspice in its HSPICE compatibility mode, where the first Newton attempt at
+* each operating point fails and gmin stepping follows. noopiter goes to gmin stepping at once, which
+* takes a third less time, and no printed figure moved in 40 samples at every corner.
+.option noopiter
+
 .control
 let high = @vdd[dc]
 * the three gains are kept in a vector made before the first analysis, which outlives every plot

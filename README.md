@@ -19,8 +19,24 @@ imports (numpy, scipy, spicelib, gdstk, jinja2, matplotlib, pytest) from PyPI, a
 pyproject.toml changes. The machine image brings the rest: make, git and patch, Python 3.11, ngspice 45,
 Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-off command below.
 
-.ci/run installs its Debian packages itself, runs `make test`, runs `signoff run` on signoff/gm.toml and
-signoff/vga.toml and prints signoff/pending.
+.ci/run installs its Debian packages itself and builds the environment, every netlist and layout and the
+fit tables. It then runs `make test` beside `signoff run` on signoff/gm.toml and signoff/vga.toml, because
+pytest keeps at most one core busy and the sign-off's runs fill the other. It prints the tests' output and
+signoff/pending once both are done, fails if the tests fail or a sign-off ends in neither PASS nor OPEN, and
+ends with the wall time of each phase. The times below come from one run at commit 4bb5a0e in a fresh
+clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
+
+| Phase | Wall time (m:ss) |
+|---|---|
+| set-up (packages, environment, netlists, layouts) | 0:23 |
+| fit | 0:26 |
+| signoff gm | 1:46 |
+| signoff vga | 13:25 |
+| tests, beside the sign-off | 3:40 |
+| total | 16:00 |
+
+Most of the vga time is the loop bench, whose seven runs (one for each corner, 16 codes and ten probes
+each) took about 920 CPU seconds, and the 280 unity samples, which took about 400.
 
 The package's tools are also one command, `.venv/bin/shovek COMMAND` (fit, size, proof, netlist, layout,
 optable, probe). `make fit` fits the EKV model of both lvt devices at every corner of the specification

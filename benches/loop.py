@@ -141,8 +141,11 @@ def margin_control(folder, vdd, codes=CODES, loops=LOOPS, sweep=SWEEP):
 
 
 def margin_deck(header, netlist, folder, vdd, codes=CODES, loops=LOOPS):
+    # Every ac analysis solves its own operating point, and in the sign-off command's compatibility mode
+    # the first Newton attempt fails at each one, so noopiter goes to gmin stepping at once. It took a
+    # third off the bench at tt_85 and left every printed margin the same.
     return "\n".join([f"* VGA loop gains at codes {', '.join(map(str, codes))}",
-                      f".include {header}", f".include {netlist}", *bias_lines(),
+                      f".include {header}", ".option noopiter", f".include {netlist}", *bias_lines(),
                       ".control", *margin_control(folder, vdd, codes, loops), ".endc", ".end"]) + "\n"
 
 

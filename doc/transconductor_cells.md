@@ -84,8 +84,10 @@ static ratio is 32.5/43.75 = 0.743. The output devices of sinh_gm and the pair d
 same current density, so both see the same moderate-inversion loss of gm/ID and the gm ratio holds over the
 corners.
 
-The sweep bench (benches/sweep.sp) gave these figures on the netlists extracted from the layouts
-(`signoff run signoff/gm.toml` on 2026-12-23, Magic extraction with wiring capacitance):
+The sweep bench gave these figures on the netlists extracted from the layouts (`signoff run signoff/gm.toml`
+on 2026-12-23, Magic extraction with wiring capacitance), when it still ran the whole sweep deck
+benches/sweep.sp. It now runs benches/sweep_gm.sp, which reads gm and the static current at the same points,
+and tests/test_sweep.py holds the two decks to each other:
 
 | Corner | sinh_gm static (nA) | tanh_gm static (nA) | static_ratio | sinh_gm gm (nS) | tanh_gm gm (nS) | gm_ratio |
 |---|---|---|---|---|---|---|

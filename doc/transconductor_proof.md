@@ -9,12 +9,12 @@ IB1, and Iod reduces to (IB1/2) tanh(Vid/(2 n UT)).
 
 ## Bench
 
-The sweep bench (benches/sweep.sp) sweeps Vid from -150 mV to 150 mV in 1 mV steps about each cell's own
-vcm line and writes Iod of both cells. The predict bench of signoff/gm.toml runs the same deck and then
-`shovek proof compare`, which prints sinh_error_pct and tanh_error_pct: the largest error relative to the
-predicted Iod over the points where the prediction is at least 10% of the cell's bias current (IB2 and
-IB1), up to the Vid at which the cell's output device reaches IC = 1 (at most 8 n UT for the class-A pair).
-A missing, short or garbled sweep file, or a non-number in it, fails the run.
+The sweep deck (benches/sweep.sp) sweeps Vid from -150 mV to 150 mV in 1 mV steps about each cell's own vcm
+line and writes Iod of both cells. The predict bench of signoff/gm.toml runs it and then `shovek proof
+compare`, which prints sinh_error_pct and tanh_error_pct: the largest error relative to the predicted Iod over
+the points where the prediction is at least 10% of the cell's bias current (IB2 and IB1), up to the Vid at
+which the cell's output device reaches IC = 1 (at most 8 n UT for the class-A pair). A missing, short or
+garbled sweep file, or a non-number in it, fails the run.
 
 ## Results
 
@@ -35,7 +35,7 @@ tightest are sinh_prediction at ss_m20 (6.8% against 10%) and static_ratio at ff
 
 ![Iod against the predictions](transconductor_proof.png)
 
-The plot is made by `shovek proof plot` (`make proof-plot`), which runs the sweep bench on the schematic
+The plot is made by `shovek proof plot` (`make proof-plot`), which runs the sweep deck on the schematic
 netlists at every corner. The dashed predictions end where each cell's output device reaches IC = 1.
 
 ## Bias condition

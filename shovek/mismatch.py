@@ -12,7 +12,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from shovek import spice
@@ -131,12 +130,7 @@ def row_titles(config=CONFIG):
     titles, pending = {}, [Path(config)]
     while pending:
         path = pending.pop()
-        try:
-            data = tomllib.loads(path.read_text())
-        except FileNotFoundError as error:
-            raise MismatchError(f"no configuration {path}") from error
-        except tomllib.TOMLDecodeError as error:
-            raise MismatchError(f"{path}: {error}") from error
+        data = spice.read_toml(path, MismatchError, "configuration")
         included = data.get("include", [])
         pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
         for entry in data.get("spec", []):

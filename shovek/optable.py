@@ -9,7 +9,6 @@ net) is judged as one device across its ends, because its inner nodes sit inside
 
 import dataclasses
 import re
-import tomllib
 from pathlib import Path
 
 from shovek import spice
@@ -169,12 +168,7 @@ class Holds:
 def read_holds(path):
     """The holds of a hold file: signal = PORT, an optional step, and the tables hold (volts) and bias (amperes)."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise HarnessError(f"no hold file {path}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise HarnessError(f"{path}: {error}") from error
+    table = spice.read_toml(path, HarnessError, "hold file")
     unknown = sorted(set(table) - {"signal", "step", "hold", "bias"})
     if unknown:
         raise HarnessError(f"{path}: unknown key {unknown[0]}; a hold file has signal, step, [hold] and [bias]")

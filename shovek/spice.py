@@ -28,15 +28,21 @@ def kit_library(pdk_root=None, pdk=None):
     return path
 
 
+def read_toml(path, error, what):
+    """The table of a TOML file; a missing or garbled file raises error, naming the file as what."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError as missing:
+        raise error(f"no {what} {path}") from missing
+    except tomllib.TOMLDecodeError as garbled:
+        raise error(f"{path}: {garbled}") from garbled
+
+
 def corners(limits=LIMITS):
     """The corners of a specification file: name to (process, temperature, supply)."""
     limits = Path(limits)
-    try:
-        table = tomllib.loads(limits.read_text())
-    except FileNotFoundError as error:
-        raise SpiceError(f"no specification file {limits}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{limits}: {error}") from error
+    table = read_toml(limits, SpiceError, "specification file")
     found = {}
     for entry in table.get("corner", []):
         try:

@@ -23,20 +23,25 @@ Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-of
 fit tables. It then runs `make test` beside `signoff run` on signoff/gm.toml and signoff/vga.toml, because
 pytest keeps at most one core busy and the sign-off's runs fill the other. It prints the tests' output and
 signoff/pending once both are done, fails if the tests fail or a sign-off ends in neither PASS nor OPEN, and
-ends with the wall time of each phase. The times below come from one run at commit 4bb5a0e in a fresh
+ends with the wall time of each phase. The times below come from one run at commit 88a3251 in a fresh
 clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
 
 | Phase | Wall time (m:ss) |
 |---|---|
-| set-up (packages, environment, netlists, layouts) | 0:23 |
-| fit | 0:26 |
-| signoff gm | 1:46 |
-| signoff vga | 13:25 |
-| tests, beside the sign-off | 3:40 |
-| total | 16:00 |
+| set-up (packages, environment, netlists, layouts) | 0:37 |
+| fit | 0:37 |
+| signoff gm | 2:33 |
+| signoff vga | 15:02 |
+| tests, beside the sign-off | 7:38 |
+| total | 18:49 |
 
-Most of the vga time is the loop bench, whose seven runs (one for each corner, 16 codes and ten probes
-each) took about 920 CPU seconds, and the 280 unity samples, which took about 400.
+Both cores are busy through the sign-off, so the total follows the CPU time of everything that runs. The
+largest parts are the VGA loop bench (seven runs of 16 codes and ten probes, 79 CPU seconds for the one at
+tt_85 in `signoff sim signoff/vga.toml loop --schematic --corner tt_85`), the 280 unity samples (about 400 CPU
+seconds at commit 4bb5a0e, whose unity deck is the same, most of it loading the kit's models once for each
+sample) and the tests (377 s in `pytest --durations=30` on one core at commit 88a3251, of which the bandwidth
+hand check's benches take 71 s, the translinear bench at tt_27 56 s, the loop bench's step test 34 s and the
+sizing tables of the VGA and of a mirror 67 s).
 
 The package's tools are also one command, `.venv/bin/shovek COMMAND` (fit, size, proof, netlist, layout,
 optable, probe). For the tools alone, `make venv` makes the virtual environment and nothing else. A command

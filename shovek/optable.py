@@ -27,7 +27,6 @@ VGA_STEP_NA = 0.4
 SMALL_VOLTAGE = 4e-3
 CURRENT_STEP = 0.1
 HOLD_SUFFIX = ".hold.toml"
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class HarnessError(ValueError):
@@ -134,11 +133,11 @@ def quantity(value, unit, port):
     """A port's voltage (unit v) or current (unit a) from a number or a text with a SPICE suffix (500m, 2n, 2e-9)."""
     if isinstance(value, (int, float)) and not isinstance(value, bool):
         return float(value)
-    match = re.fullmatch(rf"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?){unit}?", str(value).strip().lower())
-    if not match or isinstance(value, bool):
+    found = None if isinstance(value, bool) else spice.suffixed(value, unit)
+    if found is None:
         name = "voltage" if unit == "v" else "current"
         raise HarnessError(f"{port}: '{value}' is not a {name} (for example {'0.5 or 500m' if unit == 'v' else '2n or 2e-9'})")
-    return float(match.group(1)) * SCALES[match.group(2)]
+    return found
 
 
 @dataclasses.dataclass

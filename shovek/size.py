@@ -634,11 +634,10 @@ CURRENT_RANGE = (1e-12, 10e-6)
 
 def current(text):
     """A current in A, with an optional SPICE suffix (5n, 5e-9)."""
-    scales = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)a?", text.strip().lower())
-    if not match:
+    value = spice.suffixed(text, "a")
+    if value is None:
         raise argparse.ArgumentTypeError(f"'{text}' is not a current (for example 5n or 5e-9)")
-    return float(match.group(1)) * scales[match.group(2)]
+    return value
 
 
 def amps(value):

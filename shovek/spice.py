@@ -28,6 +28,15 @@ def kit_library(pdk_root=None, pdk=None):
     return path
 
 
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def suffixed(text, unit):
+    """A number with an optional SPICE scale suffix and unit letter (5n, 5na, 500m, 2e-9), or None."""
+    match = re.fullmatch(rf"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?){unit}?", str(text).strip().lower())
+    return None if match is None else float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
 def read_toml(path, error, what):
     """The table of a TOML file; a missing or garbled file raises error, naming the file as what."""
     path = Path(path)

@@ -67,3 +67,14 @@ def test_garbled_specification_fails(tmp_path):
     garbled.write_text("[[corner]\nname = ")
     with pytest.raises(spice.SpiceError):
         spice.corners(garbled)
+
+
+@pytest.mark.parametrize("text, unit, value", [("5n", "a", 5e-9), ("5na", "a", 5e-9), ("2e-9", "a", 2e-9),
+                                               ("500m", "v", 0.5), ("0.5v", "v", 0.5), ("-5n", "a", -5e-9)])
+def test_suffixed_reads_the_scale(text, unit, value):
+    assert spice.suffixed(text, unit) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, unit", [("5x", "a"), ("", "a"), ("5nv", "a"), ("n5", "v"), ("5 n", "a")])
+def test_suffixed_refuses_a_garbled_value(text, unit):
+    assert spice.suffixed(text, unit) is None

@@ -129,28 +129,43 @@ def vga_sizes():
         "fold_units": 4,
         "push_pull_units": 4,
         "y1_line_units": 1,
-        "y1_stack_units": 4,
-        # four more lower-diode units switched in with g3, which give the Y1 sinks headroom at codes 8 to 15
-        "y1_stack_bit": {"bit": 3, "units": 4},
+        # The Y1 line unit stands over a weak device on its own gate (six 0.42/20 in series), a self-cascode
+        # that holds gy1m, and with it the Y1 sinks' sum node yr, near UT ln(1 + S_unit/S_hold), 150 to
+        # 220 mV over the corners and codes. The two-diode stack it replaces held yr at 95 to 300 mV and left
+        # the Y1 sinks no room at ss_m20 for the larger supply VSG that the hot corners need.
+        "y1_hold": {"w": 0.42, "l": 20, "count": 6},
         "y1_sink_units": 2,
         "y2_line_units": 2,
+        # Cascodes hold the IB2 and Y2 sinks' unit drains at rc, a replica of the self-cascode voltage under
+        # the Y1 line, so that they copy the DAC line at the drain voltage of the DAC's own units at yr. With
+        # the IB2 units' drains at the x references' drains (0.3 to 0.67 V) the 2-over-8 unit chain copied
+        # about 4% more there than at yr at ff_85. The cascode and its replica carry one unit each, and the
+        # replica's hold is the Y1 line's.
+        "cascode": {"device": {"w": 2.0, "l": 2}, "feed_units": 1, "mirror": {"w": 0.42, "l": 20},
+                    "hold": {"w": 0.42, "l": 20, "count": 6}, "y2_devices": 1},
+        # a MOS capacitor on ny slows the y loop below the y converter's local loop b, which shares its node
+        "ny_cap": {"w": 16, "l": 16},
         # compensation at 50 fF per nA of the reference current at the unity code. At code 0, where IB2
         # is four times larger, three more supply pfets are switched in beside each one, so that the
         # references' drains (the IB2 sinks' headroom) sit where they do at the other codes; with one
         # supply pfet the sinks fell into triode at ss_m20 and the code-0 THD read 5.9%
         "x": cell(quad, 2, 4, 50 * VGA_IB2_NA, boost_supply=3),
-        # the y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line
-        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20}),
-        # The Y1 supply carries 2.5 Y1, from 10 nA at code 4 to 35 nA at code 15. One square device kept the
-        # reference's drain above its sinks' headroom at ss_m20 and code 15, but left the reference 42 mV
-        # at ff_85 and code 4. So the supply grows with the code: 1.68/10, and 0.84/10, 1.68/10 and 6.72/10
-        # switched in with g1, g2 and g3. The switches stay 0.42/4, since a wider one leaks at ff_85.
-        "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 1.68, "l": 10},
-                   bit_supply=[{"bit": bit, "w": w, "l": 10, "switch": {"w": 0.42, "l": 4}}
-                               for bit, w in ((1, 0.84), (2, 1.68), (3, 6.72))]),
-        # the Y2 cell runs at a higher density than the quads' units, which lifts its source node and
-        # keeps its references out of triode at ff_85
-        "y2": cell({"w": 0.42, "l": QUAD_L, "fingers": 1}, 1, 4, 50 * 0.3, supply={"w": 0.42, "l": 20}),
+        # The y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line.
+        # Half a carries IBY and Y2, which falls to 0.06 nA at code 15, so its supply is eight segments in
+        # series for a VSG that keeps its reference out of triode at the hot corners; half b carries Y1 and
+        # takes two.
+        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 2}}),
+        # The Y1 supply carries 2.5 Y1 per half, from 4.5 nA at code 1 to 35 nA at code 15, so it grows with
+        # the code: 0.42/15, with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3, which keeps its
+        # current density within about two to one over the codes and its VSG high enough at ff_85. Each
+        # switch is two 0.42/4 in series, because one leaked 0.18 nA at ff_85 with its gate at vdd.
+        "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 0.42, "l": 15},
+                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": 0.42, "l": 4, "count": 2}}
+                               for bit, w, l in ((1, 0.42, 20), (2, 0.42, 15), (3, 1.12, 10))]),
+        # The Y2 cell runs at a higher density than the quads' units, which lifts its source node. Its supply
+        # is two segments in series. More segments raise its reference's VSD at the hot corners but put
+        # their gates on the reference's drain, which only Y2/2 drives, and code 0 then settled slowly.
+        "y2": cell({"w": 0.42, "l": QUAD_L, "fingers": 1}, 1, 4, 50 * 0.3, supply={"w": 0.42, "l": 20, "count": 2}),
     }
 
 

@@ -188,7 +188,7 @@ def key_groups(key, groups):
 def check_counts(groups, sizes):
     """The model's unit counts and device ratios must be those of the netlist."""
     line = sizes["y2_line_units"]
-    counts = {"MY1": sizes["y1_line_units"], "MY1S": sizes["y1_stack_units"], "MY1A": sizes["y1_sink_units"],
+    counts = {"MY1": sizes["y1_line_units"], "MY1A": sizes["y1_sink_units"],
               "MY1B": sizes["y1_sink_units"], "MY2": line, "MY2C": line, "MY2R": line, "MY2A": line // 2,
               "MY2B": line // 2, "MF": sizes["fold_units"], "MFC": sizes["fold_units"],
               "MPP": sizes["push_pull_units"], "MPC": sizes["push_pull_units"], "MYA": sizes["iby_units"],
@@ -301,7 +301,6 @@ ROWS = [
     ("Y1 sum", "Y1 reference sink a", ["MY1A"]),
     ("Y1 sum", "Y1 reference sink b", ["MY1B"]),
     ("Y1 sum", "gy1 diode", ["MY1"]),
-    ("Y1 sum", "gy1m diode", ["MY1S"]),
     ("Y1 sum", "y split output into gy1", ["XY.MObc"]),
     ("y loop", "y reference a", ["XY.MRa"]),
     ("y loop", "y output a into gy2", ["XY.MOa"]),
@@ -483,7 +482,8 @@ def variance_markdown(rows, figures, table, devices, sizes=None):
               "Kirchhoff's law at yr makes the sum of the two Y1 references the main DAC's Iy plus the copy of Y2 "
               "there (MY2R), whatever the Y1 sinks do. Their mismatch only shares Y1 unevenly between the two "
               "halves, which moves the output's quiescent current but not the gain, so MY1A and MY1B weigh 0. The "
-              "gy1 and gy1m diodes and the y converter's split output set only the voltages of gy1 and yr, and "
+              "gy1 line unit, its self-cascode hold and the y converter's split output set only the voltages of gy1 "
+              "and yr, and "
               "weigh 0 for the same reason.", "",
               "The y loop's devices, its DAC and its copy of Y2 into ny set Ya, the current of the gy2 line. Ya "
               "reaches the Y1 sum through MY2R and the Y2 cell's references through MY2A and MY2B by the same "
@@ -522,7 +522,7 @@ def node_specs(sizes=None, code=NODE_CODE):
         Node("gxm", "Gx- line", fixed_weight=0.0),
         Node("iref", "DAC line", weight_keys=dac_keys(sizes)),
         Node("gy1", "Y1 sink line", weight_keys=["MY1A", "MY1B"]),
-        Node("gy1m", "Y1 sink line, lower diode", weight_keys=["MY1A", "MY1B"]),
+        Node("gy1m", "Y1 sink line, self-cascode node", weight_keys=["MY1A", "MY1B"]),
         Node("gy2", "Y2 copy line", weight_keys=["MY2C", "MY2R", "MY2A", "MY2B"]),
         Node("xf", "x fold line", weight_keys=["MFC"]),
         Node("pp", "push-pull line", weight_keys=["MPC"]),
@@ -694,7 +694,7 @@ def nodes_markdown(rows, table, oxide, devices, sizes=None):
               "settling error moves every copy on it against its diode, and a reference's drain or source moves "
               "the outputs of its half. in carries the whole Iin path and weighs 1, and yr carries the Y1 sum, so it "
               "weighs Y1/Iy. ny and the gy2 line set Ya, which moves Y1 and Y2 by the same current, and gy1 with its "
-              "lower diode gy1m sets only the voltage of yr, so all four weigh 0 in the static gain. So do the Gx- "
+              "self-cascode node gy1m sets only the voltage of yr, so all four weigh 0 in the static gain. So do the Gx- "
               "line, which is common to every quad, and the iref line, common to Iy, IB2 and IBY. The rule divides "
               "the allowed time constant by the weight only where the weight exceeds one, so a node is over the "
               f"rule when C n UT / I times the larger of 1 and its weight exceeds {NODE_LIMIT * 1e6:g} us.", "",

@@ -20,6 +20,17 @@
 {% endfor -%}
 {%- endmacro %}
 
+{#- a supply pfet or switch: one device, or count segments in series on one gate (count may differ per half) -#}
+{% macro supply(name, drain, gate, source, device, half) -%}
+{% set count = device.count | default(1) -%}
+{% set count = count[half] if count is mapping else count -%}
+{% if count == 1 -%}
+{{ d.pfet(name, drain, gate, source, device.w, device.l) }}
+{%- else -%}
+{{ d.chain('p', name, drain, gate, source, [[device.w, device.l]] * count) | trim }}
+{%- endif -%}
+{%- endmacro %}
+
 {% macro cell(name, c) -%}
 {% set sw = s.study_switches | default(false) -%}
 .subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb{% if c.boost_supply %} z0b{% endif %}{% for b in c.bit_supply %} g{{ b.bit }}b{% endfor %}
@@ -43,17 +54,17 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 {{ d.pfet('ML' ~ half, 'vss', 'd' ~ half, 'g' ~ half, c.shift.w, c.shift.l) }}
 {{ d.pfet('MB' ~ half, 'g' ~ half, 'pb', 'vdd', c.shift_bias.w, c.shift_bias.l) }}
 {% else -%}
-{{ d.pfet('MS' ~ half, 's' ~ half, 'd' ~ half, top, c.supply.w, c.supply.l) }}
+{{ supply('MS' ~ half, 's' ~ half, 'd' ~ half, top, c.supply, half) }}
 {% endif -%}
 {% if c.boost_supply -%}
-{{ d.pfet('MZ' ~ half, 'z' ~ half, 'z0b', top, s.switch.w, s.switch.l) }}
+{{ supply('MZ' ~ half, 'z' ~ half, 'z0b', top, s.switch, half) }}
 {% for i in range(c.boost_supply) -%}
-{{ d.pfet('MS' ~ half ~ '_' ~ i, 's' ~ half, 'd' ~ half, 'z' ~ half, c.supply.w, c.supply.l) }}
+{{ supply('MS' ~ half ~ '_' ~ i, 's' ~ half, 'd' ~ half, 'z' ~ half, c.supply, half) }}
 {% endfor -%}
 {% endif -%}
 {% for b in c.bit_supply -%}
-{{ d.pfet('MW' ~ half ~ b.bit, 'w' ~ half ~ b.bit, 'g' ~ b.bit ~ 'b', top, b.switch.w, b.switch.l) }}
-{{ d.pfet('MS' ~ half ~ 'g' ~ b.bit, 's' ~ half, 'd' ~ half, 'w' ~ half ~ b.bit, b.w, b.l) }}
+{{ supply('MW' ~ half ~ b.bit, 'w' ~ half ~ b.bit, 'g' ~ b.bit ~ 'b', top, b.switch, half) }}
+{{ supply('MS' ~ half ~ 'g' ~ b.bit, 's' ~ half, 'd' ~ half, 'w' ~ half ~ b.bit, b, half) }}
 {% endfor -%}
 {{ d.pfet('MC' ~ half, 'vdd', 'd' ~ half, 'vdd', c.cap.w, c.cap.l) }}
 {% endfor -%}
@@ -64,6 +75,13 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 {% macro units(prefix, drain, gate, count, unit) -%}
 {% for i in range(count) -%}
 {{ d.nunit(prefix ~ '_' ~ i, drain, gate, unit) }}
+{% endfor -%}
+{%- endmacro %}
+
+{#- count cascode devices on the line gc, each carrying one unit's current -#}
+{% macro cascodes(prefix, drain, source, count) -%}
+{% for i in range(count) -%}
+{{ d.nfet(prefix ~ '_' ~ i, drain, 'gc', source, s.cascode.device.w, s.cascode.device.l) }}
 {% endfor -%}
 {%- endmacro %}
 
@@ -103,7 +121,7 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 Sin in inx awake 0 study_switch
 Sgx gxg gxm awake 0 study_switch
 Sny nyd ny awake 0 study_switch
-{% for line in ['iref', 'xf', 'gy1', 'gy2', 'pp'] -%}
+{% for line in ['iref', 'xf', 'gy1', 'gy2', 'pp', 'gc'] -%}
 Soff{{ line }} {{ line }} vss sleep 0 study_switch
 {% endfor -%}
 {% for node in s.study_precharge | default([]) -%}
@@ -128,10 +146,22 @@ XD vdd vss g0 g1 g2 g3 g0b g1b g2b g3b z0 z0b vga_decode
 {% endfor %}
 * IB2 sinks of the x references, raised at code 0 by the same factor as Iy
 {% for half in ['a', 'b'] -%}
-{{ units('MX' ~ half, 'xd' ~ half, 'iref', s.ib2_units, s.nunit) }}
-{{ units('MXZ' ~ half, 'xz' ~ half, 'iref', s.code0_ib2_units, s.nunit) }}
+{{ units('MX' ~ half, 'xc' ~ half, 'iref', s.ib2_units, s.nunit) }}
+{{ cascodes('MKX' ~ half, 'xd' ~ half, 'xc' ~ half, s.ib2_units) }}
+{{ units('MXZ' ~ half, 'xzc' ~ half, 'iref', s.code0_ib2_units, s.nunit) }}
+{{ cascodes('MKXZ' ~ half, 'xz' ~ half, 'xzc' ~ half, s.code0_ib2_units) }}
 {{ steer('MSX' ~ half, 'xz' ~ half, 'xd' ~ half, 'z0', 'z0b') }}
-{% endfor -%}
+{% endfor %}
+{#- The DAC's units sit with their drains at yr, under the Y1 sinks, and the IB2 sinks' drains are the x
+    references' drains, several hundred mV higher. Cascodes hold the IB2 units' drains at rc, a replica of
+    the self-cascode voltage under the Y1 line, so both groups copy the gate line at one drain voltage. -#}
+* cascode line gc: a cascode device over its own self-cascode hold, fed through a pfet mirror
+{% set cas = s.cascode -%}
+{{ units('MKU', 'kp', 'iref', cas.feed_units, s.nunit) }}
+{{ d.pfet('MKP', 'kp', 'kp', 'vdd', cas.mirror.w, cas.mirror.l) }}
+{{ d.pfet('MKQ', 'gc', 'kp', 'vdd', cas.mirror.w, cas.mirror.l) }}
+{{ cascodes('MKR', 'gc', 'rc', cas.feed_units) }}
+{{ d.chain('n', 'MKH', 'rc', 'gc', 'vss', [[cas.hold.w, cas.hold.l]] * cas.hold.count) }}
 
 * IBY sinks of the y references
 {{ units('MYA', 'yda', 'iref', s.iby_units, s.nunit) }}
@@ -156,19 +186,19 @@ XX vdd vss {{ gin }} gxm xda xdb xf {{ gin }} pb{% if s.x.boost_supply %} z0b{% 
 {#- The Y1 references' sinks return their current to yr, where the main DAC and a Y2 copy take it out,
     so the sum of the two Y1 references equals Y2 + Iy by Kirchhoff's law whatever the sinks' mismatch.
     The y converter runs its own loop at ny on the second DAC and sets the sinks' gate line from its
-    split output through a two-diode stack, which holds yr near the lower diode's voltage. -#}
+    split output through a line unit over a self-cascode hold, which holds yr a few UT above vss. -#}
 * y converter: Y2 through its copy line, Y1 sensed at its split output
 XY vdd vss ny gxm yda ydb gy2 ny gy1 pb vga_y
+* MOS capacitor on ny, which slows the y loop out of the way of the y converter's local loops
+{{ d.pfet('MCY', 'vdd', 'ny', 'vdd', s.ny_cap.w, s.ny_cap.l) }}
 {{ units('MY2', 'gy2', 'gy2', s.y2_line_units, s.small) }}
 {{ units('MY2C', nyd, 'gy2', s.y2_line_units, s.small) }}
 {{ units('MY2R', 'yr', 'gy2', s.y2_line_units, s.small) }}
 {% for i in range(s.y1_line_units) -%}
 {{ d.chain('n', 'MY1_' ~ i, 'gy1', 'gy1', 'gy1m', [[s.nunit.w, s.nunit.l_top], [s.nunit.w, s.nunit.l]]) }}
 {% endfor -%}
-{{ units('MY1S', 'gy1m', 'gy1m', s.y1_stack_units, s.nunit) }}
-* more of the lower diode with the top bit, which lowers yr at codes 8 to 15
-{{ units('MY1SG', 'gy1g', 'gy1m', s.y1_stack_bit.units, s.nunit) }}
-{{ d.nfet('MSY1G', 'gy1m', 'g' ~ s.y1_stack_bit.bit, 'gy1g', s.switch.w, s.switch.l) }}
+* the line's self-cascode hold: a weak device on the same gate, which keeps gy1m a few UT above vss
+{{ d.chain('n', 'MYH', 'gy1m', 'gy1', 'vss', [[s.y1_hold.w, s.y1_hold.l]] * s.y1_hold.count) }}
 
 * output cells, their references at half of Y1 and of Y2
 {% for half in ['a', 'b'] -%}
@@ -176,8 +206,10 @@ XY vdd vss ny gxm yda ydb gy2 ny gy1 pb vga_y
 {{ d.chain('n', 'MY1' ~ half | upper ~ '_' ~ i, 'y1d' ~ half, 'gy1', 'yr', [[s.nunit.w, s.nunit.l_top], [s.nunit.w, s.nunit.l]]) }}
 {% endfor -%}
 {% endfor -%}
-{{ units('MY2A', 'y2da', 'gy2', s.y2_line_units // 2, s.small) }}
-{{ units('MY2B', 'y2db', 'gy2', s.y2_line_units // 2, s.small) }}
+{% for half in ['a', 'b'] -%}
+{{ units('MY2' ~ half | upper, 'y2c' ~ half, 'gy2', s.y2_line_units // 2, s.small) }}
+{{ cascodes('MKY2' ~ half | upper, 'y2d' ~ half, 'y2c' ~ half, s.cascode.y2_devices) }}
+{% endfor -%}
 XO1 vdd vss {{ gin }} gxm y1da y1db out pp pb{% for b in s.y1.bit_supply %} g{{ b.bit }}b{% endfor %} vga_y1
 XO2 vdd vss {{ gin }} gxm y2da y2db pp out pb vga_y2
 

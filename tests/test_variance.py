@@ -158,7 +158,7 @@ def test_finger_just_past_the_edge_tolerance_fails():
 
 # Inputs
 
-@pytest.mark.parametrize("change", [("fold_units",), ("y1_sink_units",), ("y1_stack_units",), ("y", "split")])
+@pytest.mark.parametrize("change", [("fold_units",), ("y1_sink_units",), ("y1_line_units",), ("y", "split")])
 def test_netlist_agrees_with_the_sizes_and_a_change_fails(change):
     _, groups = variance.read_netlist()
     variance.check_counts(groups, CELLS["vga"])

@@ -18,6 +18,7 @@ IREF_UNITS = 9
 IB2_UNITS = 9
 CODE0_FACTOR = 4
 SUM = "yr"
+CASCODE_LINE = "gc"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -159,8 +160,8 @@ def units(cells):
 
 
 def delivered(cells, code, targets):
-    """How many DAC units send their current into each target at a code."""
-    values = code_values(cells, code)
+    """How many DAC units send their current into each target at a code, through the cascodes' line too."""
+    values = dict(code_values(cells, code), **{CASCODE_LINE: 1})
     switches = [device for device in kit_devices(cells["vga"][1]) if values.get(device.nodes[1]) is not None]
     counts = Counter()
     for top, _ in units(cells):

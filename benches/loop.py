@@ -1,10 +1,11 @@
 """Loop bench of the VGA: phase margins of every feedback loop, and the THD with the Gx- line moved.
 
-The margins come from Tian's probe at one broken pin of each loop. All ten probes sit in one deck, at
-zero injection, and the control block switches each one's voltage and current injection on in turn with
-alter, so the kit's models load once for every code and loop. The THD mode breaks the Gx- pins of the
-converters and output cells onto a line offset from gxm by a DC source, and reads the output current's
-harmonics from the last periods of a transient.
+The margins come from Tian's probe across each loop's break, and a local loop is broken at the gates of
+every supply pfet segment of its half at once. All ten probes sit in one deck, at zero injection, and the
+control block switches each one's voltage and current injection on in turn with alter, so the kit's models
+load once for every code and loop. The THD mode breaks the Gx- pins of the converters and output cells onto
+a line offset from gxm by a DC source, and reads the output current's harmonics from the last periods of a
+transient.
 """
 
 import argparse
@@ -19,6 +20,7 @@ import numpy as np
 
 from shovek.cells import CELLS
 from shovek.loopgain import READINGS, LoopError, break_pin, insert_in_subckt, loop_gain, phase_margin, probe_lines
+from shovek.netlist import NetlistError, read
 
 CELL = "vga"
 CODES = tuple(range(16))
@@ -54,12 +56,18 @@ class Loop:
     pin: int
     driver: str
     path: str
-    # instances whose same pin sits on the driver too, such as the switched supply pfets
+    # instances whose same pin sits on the driver too, such as the other supply pfet segments
     others: tuple = ()
+    # a local loop's half, whose MOS capacitor is the one gate left on the driver
+    half: str = ""
 
     @property
     def label(self):
-        return f"{self.subckt} {self.instance}"
+        return f"{self.subckt} {f'XMS{self.half}' if self.half else self.instance}"
+
+    @property
+    def instances(self):
+        return (self.instance, *self.others)
 
     def sources(self):
         return f"@v.{self.path}.v{self.name}[acmag]", f"@i.{self.path}.i{self.name}[acmag]"
@@ -68,17 +76,37 @@ class Loop:
 LOCAL_CELLS = {"vga_x": "xdut.xx", "vga_y": "xdut.xy", "vga_y1": "xdut.xo1", "vga_y2": "xdut.xo2"}
 
 
-def extra_supplies(subckt, half, sizes=None):
-    """The supply pfets switched in beside a half's own: at code 0 (the x cell) or with a gain bit (Y1)."""
+def segments(name, size):
+    """A supply's device names as the template writes them: name alone, or name_1 to name_N for a chain."""
+    count = size.get("count", 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise BenchError(f"{name} has a segment count of {count!r}; a whole number of at least 1 is expected")
+    return (name,) if count == 1 else tuple(f"{name}_{k}" for k in range(1, count + 1))
+
+
+def supplies(subckt, half, sizes=None):
+    """Every supply pfet segment of a half: its own, those switched in at code 0 (the x cell) and those
+    switched in with a gain bit (Y1). The code-0 supplies are drawn with the half's own supply sizes."""
     cell = (sizes or CELLS[CELL])[subckt[4:]]
-    return (tuple(f"XMS{half}_{i}" for i in range(cell.get("boost_supply", 0)))
-            + tuple(f"XMS{half}g{entry['bit']}" for entry in cell.get("bit_supply", ())))
+    names = segments(f"XMS{half}", cell["supply"])
+    for i in range(cell.get("boost_supply", 0)):
+        names += segments(f"XMS{half}_{i}", cell["supply"])
+    for entry in cell.get("bit_supply", ()):
+        names += segments(f"XMS{half}g{entry['bit']}", entry)
+    return names
 
 
-LOOPS = [Loop("px", CELL, "XX", 2, "in", "xdut"), Loop("py", CELL, "XY", 2, "ny", "xdut")] + [
-    Loop(f"l{subckt[4:]}{half}", subckt, f"XMS{half}", 1, f"d{half}", path, extra_supplies(subckt, half))
-    for subckt, path in LOCAL_CELLS.items() for half in "ab"]
-LOCAL_LOOPS = [loop for loop in LOOPS if loop.name.startswith("l")]
+def local_loops(sizes=None, cells=LOCAL_CELLS):
+    loops = []
+    for subckt, path in cells.items():
+        for half in "ab":
+            first, *others = supplies(subckt, half, sizes)
+            loops.append(Loop(f"l{subckt[4:]}{half}", subckt, first, 1, f"d{half}", path, tuple(others), half))
+    return loops
+
+
+LOOPS = [Loop("px", CELL, "XX", 2, "in", "xdut"), Loop("py", CELL, "XY", 2, "ny", "xdut")] + local_loops()
+LOCAL_LOOPS = [loop for loop in LOOPS if loop.half]
 
 
 # deck text
@@ -105,11 +133,45 @@ def code_lines(code, vdd):
     return [f"alter vg{bit} dc = {vdd * on:g}" for bit, on in enumerate(bits(code))]
 
 
-def probed_netlist(netlist, loops=LOOPS):
-    """The netlist with every loop broken at its pin and a probe across each break, all at zero injection."""
+def broken_netlist(netlist, loops=LOOPS):
+    """The netlist with every instance of each loop moved at its pin onto the loop's load net."""
     for loop in loops:
-        for instance in (loop.instance, *loop.others):
+        for instance in loop.instances:
             netlist = break_pin(netlist, loop.subckt, instance, loop.pin, f"{loop.name}_load")
+    return netlist
+
+
+def unbroken_gates(netlist, loop):
+    """The devices of a local loop's cell whose gate is still on the driver, other than the half's MOS
+    capacitor with drain, source and bulk on vdd."""
+    try:
+        cell = read("netlist", loop.subckt, text=netlist)
+    except NetlistError as error:
+        raise BenchError(f"cannot check the break of {loop.name} in {loop.subckt}: {error}") from None
+    driver = loop.driver.lower()
+    if not any(driver in (device.drain, device.source) for device in cell.devices):
+        raise BenchError(f"no device of {loop.subckt} has its drain or source on {loop.driver}, "
+                         f"the driver of {loop.name}")
+
+    def capacitor(device):
+        return device.name.lower() == f"xmc{loop.half}" and device.drain == device.source == device.bulk == "vdd"
+
+    return [device.name for device in cell.devices if device.gate == driver and not capacitor(device)]
+
+
+def check_breaks(netlist, loops=LOOPS):
+    """Fail unless every local loop of a broken netlist has cut each gate path from its driver."""
+    faults = [f"{loop.label} ({loop.name}) keeps {', '.join(names)} on {loop.driver}"
+              for loop in loops if loop.half and (names := unbroken_gates(netlist, loop))]
+    if faults:
+        raise BenchError("a local loop is not fully broken, so its margin would be wrong: " + "; ".join(faults))
+
+
+def probed_netlist(netlist, loops=LOOPS):
+    """The netlist with every loop broken and a probe across each break, all at zero injection."""
+    netlist = broken_netlist(netlist, loops)
+    check_breaks(netlist, loops)
+    for loop in loops:
         netlist = insert_in_subckt(netlist, loop.subckt, probe_lines(loop.driver, f"{loop.name}_load", loop.name))
     return netlist
 

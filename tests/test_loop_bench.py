@@ -2,15 +2,19 @@ import importlib.util
 import re
 from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from shovek import spice
-from shovek.loopgain import break_pin, insert_in_subckt, loop_gain, phase_margin
+from shovek.loopgain import LoopError, break_pin, insert_in_subckt, loop_gain, phase_margin
+from shovek.netlist import read
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = (ROOT / "cells" / "vga.spice").read_text()
+SEGMENTED = (ROOT / "tests" / "cases" / "loop_segmented.spice").read_text()
+SEGMENTED_CELLS = {"vga_x": "xdut.xx", "vga_y1": "xdut.xo1"}
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 _spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
@@ -134,6 +138,123 @@ def test_whole_probed_and_shifted_netlists_build():
     probed = bench.probed_netlist(NETLIST)
     assert probed.count(".global") == len(bench.LOOPS)
     assert bench.shifted_netlist(NETLIST).count(f" {bench.GX_NET} ") == len(bench.GX_PINS) + 1
+
+
+def test_every_gate_on_a_driver_today_is_broken_or_the_capacitor():
+    for loop in bench.LOCAL_LOOPS:
+        cell = read("netlist", loop.subckt, text=NETLIST)
+        on_driver = {device.name for device in cell.devices if device.gate == loop.driver}
+        assert on_driver == {*loop.instances, f"XMC{loop.half}"}
+    bench.check_breaks(bench.broken_netlist(NETLIST))
+
+
+def test_gate_left_on_a_driver_fails_the_bench_before_any_run(tmp_path, monkeypatch, capsys):
+    extra = "XMSa_2 sa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20\n.ends vga_y2"
+    netlist = tmp_path / "vga.spice"
+    netlist.write_text(NETLIST.replace(".ends vga_y2", extra, 1))
+    for key, value in (("HEADER", "header.spice"), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", "1.0"),
+                       ("CORNER", "tt_85")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    monkeypatch.setattr(bench, "run_ngspice", lambda *args: pytest.fail("the deck ran"))
+    assert bench.main(["margins"]) == 1
+    assert "vga_y2 XMSa (ly2a) keeps XMSa_2 on da" in capsys.readouterr().err
+
+
+# supply pfets drawn as chains of series segments
+
+def segmented_sizes(x_count=3, g1_count=2):
+    """The sizes of the segmented case: vga_x's own and code-0 supplies in x_count segments, Y1's g1 supply
+    in g1_count."""
+    return {"x": {"supply": {"w": 0.42, "l": 10, "count": x_count}, "boost_supply": 2, "bit_supply": []},
+            "y1": {"supply": {"w": 1.68, "l": 10}, "boost_supply": 0,
+                   "bit_supply": [{"bit": 1, "w": 0.84, "l": 10, "count": g1_count}, {"bit": 3, "w": 6.72, "l": 10}]}}
+
+
+def segmented_loops(**counts):
+    return bench.local_loops(segmented_sizes(**counts), SEGMENTED_CELLS)
+
+
+def test_segmented_case_is_written_as_the_chain_macro_writes():
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                                     undefined=jinja2.StrictUndefined)
+    macro = environment.from_string("{% import 'devices.j2' as d %}"
+                                    "{{ d.chain('p', name, 's' ~ half, 'd' ~ half, top, [[w, 10]] * count) }}")
+    for half in "ab":
+        for name, top, w, count in ((f"MS{half}", "vdd", 0.42, 3), (f"MS{half}_0", f"z{half}", 0.42, 3),
+                                    (f"MS{half}_1", f"z{half}", 0.42, 3), (f"MS{half}g1", f"w{half}1", 0.84, 2)):
+            lines = macro.render(name=name, half=half, top=top, w=w, count=count)
+            assert lines.strip() in SEGMENTED
+
+
+def test_supply_names_come_from_the_sizes():
+    sizes = segmented_sizes()
+    assert bench.supplies("vga_x", "a", sizes) == (
+        "XMSa_1", "XMSa_2", "XMSa_3", "XMSa_0_1", "XMSa_0_2", "XMSa_0_3", "XMSa_1_1", "XMSa_1_2", "XMSa_1_3")
+    assert bench.supplies("vga_y1", "b", sizes) == ("XMSb", "XMSbg1_1", "XMSbg1_2", "XMSbg3")
+    assert bench.supplies("vga_x", "b", segmented_sizes(x_count=1)) == ("XMSb", "XMSb_0", "XMSb_1")
+    assert [loop.label for loop in segmented_loops()] == ["vga_x XMSa", "vga_x XMSb", "vga_y1 XMSa", "vga_y1 XMSb"]
+
+
+@pytest.mark.parametrize("count", [0, -2, 2.0, "2", True, None])
+def test_garbled_segment_count_fails(count):
+    with pytest.raises(bench.BenchError, match="segment count"):
+        bench.supplies("vga_x", "a", segmented_sizes(x_count=count))
+
+
+def test_segmented_case_fully_broken_passes():
+    loops = segmented_loops()
+    broken = bench.broken_netlist(SEGMENTED, loops)
+    for loop in loops:
+        assert bench.unbroken_gates(broken, loop) == []
+        cell = read("netlist", loop.subckt, text=broken)
+        assert {device.name for device in cell.devices if device.gate == f"{loop.name}_load"} == set(loop.instances)
+    assert bench.probed_netlist(SEGMENTED, loops).count(".global") == len(loops)
+
+
+def test_segment_missed_by_the_sizes_is_caught():
+    with pytest.raises(bench.BenchError, match=r"vga_x XMSb \(lxb\) keeps XMSb_3, XMSb_0_3, XMSb_1_3 on db"):
+        bench.probed_netlist(SEGMENTED, segmented_loops(x_count=2))
+
+
+def test_one_segment_left_unbroken_is_caught():
+    loop = next(loop for loop in segmented_loops() if loop.name == "ly1a")
+    short = bench.Loop(loop.name, loop.subckt, loop.instance, loop.pin, loop.driver, loop.path,
+                       tuple(name for name in loop.others if name != "XMSag1_2"), loop.half)
+    broken = bench.broken_netlist(SEGMENTED, [short])
+    assert bench.unbroken_gates(broken, short) == ["XMSag1_2"]
+    with pytest.raises(bench.BenchError, match=r"vga_y1 XMSa \(ly1a\) keeps XMSag1_2 on da$"):
+        bench.check_breaks(broken, [short])
+
+
+def test_segment_the_netlist_lacks_fails():
+    with pytest.raises(LoopError, match="no instance XMSag1_3"):
+        bench.broken_netlist(SEGMENTED, segmented_loops(g1_count=3))
+
+
+@pytest.mark.parametrize("old, new", [("XMCa vdd da vdd vdd", "XMCa sa da vdd vdd"),
+                                      ("XMCa vdd da vdd vdd", "XMCa vdd da sa vdd"),
+                                      ("XMCa vdd da vdd vdd", "XMCa vdd da vdd sa"),
+                                      ("XMCb vdd db vdd vdd", "XMCb vdd da vdd vdd")])
+def test_only_the_halfs_own_capacitor_on_vdd_is_left_alone(old, new):
+    loops = segmented_loops()
+    broken = bench.broken_netlist(SEGMENTED.replace(old, new, 1), loops)
+    assert [bench.unbroken_gates(broken, loop) for loop in loops] == [[new.split()[0]], [], [], []]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("XMSa_2 msa_1 da msa_2 vdd sky130_fd_pr__pfet_01v8_lvt", "XMSa_2 msa_1 da msa_2 vdd",
+     "XMSa_2 needs drain gate source bulk model"),
+    ("msb_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42", "msb_1 vdd sky130_fd_pr__pfet_01v8_lvt w=x", "w=x is not a length"),
+    ("XMOa oa gn sa vdd", "Roa oa da 1meg\nXMOa oa gn sa vdd", "only lvt transistors"),
+    ("XMRa da gp sa vdd", "XMRa dx gp sa vdd", "no device of vga_x has its drain or source on da"),
+    (".ends vga_x\n", "", "vga_x has no .ends"),
+    (".subckt vga_y1", ".subckt vga_y9", "no subcircuit vga_y1"),
+])
+def test_garbled_netlist_fails(old, new, reason):
+    assert old in SEGMENTED
+    netlist = SEGMENTED.replace(old, new)
+    with pytest.raises((bench.BenchError, LoopError), match=reason):
+        bench.probed_netlist(netlist, segmented_loops())
 
 
 # THD level

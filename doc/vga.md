@@ -49,8 +49,10 @@ square device kept the Y1 sinks out of triode at ss_m20 and code 15 but left the
 the hot corners, so the supply now grows with the code. A 1.68/10 device is always on, and 0.84/10, 1.68/10
 and 6.72/10 devices are switched in by g1, g2 and g3 through 0.42/4 pfet switches (a wider switch leaked
 enough at ff_85 to spoil the low codes). Four more units of the Y1 sum's lower diode are switched in by g3,
-which lowers yr and gives the Y1 sinks room at codes 8 to 15. The loop bench breaks every switched supply
-pfet's gate together with its half's own.
+which lowers yr and gives the Y1 sinks room at codes 8 to 15. The loop bench breaks the gates of all the
+supply pfets of a half together (its own and the switched ones, with each segment of a supply drawn as a
+series chain), and it stops before simulating if any gate in the cell other than the half's MOS capacitor
+is still on the reference's drain.
 
 Each local loop has a MOS capacitor from the reference's drain to vdd, 50 fF per nA of the reference's
 current at the unity code, one value at every code. The loop bench (benches/loop.py) measures the phase

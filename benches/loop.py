@@ -76,9 +76,16 @@ class Loop:
 LOCAL_CELLS = {"vga_x": "xdut.xx", "vga_y": "xdut.xy", "vga_y1": "xdut.xo1", "vga_y2": "xdut.xo2"}
 
 
-def segments(name, size):
-    """A supply's device names as the template writes them: name alone, or name_1 to name_N for a chain."""
+def segments(name, size, half=None):
+    """A supply's device names as the template writes them: name alone, or name_1 to name_N for a chain.
+
+    The count may be given per half, as a table of the halves' counts.
+    """
     count = size.get("count", 1)
+    if isinstance(count, dict):
+        if half not in count:
+            raise BenchError(f"{name} gives segment counts for halves {', '.join(sorted(count))}, not {half}")
+        count = count[half]
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise BenchError(f"{name} has a segment count of {count!r}; a whole number of at least 1 is expected")
     return (name,) if count == 1 else tuple(f"{name}_{k}" for k in range(1, count + 1))
@@ -88,11 +95,12 @@ def supplies(subckt, half, sizes=None):
     """Every supply pfet segment of a half: its own, those switched in at code 0 (the x cell) and those
     switched in with a gain bit (Y1). The code-0 supplies are drawn with the half's own supply sizes."""
     cell = (sizes or CELLS[CELL])[subckt[4:]]
-    names = segments(f"XMS{half}", cell["supply"])
+    names = segments(f"XMS{half}", cell["supply"], half)
     for i in range(cell.get("boost_supply", 0)):
-        names += segments(f"XMS{half}_{i}", cell["supply"])
+        names += segments(f"XMS{half}_{i}", cell["supply"], half)
     for entry in cell.get("bit_supply", ()):
-        names += segments(f"XMS{half}g{entry['bit']}", entry)
+        if half in entry.get("halves", "ab"):
+            names += segments(f"XMS{half}g{entry['bit']}", entry, half)
     return names
 
 

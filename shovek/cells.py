@@ -118,6 +118,10 @@ def vga_sizes():
         "iref_units": 9,
         "ib2_units": 9,
         "iby_units": 1,
+        # IBY grows with the code, one more unit with g1 and g2 and two with g3, so that Y2 stays near 1 to 3 h
+        # at every code (with IBY = h it fell to 0.13 h at code 15). The Y2 cell's supply then keeps its
+        # reference out of triode at the hot corners without more gate on the reference's drain.
+        "iby_bits": [0, 1, 1, 2],
         # IB2 and Iy are both raised four times at code 0, which keeps the gain and speeds the code-0
         # nodes; the start-up study compares this with doubling
         "code0_ib2_units": 27,
@@ -152,9 +156,11 @@ def vga_sizes():
         "x": cell(quad, 2, 4, 50 * VGA_IB2_NA, boost_supply=3),
         # The y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line.
         # Half a carries IBY and Y2, which falls to 0.06 nA at code 15, so its supply is eight segments in
-        # series for a VSG that keeps its reference out of triode at the hot corners; half b carries Y1 and
-        # takes two.
-        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 2}}),
+        # series for a VSG that keeps its reference out of triode at the hot corners. Half b carries Y1, up to
+        # 15 nA at code 15, so it has one segment and a 0.84/10 beside it switched in by g3, without which its
+        # IBY sink fell to 10 mV at ss_m20.
+        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 1}},
+                  bit_supply=[{"bit": 3, "w": 0.84, "l": 10, "halves": "b", "switch": {"w": 0.42, "l": 4, "count": 2}}]),
         # The Y1 supply carries 2.5 Y1 per half, from 4.5 nA at code 1 to 35 nA at code 15, so it grows with
         # the code: 0.42/15, with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3, which keeps its
         # current density within about two to one over the codes and its VSG high enough at ff_85. Each

@@ -62,7 +62,7 @@ S{{ half }}{{ inner }} {{ inner }} {{ outer }} awake 0 study_switch
 {{ supply('MS' ~ half ~ '_' ~ i, 's' ~ half, 'd' ~ half, 'z' ~ half, c.supply, half) }}
 {% endfor -%}
 {% endif -%}
-{% for b in c.bit_supply -%}
+{% for b in c.bit_supply if half in b.halves | default('ab') -%}
 {{ supply('MW' ~ half ~ b.bit, 'w' ~ half ~ b.bit, 'g' ~ b.bit ~ 'b', top, b.switch, half) }}
 {{ supply('MS' ~ half ~ 'g' ~ b.bit, 's' ~ half, 'd' ~ half, 'w' ~ half ~ b.bit, b, half) }}
 {% endfor -%}
@@ -163,9 +163,14 @@ XD vdd vss g0 g1 g2 g3 g0b g1b g2b g3b z0 z0b vga_decode
 {{ cascodes('MKR', 'gc', 'rc', cas.feed_units) }}
 {{ d.chain('n', 'MKH', 'rc', 'gc', 'vss', [[cas.hold.w, cas.hold.l]] * cas.hold.count) }}
 
-* IBY sinks of the y references
-{{ units('MYA', 'yda', 'iref', s.iby_units, s.nunit) }}
-{{ units('MYB', 'ydb', 'iref', s.iby_units, s.nunit) }}
+* IBY sinks of the y references, with more units steered in by the gain bits
+{% for half in ['a', 'b'] -%}
+{{ units('MY' ~ half | upper, 'yd' ~ half, 'iref', s.iby_units, s.nunit) }}
+{% for bit in range(4) if s.iby_bits[bit] -%}
+{{ units('MYG' ~ half | upper ~ bit, 'ydg' ~ half ~ bit, 'iref', s.iby_bits[bit], s.nunit) }}
+{{ steer('MSYG' ~ half | upper ~ bit, 'ydg' ~ half ~ bit, 'yd' ~ half, 'g' ~ bit, 'g' ~ bit ~ 'b') }}
+{% endfor -%}
+{% endfor -%}
 
 {% if s.x.shift or s.y.shift or s.y1.shift or s.y2.shift -%}
 * level-shift bias line
@@ -188,7 +193,7 @@ XX vdd vss {{ gin }} gxm xda xdb xf {{ gin }} pb{% if s.x.boost_supply %} z0b{% 
     The y converter runs its own loop at ny on the second DAC and sets the sinks' gate line from its
     split output through a line unit over a self-cascode hold, which holds yr a few UT above vss. -#}
 * y converter: Y2 through its copy line, Y1 sensed at its split output
-XY vdd vss ny gxm yda ydb gy2 ny gy1 pb vga_y
+XY vdd vss ny gxm yda ydb gy2 ny gy1 pb{% for b in s.y.bit_supply %} g{{ b.bit }}b{% endfor %} vga_y
 * MOS capacitor on ny, which slows the y loop out of the way of the y converter's local loops
 {{ d.pfet('MCY', 'vdd', 'ny', 'vdd', s.ny_cap.w, s.ny_cap.l) }}
 {{ units('MY2', 'gy2', 'gy2', s.y2_line_units, s.small) }}

@@ -115,7 +115,7 @@ def test_loop_breaks_at_the_intended_port(loop):
     if loop in bench.LOCAL_LOOPS:
         # the supply pfet's gate on the reference's drain, its drain on the pair's source
         body = re.search(rf"(?ms)^\.subckt {loop.subckt} .*?^\.ends", NETLIST).group(0)
-        half = loop.instance[-1]
+        half = loop.half
         nodes = re.search(rf"(?m)^{loop.instance} (.*)$", body).group(1).split()
         assert (loop.pin, nodes[0], nodes[1]) == (1, f"s{half}", f"d{half}")
         assert re.search(rf"(?m)^XMR{half}(_\d+)? d{half} \S+ s{half} ", body)
@@ -149,7 +149,7 @@ def test_every_gate_on_a_driver_today_is_broken_or_the_capacitor():
 
 
 def test_gate_left_on_a_driver_fails_the_bench_before_any_run(tmp_path, monkeypatch, capsys):
-    extra = "XMSa_2 sa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20\n.ends vga_y2"
+    extra = "XMSa_9 sa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20\n.ends vga_y2"
     netlist = tmp_path / "vga.spice"
     netlist.write_text(NETLIST.replace(".ends vga_y2", extra, 1))
     for key, value in (("HEADER", "header.spice"), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", "1.0"),
@@ -157,7 +157,7 @@ def test_gate_left_on_a_driver_fails_the_bench_before_any_run(tmp_path, monkeypa
         monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
     monkeypatch.setattr(bench, "run_ngspice", lambda *args: pytest.fail("the deck ran"))
     assert bench.main(["margins"]) == 1
-    assert "vga_y2 XMSa (ly2a) keeps XMSa_2 on da" in capsys.readouterr().err
+    assert "vga_y2 XMSa (ly2a) keeps XMSa_9 on da" in capsys.readouterr().err
 
 
 # supply pfets drawn as chains of series segments
@@ -401,3 +401,24 @@ def test_x_loop_as_drawn_agrees_with_its_step_overshoot(x_loop_steps):
     assert expected_overshoot < overshoot < 3 * expected_overshoot
     assert margin_of_overshoot(overshoot) == pytest.approx(margin, abs=12)
     assert peak == pytest.approx(expected_peak, rel=0.3)
+
+
+def test_segment_count_per_half():
+    sizes = segmented_sizes()
+    sizes["y1"]["supply"] = dict(sizes["y1"]["supply"], count={"a": 3, "b": 1})
+    assert bench.supplies("vga_y1", "a", sizes)[:3] == ("XMSa_1", "XMSa_2", "XMSa_3")
+    assert bench.supplies("vga_y1", "b", sizes)[0] == "XMSb"
+
+
+def test_segment_count_missing_a_half_fails():
+    sizes = segmented_sizes()
+    sizes["y1"]["supply"] = dict(sizes["y1"]["supply"], count={"a": 3})
+    with pytest.raises(bench.BenchError, match="not b"):
+        bench.supplies("vga_y1", "b", sizes)
+
+
+def test_bit_supply_of_one_half_only():
+    sizes = segmented_sizes()
+    sizes["y1"]["bit_supply"][1]["halves"] = "b"
+    assert "XMSag3" not in bench.supplies("vga_y1", "a", sizes)
+    assert "XMSbg3" in bench.supplies("vga_y1", "b", sizes)

@@ -160,13 +160,15 @@ def vga_sizes():
         # 15 nA at code 15, so it has one segment and a 0.84/10 beside it switched in by g3, without which its
         # IBY sink fell to 10 mV at ss_m20.
         "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 1}},
-                  bit_supply=[{"bit": 3, "w": 0.84, "l": 10, "halves": "b", "switch": {"w": 0.42, "l": 4, "count": 2}}]),
+                  bit_supply=[{"bit": 3, "w": 0.84, "l": 10, "halves": "b", "switch": {"w": 0.42, "l": 16}}]),
         # The Y1 supply carries 2.5 Y1 per half, from 4.5 nA at code 1 to 35 nA at code 15, so it grows with
         # the code: 0.42/15, with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3, which keeps its
-        # current density within about two to one over the codes and its VSG high enough at ff_85. Each
-        # switch is two 0.42/4 in series, because one leaked 0.18 nA at ff_85 with its gate at vdd.
+        # current density within about two to one over the codes and its VSG high enough at ff_85. The
+        # switches are 0.42/16: a 0.42/4 leaked 0.18 nA at ff_85 with its gate at vdd, and two 0.42/4 in
+        # series leaked more than one 0.42/16 and put a node on the local loop that the loop bench read as a
+        # second crossing near 300 MHz.
         "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 0.42, "l": 15},
-                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": 0.42, "l": 4, "count": 2}}
+                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": 0.42, "l": 16}}
                                for bit, w, l in ((1, 0.42, 20), (2, 0.42, 15), (3, 1.12, 10))]),
         # The Y2 cell runs at a higher density than the quads' units, which lifts its source node. Its supply
         # is two segments in series. More segments raise its reference's VSD at the hot corners but put

@@ -164,12 +164,13 @@ def vga_sizes():
         # The Y1 supply carries 2.5 Y1 per half, from 4.5 nA at code 1 to 35 nA at code 15, so it grows with
         # the code: 0.42/15, with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3, which keeps its
         # current density within about two to one over the codes and its VSG high enough at ff_85. The
-        # switches are 0.42/16: a 0.42/4 leaked 0.18 nA at ff_85 with its gate at vdd, and two 0.42/4 in
-        # series leaked more than one 0.42/16 and put a node on the local loop that the loop bench read as a
-        # second crossing near 300 MHz.
+        # switches are 0.42/16, and 0.84/16 for g3, whose supply carries most of 35 nA at code 15: a 0.42/4
+        # leaked 0.18 nA at ff_85 with its gate at vdd, two 0.42/4 in series leaked more than one 0.42/16
+        # and put a node on the local loop that the loop bench read as a second crossing near 300 MHz, and
+        # a 0.42/16 for g3 dropped enough at the THD peak to lift code 15's THD to 1.84% at ss_m20.
         "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 0.42, "l": 15},
-                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": 0.42, "l": 16}}
-                               for bit, w, l in ((1, 0.42, 20), (2, 0.42, 15), (3, 1.12, 10))]),
+                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": switch, "l": 16}}
+                               for bit, w, l, switch in ((1, 0.42, 20, 0.42), (2, 0.42, 15, 0.42), (3, 1.12, 10, 0.84))]),
         # The Y2 cell runs at a higher density than the quads' units, which lifts its source node. Its supply
         # is two segments in series. More segments raise its reference's VSD at the hot corners but put
         # their gates on the reference's drain, which only Y2/2 drives, and code 0 then settled slowly.

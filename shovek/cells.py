@@ -133,11 +133,12 @@ def vga_sizes():
         "fold_units": 4,
         "push_pull_units": 4,
         "y1_line_units": 1,
-        # The Y1 line unit stands over a weak device on its own gate (six 0.42/20 in series), a self-cascode
+        # The Y1 line unit stands over a weak device on its own gate (twelve 0.42/10 in series, inside the
+        # fitted lengths), a self-cascode
         # that holds gy1m, and with it the Y1 sinks' sum node yr, near UT ln(1 + S_unit/S_hold), 150 to
         # 220 mV over the corners and codes. The two-diode stack it replaces held yr at 95 to 300 mV and left
         # the Y1 sinks no room at ss_m20 for the larger supply VSG that the hot corners need.
-        "y1_hold": {"w": 0.42, "l": 20, "count": 6},
+        "y1_hold": {"w": 0.42, "l": 10, "count": 12},
         "y1_sink_units": 2,
         "y2_line_units": 2,
         # Cascodes hold the IB2 and Y2 sinks' unit drains at rc, a replica of the self-cascode voltage under
@@ -146,7 +147,7 @@ def vga_sizes():
         # about 4% more there than at yr at ff_85. The cascode and its replica carry one unit each, and the
         # replica's hold is the Y1 line's.
         "cascode": {"device": {"w": 2.0, "l": 2}, "feed_units": 1, "mirror": {"w": 0.42, "l": 20},
-                    "hold": {"w": 0.42, "l": 20, "count": 6}, "y2_devices": 1},
+                    "hold": {"w": 0.42, "l": 10, "count": 12}, "y2_devices": 1},
         # a MOS capacitor on ny slows the y loop below the y converter's local loop b, which shares its node
         "ny_cap": {"w": 16, "l": 16},
         # compensation at 50 fF per nA of the reference current at the unity code. At code 0, where IB2

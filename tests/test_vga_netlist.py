@@ -419,5 +419,5 @@ def test_garbled_netlist_fails(rendered):
         subcircuits(rendered + "XA a b c\n")
     with pytest.raises(NetlistError, match="no subcircuit vga_y1"):
         check_sum(rendered.replace(".subckt vga_y1 ", ".subckt vga_y1x "))
-    with pytest.raises(NetlistError, match="XY has 9 pins, vga_y has 10 ports"):
-        check_dac(replaced(rendered, "gy2 ny gy1 pb vga_y", "gy2 ny pb vga_y"))
+    with pytest.raises(NetlistError, match="XY has 10 pins, vga_y has 11 ports"):
+        check_dac(replaced(rendered, "gy2 ny gy1 pb g3b vga_y", "gy2 ny pb g3b vga_y"))

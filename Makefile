@@ -84,6 +84,7 @@ probes: $(VENV)
 	$(PYTHON) benches/probes/vga_mismatch.py
 	$(PYTHON) benches/probes/unit_top_length.py
 	$(PYTHON) benches/probes/vga_headroom.py
+	$(PYTHON) benches/probes/vga_dac_copy.py
 	$(PYTHON) benches/probes/pfet_switch_leak.py
 
 signoff: $(VENV) netlists layout

@@ -1,8 +1,9 @@
 * thd: distortion of the output current for a 1 kHz sine whose peak is the THD bias current 2 IB2
-* (8 nA, and 32 nA at code 0, where IB2 is raised four times), at codes 0, 4 and 15
+* (8 nA, and 32 nA at code 0, where IB2 is raised four times), at every code from 0 to 15
 * The cell is fed from {vdd} and its reference pin from an ideal 4 nA source. in is driven by an
 * ideal current source, and out is held at {vdd}/2 by vout, whose current is the output current.
-* Each run takes three periods and reads the harmonics 1 to 9 of the last one, on a 1 us grid.
+* Each code settles for half a period and reads the harmonics 1 to 9 of the whole period after it.
+* thd_pct is the worst code's, and thd_code names it.
 
 .param peak=8n
 vdd vdd 0 {vdd}
@@ -20,13 +21,20 @@ x1 vdd 0 iref g0 g1 g2 g3 in out vga
 
 .control
 let high = @vdd[dc]
-let codes = vector(3)
-let codes[1] = 4
-let codes[2] = 15
+* Half a period of settling and a 4 us step ceiling, read on a 2 us grid, take about 40% of the time of
+* two settling periods and a 2 us ceiling read on 1 us, and moved no code's THD by more than 0.003
+* percentage points at any corner.
+let settle = 0.5m
+let step = 2u
+let most = 4u
+
+let stop = settle + 1m
+let first = floor(settle / step + 0.5)
+let last = first + floor(1m / step + 0.5) - 1
 let worst = 0
-let run = 0
-dowhile run < 3
-  let code = codes[run]
+let worst_code = -1
+let code = 0
+dowhile code < 16
   let peak = 8n
   if code = 0
     let peak = 32n
@@ -41,12 +49,13 @@ dowhile run < 3
   alter vg1 dc = $&b1
   alter vg2 dc = $&b2
   alter vg3 dc = $&b3
-  tran 1u 3m 0 2u
+  tran $&step $&stop 0 $&most
   linearize vout#branch v(in)
-  * the last whole period, 1000 points
-  let t = time[2000,2999]
-  let iout = vout#branch[2000,2999]
-  let vin = v(in)[2000,2999]
+
+  * the last whole period
+  let t = time[$&first,$&last]
+  let iout = vout#branch[$&first,$&last]
+  let vin = v(in)[$&first,$&last]
   let harm_out = 0
   let harm_in = 0
   let k = 1
@@ -67,6 +76,7 @@ dowhile run < 3
   let thd = 100 * sqrt(harm_out / out_1)
   let thd_in = 100 * sqrt(harm_in / in_1)
   let gain = sqrt(out_1) / peak
+
   * the fundamental's part in phase with the input, as the log of its inverse, so that a dead or
   * reversed output voids the run
   let in_phase = 2 * mean(iout * sin(2 * pi * 1k * t))
@@ -77,10 +87,12 @@ dowhile run < 3
   echo "gain_db_c$&code = $&gain_db"
   if thd > worst
     let worst = thd
+    let worst_code = code
   end
   destroy all
-  let run = run + 1
+  let code = code + 1
 end
 echo "thd_pct = $&worst"
+echo "thd_code = $&worst_code"
 .endc
 .end

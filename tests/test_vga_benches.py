@@ -15,7 +15,7 @@ TEMPLATE = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)),
 CODES = range(16)
 LAW = [(2 * code + 1) / 9 for code in CODES]
 UNITY_CODE = 4
-THD_CODES = (0, 4, 15)
+THD_CODES = range(16)
 BOLTZMANN = 1.380649e-23
 ROOM = 300.15
 NOISE_BAND = (1.0, 10e3)
@@ -23,7 +23,8 @@ FAR_POLE = 1e6
 RESISTANCE = 1e6
 
 AC = [f"gain_db_c{code}" for code in CODES] + ["gain_range_db", "min_step_db", "bw_khz"]
-THD = [f"{name}_c{code}" for code in THD_CODES for name in ("thd_pct", "thd_in_pct", "gain")] + ["thd_pct"]
+THD = [f"{name}_c{code}" for code in THD_CODES for name in ("thd_pct", "thd_in_pct", "gain", "gain_db")] + [
+    "thd_pct", "thd_code"]
 UNITY = ["gain_db", "gain_db_c0", "gain_db_c15", "gain_range_db"]
 NOISE = ["input_pa_rms", "output_pa_rms"]
 
@@ -100,21 +101,33 @@ def test_bandwidth_just_short(tmp_path):
 
 # distortion
 
-@pytest.mark.parametrize("worst_code", [0, 15])
-def test_worst_distortion_in_either_place(tmp_path, worst_code):
-    thd_pct = {0: 1.5, 4: 1.8, 15: 1.5}
-    thd_pct[worst_code] = 2.05
-    cubics = [0.0] * 16
-    for code, value in thd_pct.items():
-        cubics[code] = cubic(value, thd_peak(code))
-    found = decks.run("thd", standin(tmp_path, LAW, cubics), THD)
+def thd_levels(worst):
+    """THD in percent at every code, rising from code 0 to 15 between 0.5% and 1.8%, with the worst codes' own."""
+    levels = {code: 0.5 + 1.3 * code / 15 for code in THD_CODES}
+    levels.update(worst)
+    return levels
+
+
+def thd_standin(tmp_path, levels, gains=LAW):
+    cubics = [cubic(levels[code], thd_peak(code)) for code in THD_CODES]
+    return standin(tmp_path, gains, cubics)
+
+
+@pytest.mark.parametrize("worst", [{1: 2.05}, {14: 2.05}, {1: 2.05, 14: 2.04}, {1: 2.04, 14: 2.05}],
+                         ids=["code 1", "code 14", "code 1 over 14", "code 14 over 1"])
+def test_worst_distortion_in_either_place(tmp_path, worst):
+    thd_pct = thd_levels(worst)
+    found = decks.run("thd", thd_standin(tmp_path, thd_pct), THD)
 
     # A peak taken as an RMS value would read about twice the THD and 1.41 times the gain.
     for code, value in thd_pct.items():
         assert found[f"thd_pct_c{code}"] == pytest.approx(value, rel=0.01), code
         assert found[f"gain_c{code}"] == pytest.approx(fundamental_gain(LAW[code], value), rel=1e-3), code
         assert found[f"thd_in_pct_c{code}"] < 1e-3, code
+    worst_code = max(worst, key=worst.get)
+    assert found["thd_code"] == worst_code
     assert found["thd_pct"] == pytest.approx(2.05, rel=0.01)
+    assert found["thd_pct"] == found[f"thd_pct_c{worst_code}"]
     assert found["thd_pct"] > 2
 
 
@@ -179,6 +192,15 @@ def test_dead_unity_or_code_15_fails_the_unity_deck(tmp_path, code):
     gains[code] = 0.0
     with pytest.raises(spice.SpiceError, match="divide"):
         decks.run("unity", standin(tmp_path, gains), UNITY)
+
+
+@pytest.mark.parametrize("code", [0, 1, 14, 15])
+def test_dead_or_reversed_code_voids_the_thd_run(tmp_path, code):
+    for gain, message in ((0.0, "divide"), (-LAW[code], "log10")):
+        gains = list(LAW)
+        gains[code] = gain
+        with pytest.raises(spice.SpiceError, match=message):
+            decks.run("thd", thd_standin(tmp_path, thd_levels({}), gains), THD)
 
 
 def test_dead_code_15_noise_fails(tmp_path):

@@ -1,40 +1,20 @@
-"""Probe: each translinear cell's reference headroom, the Y1 sinks' headroom and the gain at codes 0, 4 and 15."""
+"""Probe: every translinear reference's VSD, the headroom of the nfet sinks below it and the gain, at every code."""
 
 import argparse
 import copy
 import json
-import math
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shovek import netlist, render, spice
+from shovek import headroom, netlist, render, spice
 from shovek.cells import CELLS
 from shovek.paths import CELL_DIR
 
-CODES = (0, 4, 15)
-STEP_NA = 0.4
-# cell instance: (the half-a reference's drain node, its source node)
-REFERENCES = {"x": ("xda", "xx.sa"), "y": ("yda", "xy.sa"), "y1": ("y1da", "xo1.sa"), "y2": ("y2da", "xo2.sa")}
-LAW_DB = {code: 20 * math.log10((2 * code + 1) / 9) for code in CODES}
-
-
-def deck(corner, netlist):
-    process, temp, vdd = spice.corners()[corner]
-    lines = []
-    for code in CODES:
-        lines += [f"alter vg{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(4)]
-        lines.append("op")
-        for cell, (drain, source) in REFERENCES.items():
-            lines += [f"let vsd_{cell}_c{code} = v(x1.{source}) - v(x1.{drain})", f'echo "vsd_{cell}_c{code} = $&vsd_{cell}_c{code}"']
-        lines += [f"let sink_c{code} = v(x1.y1da) - v(x1.yr)", f'echo "sink_c{code} = $&sink_c{code}"',
-                  f"dc iin {-STEP_NA:g}n {STEP_NA:g}n {2 * STEP_NA:g}n",
-                  f"let gain_db_c{code} = -20 * log10({2 * STEP_NA:g}n / (vout#branch[1] - vout#branch[0]))",
-                  f'echo "gain_db_c{code} = $&gain_db_c{code}"', "destroy all"]
-    body = "\n".join([f"vdd vdd 0 {vdd:g}", "iref vdd iref 4n", *[f"vg{bit} g{bit} 0 0" for bit in range(4)],
-                      "iin 0 in dc 0", f"vout out 0 {vdd / 2:g}", "x1 vdd 0 iref g0 g1 g2 g3 in out vga",
-                      ".control", *lines, ".endc"])
-    return spice.compose(f"vga headroom at {corner}", body, corner, [netlist])
+CODES = tuple(range(16))
+WORKERS = 2
+TIMEOUT_S = 1800
 
 
 def variant(changes, folder):
@@ -52,31 +32,61 @@ def variant(changes, folder):
     return path
 
 
+def measure(corner, path, ports, refs, found, codes):
+    """One corner's figures at every code: a deck of operating points and DC steps."""
+    _, temp, vdd = spice.corners()[corner]
+    nets = headroom.nets_of(refs, found)
+    body = headroom.deck_body(ports, vdd, codes, nets)
+    output = spice.run(spice.compose(f"vga headroom at {corner}", body, corner, [path], vdd), TIMEOUT_S)
+    values = spice.figures(output, headroom.figure_names(codes, nets))
+    points = headroom.operating_points(values, codes, nets)
+    results = {code: headroom.evaluate(refs, found, points[code][0], vdd, values[f"gain_db_c{code}"], code)
+               for code in codes}
+    return headroom.thermal_voltage(temp), results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reference and sink headroom of the VGA's cells")
     parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
     parser.add_argument("--set", default=None, help="sizes to change, as JSON of dotted paths and values")
     parser.add_argument("--corners", nargs="*", default=None)
+    parser.add_argument("--codes", nargs="*", type=int, default=list(CODES))
+    parser.add_argument("--workers", type=int, default=WORKERS)
     arguments = parser.parse_args(argv)
-    if arguments.set:
-        arguments.netlist = str(variant(json.loads(arguments.set), tempfile.mkdtemp(prefix="vga_headroom_")))
-    names = [f"vsd_{cell}_c{code}" for code in CODES for cell in REFERENCES] + [f"sink_c{code}" for code in CODES] + [
-        f"gain_db_c{code}" for code in CODES]
+    if not arguments.codes or any(code not in CODES for code in arguments.codes):
+        parser.error("the codes are 0 to 15, at least one")
 
     try:
-        _, devices = netlist.flatten(arguments.netlist, "vga")
+        if arguments.set:
+            arguments.netlist = str(variant(json.loads(arguments.set), tempfile.mkdtemp(prefix="vga_headroom_")))
+        corners = arguments.corners or spice.corner_names()
+        ports, devices, owners = headroom.read(arguments.netlist)
+        refs = headroom.references(devices, owners)
+        found = headroom.sinks(refs, headroom.chains(devices, ports))
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            jobs = {corner: pool.submit(measure, corner, arguments.netlist, ports, refs, found, arguments.codes)
+                    for corner in corners}
+            tables = {corner: job.result() for corner, job in jobs.items()}
+
         print(f"Gate area of the netlist: {sum(device.w * device.l for device in devices):.0f} um2 "
               "(W L over every device)\n")
-        print("Reference VSD of each cell's half a and the Y1 sinks' headroom (y1d - yr) in mV, and the gain's "
-              "error against the law in dB\n")
-        print("| Corner | Code | x | y | Y1 | Y2 | Y1 sinks | Gain error |\n|---|---|---|---|---|---|---|---|")
-        for corner in arguments.corners or spice.corner_names():
-            found = spice.figures(spice.run(deck(corner, arguments.netlist)), names)
-            for code in CODES:
-                headroom = " | ".join(f"{found[f'vsd_{cell}_c{code}'] * 1e3:.0f}" for cell in REFERENCES)
-                print(f"| {corner} | {code} | {headroom} | {found[f'sink_c{code}'] * 1e3:.0f} | "
-                      f"{found[f'gain_db_c{code}'] - LAW_DB[code]:+.2f} |")
-    except (OSError, KeyError, spice.SpiceError, netlist.NetlistError) as error:
+        print("Reference VSD in mV of each half of every translinear cell (its MR devices), bold under "
+              f"{headroom.REFERENCE_FLAG_UT} UT, and the gain's error against the law from a DC step at in\n")
+        print(headroom.reference_table(tables, refs))
+        print("\nVDS in mV of the nfet sinks below the reference drains, from a stack's top drain to its bottom "
+              f"source, bold under {headroom.SINK_FLAG_UT} UT, off where no conducting stack joins it to a drain "
+              "that it feeds\n")
+        print(headroom.sink_table(tables, found))
+        print("\nLeast VDS in mV of the devices at each level of those stacks\n")
+        print(headroom.device_table(tables, found))
+        print()
+        print(headroom.summary(tables, refs, found))
+        flagged = [line for corner, (ut, results) in tables.items()
+                   for line in headroom.flags(corner, ut, results, refs, found)]
+        print(f"\n{len(flagged)} flags")
+        for line in flagged:
+            print(f"- {line}")
+    except (OSError, KeyError, ValueError, spice.SpiceError, netlist.NetlistError, headroom.ProbeError) as error:
         print(f"vga headroom: {error}", file=sys.stderr)
         return 1
     return 0

@@ -127,7 +127,7 @@ pending list, signoff/pending, which holds every row, cell and fault that is not
 
 | Path | Contents |
 |---|---|
-| shovek/ | the Python package: EKV model and fitter, sizer, proof predictions, cell sizes, netlist renderer (render.py), ngspice runner, probe runner, operating-point tables, netlist reader (netlist.py), layout generators |
+| shovek/ | the Python package: EKV model and fitter, sizer, proof predictions, cell sizes, netlist renderer (render.py), ngspice runner, probe runner, operating-point tables, netlist reader (netlist.py), the VGA's references, sinks and DAC groups found in its netlist (headroom.py), layout generators |
 | templates/ | Jinja2 SPICE templates of every cell |
 | cells/ | netlists rendered from templates/ (generated, committed) |
 | benches/ | ngspice testbenches, and short probe decks under benches/probes/ |

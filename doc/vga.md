@@ -95,7 +95,7 @@ log of a negative number.
 | Bench | Deck | Analysis | Figures |
 |---|---|---|---|
 | ac | benches/ac.sp | AC at 100 Hz at all 16 codes, and a sweep from 10 Hz to 1 MHz at code 15 | gain_range_db (code 15 minus code 0), min_step_db, bw_khz |
-| thd | benches/thd.sp | 1 kHz sine of peak 2 IB2 (32 nA at code 0, 8 nA otherwise) at codes 0, 4 and 15, harmonics 1 to 9 of the third period | thd_pct (worst) |
+| thd | benches/thd.sp | 1 kHz sine of peak 2 IB2 (32 nA at code 0, 8 nA otherwise) at all 16 codes, harmonics 1 to 9 of the period after half a period of settling, with a 4 us step ceiling read on a 2 us grid. Against two settling periods and a 2 us ceiling read on 1 us, no code's THD moved by more than 0.003 percentage points at any corner (ff_85, code 0), and a corner took 21.8 instead of 60.5 CPU seconds at ff_85 and 24.4 instead of 62.6 at ss_m20 | thd_pct (worst) and thd_code, with each code's THD and gain |
 | unity | benches/unity.sp | AC at 100 Hz at codes 4, 0 and 15 in one sample | gain_db (code 4), gain_range_db (code 15 minus code 0) |
 | noise | benches/noise.sp | noise from 1 Hz to 10 kHz at code 15, input-referred to in | input_pa_rms |
 
@@ -112,21 +112,23 @@ in the tests as listed misses of the single-pole model in "shovek architecture" 
 
 The table comes from `signoff sim signoff/vga.toml BENCH --schematic` for the ac, thd and noise benches at
 every corner, on the netlist as committed. The gains are at 100 Hz, and the law gives -19.1, 0.0 and
-+10.7 dB at codes 0, 4 and 15. The THD is the worst of codes 0, 4 and 15, with its code.
++10.7 dB at codes 0, 4 and 15. The THD is the worst of the 16 codes, with its code.
 
 | Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | gain_range (dB) | gain_monotonic (dB) | bandwidth (kHz) | thd (%) | input_noise (pA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | -17.71 | -0.17 | +9.81 | 27.52 | 0.538 | 22.8 | 0.70 (0) | 21.1 |
-| tt_m20 | -17.81 | -0.08 | +10.07 | 27.88 | 0.552 | 23.9 | 0.60 (0) | 19.5 |
-| tt_85 | -18.38 | -0.34 | +9.80 | 28.18 | 0.540 | 20.5 | 0.88 (0) | 22.4 |
-| ss_m20 | -17.60 | +0.01 | +10.04 | 27.64 | 0.525 | 23.9 | 0.59 (0) | 19.1 |
-| ss_85 | -17.96 | -0.17 | +9.90 | 27.85 | 0.539 | 20.7 | 0.73 (0) | 22.1 |
-| ff_m20 | -18.00 | -0.20 | +9.99 | 27.99 | 0.552 | 23.9 | 0.65 (0) | 19.8 |
+| tt_27 | -17.71 | -0.17 | +9.81 | 27.52 | 0.538 | 22.8 | 0.83 (1) | 21.1 |
+| tt_m20 | -17.81 | -0.08 | +10.07 | 27.88 | 0.552 | 23.9 | 0.75 (1) | 19.5 |
+| tt_85 | -18.38 | -0.34 | +9.80 | 28.18 | 0.540 | 20.5 | 1.22 (1) | 22.4 |
+| ss_m20 | -17.60 | +0.01 | +10.04 | 27.64 | 0.525 | 23.9 | 0.74 (1) | 19.1 |
+| ss_85 | -17.96 | -0.17 | +9.90 | 27.85 | 0.539 | 20.7 | 0.89 (1) | 22.1 |
+| ff_m20 | -18.00 | -0.20 | +9.99 | 27.99 | 0.552 | 23.9 | 0.78 (1) | 19.8 |
 | ff_85 | -20.69 | -1.44 | +9.59 | 30.27 | 0.566 | 20.3 | 2.29 (0) | 22.6 |
 | Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch |
 
-Every row holds at every corner except THD at ff_85. Code 0 reads 0.7 to 1.5 dB above the law except at
-ff_85, and code 15 reads 0.7 to 1.2 dB under it. This is the bend of the law that "shovek architecture"
+Every row holds at every corner except THD at ff_85. Code 1 has the most distortion at the other six
+corners, and at ff_85 it reads 1.9998% (1.9977% with two settling periods and the finer step), just under
+the row, beside code 0's 2.29% (DR27). Code 0 reads 0.7 to 1.5 dB above the law except at ff_85, and code
+15 reads 0.7 to 1.2 dB under it. This is the bend of the law that "shovek architecture"
 (Core) expects from the spread of current densities over the codes, and it leaves the range above 27.5 dB.
 
 ## Translinear bench
@@ -237,13 +239,143 @@ passes 0.44 pA and every error is under 1e-4 dB, at the solver's resolution. Wit
 code-0 error of all six together moved from -2.2e-5 to -7.8e-5 dB, while the ff_85 errors are more than a
 thousand times larger. The switches' size is not changed yet (DR31).
 
+## Headroom and DAC copy probes
+
+Two probes read the operating point of the rendered netlist at every code and corner. Both find what they
+measure in the flattened netlist, so devices added to the core are picked up without a list of node names.
+
+benches/probes/vga_headroom.py takes as references the MR devices of the cells vga_x, vga_y, vga_y1 and
+vga_y2, one reference for each half. Below each reference's drain it follows the nfets from drain to source
+down to vss. Devices in series whose joining net touches nothing else form a stack, and a stack is cut
+where its gate changes, so a 2-over-8 unit is one sink and a cascode over it would be another. For each
+code and corner it prints:
+
+- every reference's VSD, in bold under 2 UT at the corner's temperature, and the gain's error against the
+  law from a DC step of 0.8 nA at in,
+- every sink's VDS from its top drain to its bottom source, in bold under 4 UT. A sink that no conducting
+  stack joins to a drain it feeds at that code (a steered group sent to vdd) reads off, and one whose gate
+  sits within a tenth of vdd of vdd reads switch, because the steering and code-0 switches are meant to sit
+  in triode,
+- the least VDS of the devices at each level of every sink, without a flag, since the lower device of a
+  unit sits at 22 to 43 mV in these runs, as the lower half of a stacked device does,
+- the least of both figures for each corner, and every flag.
+
+`--codes`, `--corners` and `--set` (a variant of the sizes) narrow or change the run. Its output on the
+netlist as committed (`python benches/probes/vga_headroom.py --corners ff_85 ss_m20`, 27 s on two cores)
+gives these reference VSDs (mV):
+
+| Corner | Code | XX xda | XX xdb | XY yda | XY ydb | XO1 y1da | XO1 y1db | XO2 y2da | XO2 y2db | Gain error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_85 | 0 | 275.2 | 280.6 | **28.1** | 135.9 | **44.5** | **47.7** | 91.3 | 95.2 | -1.60 |
+| ff_85 | 1 | 178.0 | 182.2 | **33.6** | 123.3 | **34.6** | **37.6** | 97.6 | 102.7 | -3.42 |
+| ff_85 | 2 | 178.0 | 182.2 | **24.2** | 147.7 | **38.0** | **41.2** | 85.8 | 90.6 | -2.79 |
+| ff_85 | 3 | 178.0 | 182.2 | **19.0** | 169.0 | **53.4** | **57.8** | 79.5 | 84.1 | -1.83 |
+| ff_85 | 4 | 178.0 | 182.2 | **15.8** | 187.8 | 62.6 | 67.4 | 75.7 | 80.1 | -1.44 |
+| ff_85 | 5 | 178.0 | 182.2 | **13.6** | 204.9 | 77.4 | 82.9 | 73.1 | 77.4 | -1.04 |
+| ff_85 | 6 | 178.0 | 182.2 | **11.9** | 220.7 | 76.3 | 81.5 | 71.3 | 75.5 | -1.16 |
+| ff_85 | 7 | 178.0 | 182.2 | **10.7** | 235.5 | 88.3 | 94.0 | 69.8 | 74.0 | -0.99 |
+| ff_85 | 8 | 178.0 | 182.2 | **9.7** | 249.3 | 85.5 | 90.9 | 68.8 | 72.9 | -1.17 |
+| ff_85 | 9 | 178.0 | 182.2 | **8.9** | 262.6 | 95.5 | 101.2 | 67.9 | 72.0 | -1.07 |
+| ff_85 | 10 | 178.0 | 182.2 | **8.2** | 275.4 | 94.9 | 100.4 | 67.1 | 71.2 | -1.14 |
+| ff_85 | 11 | 178.0 | 182.2 | **7.7** | 287.7 | 103.6 | 109.3 | 66.5 | 70.6 | -1.09 |
+| ff_85 | 12 | 178.0 | 182.2 | **7.2** | 299.5 | 107.9 | 113.6 | 66.0 | 70.0 | -1.10 |
+| ff_85 | 13 | 178.0 | 182.2 | **6.8** | 311.1 | 115.7 | 121.6 | 65.6 | 69.6 | -1.10 |
+| ff_85 | 14 | 178.0 | 182.2 | **6.4** | 322.3 | 114.5 | 120.3 | 65.2 | 69.1 | -1.15 |
+| ff_85 | 15 | 178.0 | 182.2 | **6.1** | 333.2 | 121.5 | 127.4 | 64.8 | 68.8 | -1.15 |
+| ss_m20 | 0 | 631.7 | 630.6 | 447.3 | 556.4 | 407.5 | 407.0 | 480.7 | 479.7 | +1.48 |
+| ss_m20 | 1 | 556.1 | 555.7 | 459.5 | 546.8 | 391.5 | 391.6 | 498.4 | 497.8 | +1.04 |
+| ss_m20 | 2 | 556.1 | 555.7 | 436.8 | 565.5 | 399.1 | 399.2 | 464.4 | 463.9 | +0.51 |
+| ss_m20 | 3 | 556.1 | 555.7 | 419.8 | 582.0 | 422.8 | 422.9 | 437.3 | 436.7 | +0.20 |
+| ss_m20 | 4 | 556.1 | 555.7 | 406.7 | 596.6 | 430.8 | 430.8 | 414.9 | 414.3 | +0.01 |
+| ss_m20 | 5 | 556.1 | 555.7 | 396.0 | 609.8 | 447.3 | 447.3 | 395.8 | 395.3 | -0.15 |
+| ss_m20 | 6 | 556.1 | 555.7 | 387.1 | 621.8 | 448.5 | 448.5 | 379.2 | 378.7 | -0.24 |
+| ss_m20 | 7 | 556.1 | 555.7 | 379.5 | 633.0 | 461.0 | 460.9 | 364.5 | 363.9 | -0.36 |
+| ss_m20 | 8 | 556.1 | 555.7 | 372.9 | 643.5 | 454.6 | 454.5 | 351.3 | 350.7 | -0.37 |
+| ss_m20 | 9 | 556.1 | 555.7 | 367.0 | 653.5 | 464.7 | 464.6 | 339.2 | 338.7 | -0.44 |
+| ss_m20 | 10 | 556.1 | 555.7 | 361.7 | 662.9 | 465.8 | 465.7 | 328.2 | 327.6 | -0.48 |
+| ss_m20 | 11 | 556.1 | 555.7 | 356.9 | 672.0 | 474.2 | 474.1 | 318.0 | 317.4 | -0.54 |
+| ss_m20 | 12 | 556.1 | 555.7 | 352.5 | 680.7 | 476.9 | 476.7 | 308.5 | 307.9 | -0.58 |
+| ss_m20 | 13 | 556.1 | 555.7 | 348.3 | 689.1 | 484.1 | 484.0 | 299.6 | 299.1 | -0.63 |
+| ss_m20 | 14 | 556.1 | 555.7 | 344.5 | 697.2 | 484.3 | 484.1 | 291.3 | 290.8 | -0.65 |
+| ss_m20 | 15 | 556.1 | 555.7 | 340.9 | 705.1 | 490.6 | 490.4 | 283.5 | 283.0 | -0.71 |
+
+At ss_m20 nothing is flagged. The least sink VDS there is 100.0 mV, the Y1 sinks at code 15, against 4 UT of
+87.2 mV. At ff_85 the y converter's half a sits under 2 UT at every code, from 33.6 mV at code 1 down to
+6.1 mV at code 15, and the Y1 references at codes 0 to 3, least at code 1 (34.6 and 37.6 mV), where the
+gain is 3.42 dB under the law. The sinks flagged at ff_85 are the stacks that take current out of yr (its
+always-on unit, the Y2 copy and the steered groups), at 94.5 to 123.1 mV against 4 UT of 123.5 mV, at codes
+0 to 4, 8 and 9, because yr sits at 95 to 140 mV there. The run prints 45 flags at ff_85 and none at ss_m20.
+
+benches/probes/vga_dac_copy.py takes the DAC gate line to be the net that gates the most nfets (iref, and
+`--line` names another). Its groups are the chains on that line, gathered by the drain at the top of their
+stacks, so a unit under a cascode still counts in its sink's group, and the first group is the line's own
+diode. Every unit must have the diode's sizes and no m copies, or the probe fails. For each group it prints
+the drain voltage of its chains, the drain voltage of their bottom devices and the copy ratio, which is the
+group's current per unit over the diode's, both read as @m[id] of the bottom devices. Its output on the
+netlist as committed (`python benches/probes/vga_dac_copy.py --corners ff_85 ss_m20`, 20 s on two cores),
+shown here at codes 0, 1, 4 and 15, is at ff_85:
+
+| Group (drain) | Units | Drain at codes 0, 1, 4, 15 (mV) | Copy ratio at codes 0, 1, 4, 15 |
+|---|---|---|---|
+| iref (XMI_0_1 to XMI_8_2) | 9 | 136, 136, 136, 136 | 1.0000, 1.0000, 1.0000, 1.0000 |
+| yr (XMY_0_1 to XMY_0_2) | 1 | 101, 95, 123, 140 | 0.9859, 0.9807, 0.9966, 1.0007 |
+| dg0 (XMG0_0_1 to XMG0_1_2) | 2 | 642, 94, 642, 140 | 1.0376, 0.9806, 1.0376, 1.0007 |
+| dg1 (XMG1_0_1 to XMG1_3_2) | 4 | 618, 618, 618, 140 | 1.0362, 1.0362, 1.0362, 1.0006 |
+| dg2 (XMG2_0_1 to XMG2_7_2) | 8 | 593, 593, 123, 139 | 1.0348, 1.0348, 0.9965, 1.0006 |
+| dg3 (XMG3_0_1 to XMG3_15_2) | 16 | 566, 566, 566, 139 | 1.0333, 1.0333, 1.0333, 1.0005 |
+| dgz (XMGZ_0_1 to XMGZ_2_2) | 3 | 101, 628, 628, 628 | 0.9858, 1.0368, 1.0368, 1.0368 |
+| ny (XMYL_0_1 to XMYL_0_2) | 1 | 637, 649, 598, 516 | 1.0373, 1.0379, 1.0351, 1.0303 |
+| dgl0 (XMGL0_0_1 to XMGL0_1_2) | 2 | 642, 623, 642, 515 | 1.0376, 1.0365, 1.0376, 1.0303 |
+| dgl1 (XMGL1_0_1 to XMGL1_3_2) | 4 | 618, 618, 618, 513 | 1.0362, 1.0362, 1.0362, 1.0302 |
+| dgl2 (XMGL2_0_1 to XMGL2_7_2) | 8 | 593, 593, 571, 510 | 1.0348, 1.0348, 1.0335, 1.0300 |
+| dgl3 (XMGL3_0_1 to XMGL3_15_2) | 16 | 566, 566, 566, 505 | 1.0333, 1.0333, 1.0333, 1.0297 |
+| dgzl (XMGZL_0_1 to XMGZL_2_2) | 3 | 610, 628, 628, 628 | 1.0358, 1.0368, 1.0368, 1.0368 |
+| xda (XMXa_0_1 to XMXa_8_2) | 9 | 629, 666, 666, 666 | 1.0368, 1.0389, 1.0389, 1.0389 |
+| xza (XMXZa_0_1 to XMXZa_26_2) | 27 | 541, 546, 546, 546 | 1.0318, 1.0321, 1.0321, 1.0321 |
+| xdb (XMXb_0_1 to XMXb_8_2) | 9 | 625, 663, 663, 663 | 1.0366, 1.0387, 1.0387, 1.0387 |
+| xzb (XMXZb_0_1 to XMXZb_26_2) | 27 | 541, 546, 546, 546 | 1.0318, 1.0321, 1.0321, 1.0321 |
+| yda (XMYA_0_1 to XMYA_0_2) | 1 | 799, 796, 804, 809 | 1.0459, 1.0458, 1.0462, 1.0464 |
+| ydb (XMYB_0_1 to XMYB_0_2) | 1 | 711, 723, 658, 512 | 1.0413, 1.0420, 1.0385, 1.0301 |
+| gxm (XMQ_0_1 to XMQ_8_2) | 9 | 693, 693, 693, 693 | 1.0404, 1.0404, 1.0404, 1.0404 |
+
+and at ss_m20:
+
+| Group (drain) | Units | Drain at codes 0, 1, 4, 15 (mV) | Copy ratio at codes 0, 1, 4, 15 |
+|---|---|---|---|
+| iref (XMI_0_1 to XMI_8_2) | 9 | 304, 304, 304, 304 | 1.0000, 1.0000, 1.0000, 1.0000 |
+| yr (XMY_0_1 to XMY_0_2) | 1 | 271, 266, 288, 300 | 0.9955, 0.9949, 0.9978, 0.9994 |
+| dg0 (XMG0_0_1 to XMG0_1_2) | 2 | 509, 265, 509, 299 | 1.0246, 0.9949, 1.0246, 0.9994 |
+| dg1 (XMG1_0_1 to XMG1_3_2) | 4 | 490, 490, 490, 299 | 1.0224, 1.0224, 1.0224, 0.9993 |
+| dg2 (XMG2_0_1 to XMG2_7_2) | 8 | 470, 470, 287, 299 | 1.0201, 1.0201, 0.9977, 0.9993 |
+| dg3 (XMG3_0_1 to XMG3_15_2) | 16 | 449, 449, 449, 298 | 1.0177, 1.0177, 1.0177, 0.9991 |
+| dgz (XMGZ_0_1 to XMGZ_2_2) | 3 | 270, 498, 498, 498 | 0.9955, 1.0233, 1.0233, 1.0233 |
+| ny (XMYL_0_1 to XMYL_0_2) | 1 | 262, 271, 229, 163 | 0.9944, 0.9957, 0.9898, 0.9795 |
+| dgl0 (XMGL0_0_1 to XMGL0_1_2) | 2 | 509, 271, 509, 163 | 1.0246, 0.9956, 1.0246, 0.9795 |
+| dgl1 (XMGL1_0_1 to XMGL1_3_2) | 4 | 490, 490, 490, 162 | 1.0224, 1.0224, 1.0224, 0.9794 |
+| dgl2 (XMGL2_0_1 to XMGL2_7_2) | 8 | 470, 470, 228, 162 | 1.0201, 1.0201, 0.9897, 0.9794 |
+| dgl3 (XMGL3_0_1 to XMGL3_15_2) | 16 | 449, 449, 449, 162 | 1.0177, 1.0177, 1.0177, 0.9793 |
+| dgzl (XMGZL_0_1 to XMGZL_2_2) | 3 | 262, 498, 498, 498 | 0.9944, 1.0233, 1.0233, 1.0233 |
+| xda (XMXa_0_1 to XMXa_8_2) | 9 | 264, 288, 288, 288 | 0.9946, 0.9978, 0.9978, 0.9978 |
+| xza (XMXZa_0_1 to XMXZa_26_2) | 27 | 261, 432, 432, 432 | 0.9943, 1.0157, 1.0157, 1.0157 |
+| xdb (XMXb_0_1 to XMXb_8_2) | 9 | 265, 288, 288, 288 | 0.9948, 0.9979, 0.9979, 0.9979 |
+| xzb (XMXZb_0_1 to XMXZb_26_2) | 27 | 262, 432, 432, 432 | 0.9944, 1.0157, 1.0157, 1.0157 |
+| yda (XMYA_0_1 to XMYA_0_2) | 1 | 397, 392, 411, 423 | 1.0115, 1.0109, 1.0132, 1.0147 |
+| ydb (XMYB_0_1 to XMYB_0_2) | 1 | 321, 330, 280, 171 | 1.0021, 1.0033, 0.9968, 0.9809 |
+| gxm (XMQ_0_1 to XMQ_8_2) | 9 | 304, 304, 304, 304 | 1.0000, 1.0000, 1.0000, 1.0000 |
+
+The bottom devices sit at 22 to 43 mV in every group. The copy ratio follows the group's drain. At ff_85
+the groups on yr (95 to 140 mV) copy 0.981 to 1.001, while the IB2 groups at 541 to 666 mV copy 1.032 to
+1.039, which is the error of DR26. At ss_m20 yr sits at 266 to 300 mV and the IB2 groups at 261 to 432 mV,
+and every ratio lies within 0.979 to 1.025.
+
 ## Open items
 
 The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far
 that the local loops cannot hold their references out of triode (DR22). The reference's drain sits one
 supply VSG below vdd, and the supply pfet's VSG must cover both the reference's and its own headroom.
-benches/probes/vga_headroom.py prints each cell's reference VSD, the Y1 sinks' headroom and the gain error,
-and `--set` renders a variant of the sizes. Three attempts besides the drawn one were run with it:
+benches/probes/vga_headroom.py (Headroom and DAC copy probes) prints every reference's VSD, its sinks'
+headroom and the gain error, and `--set` renders a variant of the sizes. Three attempts besides the drawn one
+were run with its earlier form, which read codes 0, 4 and 15 and the Y1 sinks alone:
 
 | Attempt | ff_85, code 4 | Cost at ss_m20 |
 |---|---|---|

@@ -6,7 +6,7 @@ LAYOUT_CELLS := sinh_gm tanh_gm
 CONFIGS := gm vga
 PROBES := $(wildcard benches/probes/*.sp)
 
-.PHONY: venv fit fit-benchmark proof-plot netlists layout optable vga-tables translinear startup-study probes mc signoff test clean
+.PHONY: venv fit fit-benchmark proof-plot netlists layout optable vga-tables translinear startup-study startup-check probes mc signoff test clean
 
 # The environment is rebuilt whenever the dependency list changes.
 $(VENV): pyproject.toml
@@ -61,6 +61,12 @@ startup-study: cells/vga.spice
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --workers $(WORKERS) | tee build/study/$(ARRANGEMENT).md
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --small-signal --workers $(WORKERS) | tee -a build/study/$(ARRANGEMENT).md
 	$(PYTHON) -m shovek.startup --arrangement $(ARRANGEMENT) --plot doc/vga_startup_study.png
+
+# Code 0 cold at ss_m20 and tt_85 and a step from code 4 to 0 at ss_m20 on the drawn arrangement, one case
+# after the other; fails when a case misses enable_settle or does not run
+startup-check: cells/vga.spice
+	mkdir -p build/startup_check
+	set -o pipefail; $(PYTHON) -m shovek.startup_check | tee build/startup_check/table.md
 
 # Mismatch runs with RUNS fixed-seed samples at every corner (the unity bench, codes 4, 0 and 15 in each
 # sample), then their tables (build/mc.md) and histograms from the samples that ran. Every sim runs even

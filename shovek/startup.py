@@ -4,7 +4,8 @@ Each case runs the VGA's transistor netlist three times from one enable edge, wi
 input at in, and reads the gain as the difference of the first two over 2 IB2. A cold case starts
 from the all-off operating point; a wake case sleeps for 10 ms with +2 IB2 or -2 IB2 driven into in
 (steered to a dump while asleep) and then wakes. The reference current is boosted tenfold for a fixed
-interval after the edge and released in steps.
+interval after the edge and released in steps. A code-step case (step_4_0) stays awake and only switches
+the gain bits at the edge.
 """
 
 import argparse
@@ -34,6 +35,7 @@ PRECHARGED = ["iref", "xf", "gy1", "gy2", "pp", "gxm", "inx", "ny"]
 # and every local loop's supply gate, with the sum node under the Y1 sinks
 PRECHARGED_LOOPS = ["yr", "gy1m", "xda", "xdb", "yda", "ydb", "y1da", "y1db", "y2da", "y2db"]
 CASES = ("cold", "wake_plus", "wake_minus")
+CODE_STEP = "step_4_0"
 HELD = ["x1.inx", "x1.gxm", "x1.ny"] + [f"x1.{cell}.s{half}" for cell in ("xx", "xy", "xo1", "xo2")
                                         for half in "ab"]
 
@@ -67,6 +69,29 @@ def arrangement(name):
 
 ARRANGEMENTS = ("start", "level_shift", "code0_x4", "small_y1", "precharge", "precharge_all", "precharge_x4",
                 "precharge_all_x4")
+
+
+def step_codes(case):
+    """The codes before and after the edge of a code-step case such as step_4_0, or None for another case."""
+    if not case.startswith("step_"):
+        return None
+    parts = case.split("_")
+    if len(parts) != 3 or not all(part.isdigit() for part in parts[1:]):
+        raise KeyError(f"a code-step case is step_FROM_TO, not '{case}'")
+    before, after = int(parts[1]), int(parts[2])
+    if max(before, after) > 15 or before == after:
+        raise KeyError(f"'{case}' does not step between two codes of 0 to 15")
+    return before, after
+
+
+def case_name(text):
+    """A case of the command line: one of CASES or a code step."""
+    try:
+        if text in CASES or step_codes(text) is not None:
+            return text
+    except KeyError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+    raise argparse.ArgumentTypeError(f"unknown case '{text}'; the cases are {', '.join(CASES)} and step_FROM_TO")
 
 
 def ib2_na(code, sizes):
@@ -127,11 +152,35 @@ op
     return values
 
 
+def step_bits(before, after, edge):
+    lines = ""
+    for k in range(4):
+        old, new = (before >> k) & 1, (after >> k) & 1
+        if old == new:
+            lines += f"vg{k} g{k} 0 {{vdd * {old}}}\n"
+        else:
+            lines += f"vg{k} g{k} 0 PWL(0u {{vdd * {old}}} {edge:.10g}u {{vdd * {old}}} {edge + 0.01:.10g}u {{vdd * {new}}})\n"
+    return lines
+
+
 def deck(case, code, sign, sizes, cell_path, precharge=None):
-    """One run: case cold or wake, the test input sign (+1, -1 or 0) after the edge."""
+    """One run: case cold, wake or a code step, the test input sign (+1, -1 or 0) after the edge."""
     ib2 = ib2_na(code, sizes) * 1e-9
     bits = "".join(f"vg{k} g{k} 0 {{vdd * {(code >> k) & 1}}}\n" for k in range(4))
-    if case == "cold":
+    steps = step_codes(case)
+    if steps is not None and steps[1] != code:
+        raise ValueError(f"case {case} ends at code {steps[1]}, not {code}")
+    if steps is not None and precharge:
+        raise ValueError(f"case {case} is awake throughout, so it takes no pre-charge")
+    if steps is not None:
+        # The block stays awake at the reference current, and the input is the final code's from the
+        # start, so only the bits move at the edge; the boost and the pre-charge belong to the enable edge.
+        edge = EDGE_US
+        awake = [(0, 1), (edge, 1)]
+        iref = [(0, IREF_NA * 1e-9), (edge, IREF_NA * 1e-9)]
+        iin = [(0, sign * ib2), (edge, sign * ib2)]
+        bits = step_bits(steps[0], steps[1], edge)
+    elif case == "cold":
         edge = EDGE_US
         awake = [(0, 1), (edge, 1)]
         iref = reference_points(edge)
@@ -150,6 +199,10 @@ def deck(case, code, sign, sizes, cell_path, precharge=None):
     sources = "".join(f"vpre_{node} pre_{node} 0 {value:.6g}\n" for node, value in precharge.items())
     if precharge:
         sources += f"vboost boost 0 {pwl(boost)}\n"
+    elif steps is not None and sizes.get("study_precharge"):
+        # the pre-charge switches stay open, so their far ends only need a defined voltage
+        sources += "".join(f"vpre_{node} pre_{node} 0 0\n" for node in sizes["study_precharge"])
+        sources += "vboost boost 0 0\n"
     stop = edge + RECORD_US
     saved = " ".join(f"v({node})" for node in HELD)
     body = f"""vdd vdd 0 {{vdd}}
@@ -213,18 +266,21 @@ def judge_case(runs, ib2, sleep_start=None):
     return result
 
 
-def study_case(name, corner, case, code, simulate=True):
-    sizes = arrangement(name)
-    cell_path = BUILD / name / "vga.spice"
+def study_case(name, corner, case, code, simulate=True, sizes=None, folder=None):
+    """One case of an arrangement, from its netlist in folder (BUILD/name unless given)."""
+    sizes = sizes or arrangement(name)
+    folder = Path(folder) if folder else BUILD / name
+    cell_path = folder / "vga.spice"
     ib2 = ib2_na(code, sizes) * 1e-9
+    awake = step_codes(case) is not None
     precharge = None
-    if simulate and sizes.get("study_precharge"):
+    if simulate and sizes.get("study_precharge") and not awake:
         precharge = operating_point(corner, code, sizes, cell_path)
     runs = []
     for sign in (1, -1, 0):
-        keep = BUILD / name / f"{corner}_{case}_{code}_{sign:+d}"
+        keep = folder / f"{corner}_{case}_{code}_{sign:+d}"
         runs.append(run_one(corner, case, code, sign, sizes, cell_path, keep, precharge, simulate))
-    return judge_case(runs, ib2, None if case == "cold" else EDGE_US)
+    return judge_case(runs, ib2, None if case == "cold" or awake else EDGE_US)
 
 
 def small_signal(name, corner, code):
@@ -330,7 +386,8 @@ def main(argv=None):
     parser.add_argument("--arrangement", default="start", choices=ARRANGEMENTS)
     parser.add_argument("--corner", action="append")
     parser.add_argument("--code", action="append", type=int)
-    parser.add_argument("--case", action="append", choices=CASES)
+    parser.add_argument("--case", action="append", type=case_name,
+                        help=f"{', '.join(CASES)} or a code step such as {CODE_STEP} (default the first three)")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--small-signal", action="store_true",
                         help="gain range, code-15 bandwidth and supply instead of the transients")
@@ -351,7 +408,11 @@ def main(argv=None):
     cases = arguments.case or list(CASES)
     if not arguments.reread:
         netlist(arguments.arrangement)
-    jobs = [(corner, case, code) for corner in corners for code in codes for case in cases]
+    jobs = [(corner, case, code) for corner in corners for code in codes for case in cases
+            if step_codes(case) is None]
+    # a code step runs once, at the code it steps to
+    jobs += [(corner, case, step_codes(case)[1]) for corner in corners for case in cases
+             if step_codes(case) is not None]
 
     def work(job):
         try:

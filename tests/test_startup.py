@@ -108,3 +108,38 @@ def test_missing_waveform_fails(tmp_path):
 def test_unknown_arrangement_fails():
     with pytest.raises(KeyError):
         startup.arrangement("nothing")
+
+
+def test_code_step_switches_only_the_bits():
+    sizes = startup.arrangement("precharge_all_x4")
+    deck, edge = startup.deck("step_4_0", 0, 1, sizes, None)
+    assert edge == startup.EDGE_US
+    g2 = next(line for line in deck.splitlines() if line.startswith("vg2 "))
+    assert g2 == f"vg2 g2 0 PWL(0u {{vdd * 1}} {edge:g}u {{vdd * 1}} {edge + 0.01:g}u {{vdd * 0}})"
+    assert "vg0 g0 0 {vdd * 0}" in deck and "vg3 g3 0 {vdd * 0}" in deck
+    assert events(deck, "iref") == [(0, startup.IREF_NA * 1e-9), (edge, startup.IREF_NA * 1e-9)]
+    assert events(deck, "iin") == [(0, pytest.approx(16e-9)), (edge, pytest.approx(16e-9))]
+    assert {value for _, value in events(deck, "vawake")} == {1}
+    assert "vboost boost 0 0\n" in deck
+    assert all(f"vpre_{node} pre_{node} 0 0\n" in deck for node in sizes["study_precharge"])
+
+
+def test_code_step_takes_no_precharge_and_ends_at_its_code():
+    sizes = startup.arrangement("precharge_all_x4")
+    with pytest.raises(ValueError):
+        startup.deck("step_4_0", 0, 1, sizes, None, {"gxm": 0.43})
+    with pytest.raises(ValueError):
+        startup.deck("step_4_0", 4, 1, sizes, None)
+
+
+@pytest.mark.parametrize("case, codes", [("step_4_0", (4, 0)), ("step_0_15", (0, 15)), ("cold", None)])
+def test_step_codes(case, codes):
+    assert startup.step_codes(case) == codes
+
+
+@pytest.mark.parametrize("case", ["step_4", "step_4_4", "step_4_16", "step_a_0"])
+def test_garbled_code_step_fails(case):
+    with pytest.raises(KeyError):
+        startup.step_codes(case)
+    with pytest.raises(SystemExit):
+        startup.main(["--case", case, "--reread"])

@@ -98,8 +98,8 @@ def gain_trace(time_plus, out_plus, time_minus, out_minus, input_amplitude):
     return grid, difference / (2 * input_amplitude)
 
 
-def settle_time(time, value, edge, band=0.01, hold_fraction=HOLD_FRACTION):
-    """Seconds from edge until value stays within a relative band of its last sample.
+def settle_time(time, value, edge, band=0.01, hold_fraction=HOLD_FRACTION, final=None):
+    """Seconds from edge until value stays within a relative band of its final value, by default its last sample.
 
     The crossing into the band is interpolated between the last sample outside and the next one.
     Any sample outside the band in the last hold_fraction of the time after edge means the
@@ -113,7 +113,9 @@ def settle_time(time, value, edge, band=0.01, hold_fraction=HOLD_FRACTION):
     if not time[0] <= edge < time[-1]:
         raise SettleError(f"the edge at {edge:g} s lies outside the record {time[0]:g}..{time[-1]:g} s")
 
-    final = value[-1]
+    final = value[-1] if final is None else float(final)
+    if not np.isfinite(final):
+        raise SettleError(f"the final value {final} is not finite")
     if final == 0:
         raise SettleError("the final value is zero; a relative band cannot be taken")
     limit = band * abs(final)
@@ -122,7 +124,7 @@ def settle_time(time, value, edge, band=0.01, hold_fraction=HOLD_FRACTION):
     time, value = time[after], value[after]
     outside = np.abs(value - final) > limit
 
-    # the last sample is always inside, so the window must hold another
+    # the window must hold more than the last sample, which is always inside when it is the final value
     hold = time >= edge + (1 - hold_fraction) * (time[-1] - edge)
     if np.count_nonzero(hold) < 2:
         raise SettleError(f"the last {hold_fraction:.0%} of the record after the edge holds only the final sample")

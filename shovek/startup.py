@@ -19,6 +19,7 @@ import numpy as np
 
 from shovek import render, settle, spice
 from shovek.cells import CELLS
+from shovek.netlist import flatten
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "study"
@@ -32,8 +33,10 @@ RELEASE = ((10.0, 10.0), (3.0, 15.0), (1.0, None))
 CODES = (0, 4, 15)
 # large nodes that an ideal replica pre-charges to their operating voltage during the boost
 PRECHARGED = ["iref", "xf", "gy1", "gy2", "pp", "gxm", "inx", "ny"]
-# and every local loop's supply gate, with the sum node under the Y1 sinks
-PRECHARGED_LOOPS = ["yr", "gy1m", "xda", "xdb", "yda", "ydb", "y1da", "y1db", "y2da", "y2db"]
+# and every local loop's supply gate, with the sum node under the Y1 sinks. The sinks' cascode line gc
+# carries 75 cascode gates and its own hold on one unit's current, mirrored through kp, so both are
+# pre-charged as well.
+PRECHARGED_LOOPS = ["yr", "gy1m", "xda", "xdb", "yda", "ydb", "y1da", "y1db", "y2da", "y2db", "gc", "kp"]
 CASES = ("cold", "wake_plus", "wake_minus")
 CODE_STEP = "step_4_0"
 HELD = ["x1.inx", "x1.gxm", "x1.ny"] + [f"x1.{cell}.s{half}" for cell in ("xx", "xy", "xo1", "xo2")
@@ -99,12 +102,30 @@ def ib2_na(code, sizes):
     return units * IREF_NA / sizes["iref_units"]
 
 
+def dangling(text, nodes):
+    """The nodes that no transistor of the rendered VGA touches."""
+    lines = [line for line in text.splitlines() if not line.startswith(("S", ".model", ".global"))]
+    _, devices = flatten(Path("vga.spice"), "vga", "\n".join(lines))
+    nets = {net for device in devices for net in device.nets.values()}
+    return [node for node in nodes if node not in nets]
+
+
+def render_study(sizes):
+    """The VGA with the study's switches; a pre-charged node that is not in the core is refused, because
+    its switch would only charge a node of its own."""
+    text = render.render("vga", sizes)
+    missing = dangling(text, sizes.get("study_precharge", []))
+    if missing:
+        raise KeyError(f"the VGA has no node {', '.join(missing)} to pre-charge")
+    return text
+
+
 def netlist(name):
     """The arrangement with the study's switches, and without them for the small-signal runs."""
     path = BUILD / name / "vga.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     sizes = arrangement(name)
-    path.write_text(render.render("vga", sizes))
+    path.write_text(render_study(sizes))
     plain = dict(sizes, study_switches=False, study_precharge=[])
     (path.parent / "vga_plain.spice").write_text(render.render("vga", plain))
     return path
@@ -161,6 +182,37 @@ def step_bits(before, after, edge):
         else:
             lines += f"vg{k} g{k} 0 PWL(0u {{vdd * {old}}} {edge:.10g}u {{vdd * {old}}} {edge + 0.01:.10g}u {{vdd * {new}}})\n"
     return lines
+
+
+def operating_gain(corner, code, sizes, cell_path, keep=None):
+    """The gain from the awake operating points at +IB2 and -IB2, the value a settled run must reach."""
+    ib2 = ib2_na(code, sizes) * 1e-9
+    bits = "".join(f"vg{k} g{k} 0 {{vdd * {(code >> k) & 1}}}\n" for k in range(4))
+    sources = "".join(f"vpre_{node} pre_{node} 0 0\n" for node in sizes.get("study_precharge", []))
+    body = f"""vdd vdd 0 {{vdd}}
+vawake awake 0 {{vdd}}
+vsleep sleep 0 0
+vboost boost 0 0
+{sources}iref vdd iref {IREF_NA}n
+{bits}iin 0 in dc {ib2:.6g}
+sdump in dump sleep 0 study_switch
+vdump dump 0 {{vdd / 2}}
+vout out 0 {{vdd / 2}}
+x1 vdd 0 iref g0 g1 g2 g3 in out vga
+.control
+op
+let out_plus = i(vout)
+echo "out_plus = $&out_plus"
+alter iin dc = {-ib2:.6g}
+op
+let out_minus = i(vout)
+echo "out_minus = $&out_minus"
+.endc
+"""
+    output = spice.run(spice.compose(f"start-up study operating-point gain, code {code} at {corner}", body, corner,
+                                     includes=[cell_path]), keep=keep)
+    values = spice.figures(output, ["out_plus", "out_minus"])
+    return (values["out_plus"] - values["out_minus"]) / (2 * ib2)
 
 
 def deck(case, code, sign, sizes, cell_path, precharge=None):
@@ -237,8 +289,11 @@ def run_one(corner, case, code, sign, sizes, cell_path, keep, precharge=None, si
     return time * 1e6, waves, edge
 
 
-def judge_case(runs, ib2, sleep_start=None):
-    """Settling of the gain and of the zero-input output, and the largest drift of a held node."""
+def judge_case(runs, ib2, sleep_start=None, reference_gain=None):
+    """Settling of the gain and of the zero-input output, and the largest drift of a held node.
+
+    With a reference gain (the operating point's), the gain's settling is also read against it.
+    """
     (t_plus, w_plus, edge), (t_minus, w_minus, _), (t_zero, w_zero, _) = runs
     grid, gain = settle.gain_trace(t_plus, w_plus["out"], t_minus, w_minus["out"], ib2)
     early = float(np.interp(edge + 100.0, grid, gain))
@@ -247,6 +302,13 @@ def judge_case(runs, ib2, sleep_start=None):
     except settle.SettleError as error:
         raise settle.SettleError(f"{error}; the gain 100 us after the edge is {early:.4f}") from error
     result = {"gain": float(gain[-1]), "settle_us": settled}
+    if reference_gain is not None:
+        try:
+            result["reference_settle_us"] = settle.settle_time(grid, gain, edge, final=reference_gain)
+        except settle.SettleError as error:
+            raise settle.SettleError(f"against the operating-point gain {reference_gain:.4f}: {error}; the gain "
+                                     f"ends at {gain[-1]:.4f}") from error
+        result["reference_gain"] = float(reference_gain)
 
     # zero-input output, judged against the gain's own output swing
     swing = abs(result["gain"]) * ib2
@@ -266,7 +328,7 @@ def judge_case(runs, ib2, sleep_start=None):
     return result
 
 
-def study_case(name, corner, case, code, simulate=True, sizes=None, folder=None):
+def study_case(name, corner, case, code, simulate=True, sizes=None, folder=None, reference_gain=None):
     """One case of an arrangement, from its netlist in folder (BUILD/name unless given)."""
     sizes = sizes or arrangement(name)
     folder = Path(folder) if folder else BUILD / name
@@ -280,7 +342,7 @@ def study_case(name, corner, case, code, simulate=True, sizes=None, folder=None)
     for sign in (1, -1, 0):
         keep = folder / f"{corner}_{case}_{code}_{sign:+d}"
         runs.append(run_one(corner, case, code, sign, sizes, cell_path, keep, precharge, simulate))
-    return judge_case(runs, ib2, None if case == "cold" or awake else EDGE_US)
+    return judge_case(runs, ib2, None if case == "cold" or awake else EDGE_US, reference_gain)
 
 
 def small_signal(name, corner, code):

@@ -1,8 +1,9 @@
 """Start-up check of the drawn VGA: the cases of the start-up study that the core must keep inside enable_settle.
 
 Each case runs as the study runs it, on the drawn arrangement with its ideal switches and pre-charge, one
-case after the other, and the table gives its final gain, its settling time and its wall time. A case that
-fails to run or settle counts as a miss.
+case after the other. Its gain settles against the last sample of the record, as in the study, and against
+the gain of the awake operating point, which a slow tail may not reach inside the record. A case passes
+when both readings are inside the limit; one that fails to run or settle counts as a miss.
 """
 
 import argparse
@@ -13,7 +14,7 @@ import sys
 import time
 from pathlib import Path
 
-from shovek import render, settle, spice, startup
+from shovek import settle, spice, startup
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "startup_check"
@@ -55,7 +56,19 @@ def changed(sizes, changes):
 def render_netlist(sizes, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vga.spice").write_text(render.render("vga", sizes))
+    (folder / "vga.spice").write_text(startup.render_study(sizes))
+
+
+def reference_gain(folder, corner, code, sizes, simulate):
+    """The operating-point gain of a corner and code, simulated and written down, or read back."""
+    path = Path(folder) / f"{corner}_{code}_operating_point" / "gain.txt"
+    if simulate:
+        gain = startup.operating_gain(corner, code, sizes, Path(folder) / "vga.spice", keep=path.parent)
+        path.write_text(f"gain = {gain!r}\n")
+        return gain
+    if not path.is_file():
+        raise spice.SpiceError(f"no operating-point gain {path}")
+    return spice.figures(path.read_text(), ["gain"])["gain"]
 
 
 def check(folder, sizes, cases=CHECKED, simulate=True):
@@ -65,8 +78,9 @@ def check(folder, sizes, cases=CHECKED, simulate=True):
         row = {"corner": corner, "case": case, "code": code}
         start = time.perf_counter()
         try:
-            result = startup.study_case(ARRANGEMENT, corner, case, code, simulate, sizes, folder)
-            row.update(gain=result["gain"], settle_us=result["settle_us"])
+            reference = reference_gain(folder, corner, code, sizes, simulate)
+            result = startup.study_case(ARRANGEMENT, corner, case, code, simulate, sizes, folder, reference)
+            row.update({key: result[key] for key in ("gain", "settle_us", "reference_gain", "reference_settle_us")})
         except (spice.SpiceError, settle.SettleError) as error:
             row["error"] = str(error)
         row["seconds"] = time.perf_counter() - start if simulate else None
@@ -75,22 +89,26 @@ def check(folder, sizes, cases=CHECKED, simulate=True):
 
 
 def table(rows, limit, cases=CHECKED):
-    """The table's lines, and whether every case ran and settled within limit."""
-    lines = ["| Corner | Case | Code | Final gain | Settled (us) | Within limit | Wall time (s) |",
-             "|---|---|---|---|---|---|---|"]
+    """The table's lines, and whether every case ran and settled within limit by both readings."""
+    lines = ["| Corner | Case | Code | Final gain | Settled (us) | Operating-point gain | Settled to it (us) | "
+             "Within limit | Wall time (s) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     passed = [(row["corner"], row["case"], row["code"]) for row in rows] == list(cases)
     if not passed:
-        lines.append(f"| missing | the cases run differ from the cases checked ({len(rows)} of {len(cases)}) |||||")
+        lines.append(f"| missing | the cases run differ from the cases checked ({len(rows)} of {len(cases)}) "
+                     "|||||||")
     for row in rows:
         wall = "reread" if row.get("seconds") is None else f"{row['seconds']:.1f}"
         if "error" in row:
             passed = False
-            lines.append(f"| {row['corner']} | {row['case']} | {row['code']} | failed: {row['error']} | | no | {wall} |")
+            lines.append(f"| {row['corner']} | {row['case']} | {row['code']} | failed: {row['error']} "
+                         f"| | | | no | {wall} |")
             continue
-        within = row["settle_us"] <= limit
+        within = max(row["settle_us"], row["reference_settle_us"]) <= limit
         passed = passed and within
         lines.append(f"| {row['corner']} | {row['case']} | {row['code']} | {row['gain']:.4f} | "
-                     f"{row['settle_us']:.1f} | {'yes' if within else 'no'} | {wall} |")
+                     f"{row['settle_us']:.1f} | {row['reference_gain']:.4f} | {row['reference_settle_us']:.1f} | "
+                     f"{'yes' if within else 'no'} | {wall} |")
     return lines, passed
 
 

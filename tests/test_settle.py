@@ -54,6 +54,27 @@ def test_undershoot_returns_the_later_crossing():
     assert settle_time(time, value, 0.0) == pytest.approx(3 + 2 / 3, abs=1e-9)
 
 
+def test_given_final_value_moves_the_crossing():
+    time, value = exponential_step()
+    # 1% of a final value of 1.005 is crossed where 1 - exp(-t/TAU) = 0.99495
+    expected = -TAU * np.log(1 - 0.99 * 1.005 + np.exp(-20))
+    assert settle_time(time, value, EDGE, final=1.005) == pytest.approx(expected, abs=time[1] - time[0])
+
+
+def test_record_ending_outside_the_band_of_a_given_final_value_fails():
+    time, value = exponential_step()
+    with pytest.raises(SettleError, match="never settles"):
+        settle_time(time, value, EDGE, final=1.0102)
+    assert settle_time(time, value, EDGE, final=1.0098) > 0
+
+
+@pytest.mark.parametrize("final", [0.0, float("nan")])
+def test_unusable_given_final_value_fails(final):
+    time, value = exponential_step()
+    with pytest.raises(SettleError, match="final value"):
+        settle_time(time, value, EDGE, final=final)
+
+
 def test_zero_final_value_fails():
     time = np.linspace(0, 1, 101)
     with pytest.raises(SettleError, match="zero"):

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from shovek import settle, startup
+from shovek import render, settle, startup
 
 
 def events(deck, source):
@@ -143,3 +143,18 @@ def test_garbled_code_step_fails(case):
         startup.step_codes(case)
     with pytest.raises(SystemExit):
         startup.main(["--case", case, "--reread"])
+
+
+def test_every_precharged_node_is_a_node_of_the_drawn_core():
+    sizes = startup.arrangement("precharge_all_x4")
+    assert sizes["study_precharge"] == startup.PRECHARGED + startup.PRECHARGED_LOOPS
+    text = startup.render_study(sizes)
+    assert startup.dangling(text, sizes["study_precharge"]) == []
+    assert all(f"Spre{node} {node} pre_{node} boost 0 study_switch" in text for node in sizes["study_precharge"])
+
+
+def test_dangling_precharged_node_is_refused():
+    sizes = dict(startup.arrangement("precharge_all_x4"), study_precharge=["gc", "nowhere"])
+    assert startup.dangling(render.render("vga", sizes), ["gc", "nowhere"]) == ["nowhere"]
+    with pytest.raises(KeyError, match="nowhere"):
+        startup.render_study(sizes)

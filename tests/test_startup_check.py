@@ -31,13 +31,21 @@ def write_run(folder, corner, case, code, sign, settle_us):
     return path
 
 
-def write_case(folder, corner, case, code, settle_us):
+def write_reference(folder, corner, code, text):
+    path = folder / f"{corner}_{code}_operating_point" / "gain.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_case(folder, corner, case, code, settle_us, reference=GAIN):
+    write_reference(folder, corner, code, f"gain = {reference!r}\n")
     return [write_run(folder, corner, case, code, sign, settle_us) for sign in (1, -1, 0)]
 
 
-def write_check(folder, times):
-    for (corner, case, code), settle_us in zip(CHECKED, times):
-        write_case(folder, corner, case, code, settle_us)
+def write_check(folder, times, references=(GAIN, GAIN, GAIN)):
+    for (corner, case, code), settle_us, reference in zip(CHECKED, times, references):
+        write_case(folder, corner, case, code, settle_us, reference)
 
 
 def test_limit_is_the_specification_row():
@@ -66,7 +74,8 @@ def test_cases_within_the_limit_pass(tmp_path):
     assert passed
     assert [row["settle_us"] for row in rows] == pytest.approx([60.0, 70.0, 99.5], abs=0.1)
     assert [row["gain"] for row in rows] == pytest.approx([GAIN] * 3, rel=1e-6)
-    assert lines[-1].split("|")[6].strip() == "yes"
+    assert [row["reference_settle_us"] for row in rows] == pytest.approx([60.0, 70.0, 99.5], abs=0.1)
+    assert lines[-1].split("|")[8].strip() == "yes"
 
 
 @pytest.mark.parametrize("times", [[100.5, 60.0, 60.0], [60.0, 60.0, 100.5]])
@@ -77,7 +86,50 @@ def test_case_just_past_the_limit_fails_in_either_place(tmp_path, times):
     assert not passed
     late = times.index(100.5)
     assert rows[late]["settle_us"] == pytest.approx(100.5, abs=0.1)
-    assert lines[2 + late].split("|")[6].strip() == "no"
+    assert lines[2 + late].split("|")[8].strip() == "no"
+
+
+def test_code_step_case_shares_the_cold_cases_reference(tmp_path):
+    assert CHECKED[0][0] == CHECKED[2][0] and CHECKED[0][2] == CHECKED[2][2]
+    write_check(tmp_path, [60.0, 60.0, 60.0])
+    assert len(list(tmp_path.glob("*_operating_point"))) == 2
+
+
+@pytest.mark.parametrize("times, reference, late", [
+    # a tail above the operating point: inside 100 us by the last sample, 100.5 us to the operating point
+    (100.5 * math.log(100) / math.log(1 / 0.00505), 1.005 * GAIN, "reference_settle_us"),
+    # the reverse: 100.5 us by the last sample, 91.7 us to an operating point under it
+    (100.5, 0.995 * GAIN, "settle_us"),
+])
+def test_either_reading_just_past_the_limit_fails(tmp_path, times, reference, late):
+    write_check(tmp_path, [60.0, 60.0, times], [GAIN, GAIN, reference])
+    rows = check(tmp_path, sizes(), simulate=False)
+    lines, passed = table(rows, LIMIT)
+    assert not passed
+    assert rows[2][late] == pytest.approx(100.5, abs=0.2)
+    other = "settle_us" if late == "reference_settle_us" else "reference_settle_us"
+    assert rows[2][other] < LIMIT - 5
+    assert lines[-1].split("|")[8].strip() == "no"
+
+
+def test_record_that_ends_off_the_operating_point_fails(tmp_path):
+    write_check(tmp_path, [60.0, 60.0, 60.0], [GAIN, 1.02 * GAIN, GAIN])
+    rows = check(tmp_path, sizes(), simulate=False)
+    _, passed = table(rows, LIMIT)
+    assert not passed
+    assert "operating-point gain" in rows[1]["error"] and "never settles" in rows[1]["error"]
+
+
+@pytest.mark.parametrize("text", [None, "gain = x.15\n", "gain = nan\n", "offset = 0.15\n"])
+def test_missing_or_garbled_operating_point_fails(tmp_path, text):
+    write_check(tmp_path, [60.0, 60.0, 60.0])
+    corner, _, code = CHECKED[1]
+    path = write_reference(tmp_path, corner, code, text or "")
+    if text is None:
+        path.unlink()
+    rows = check(tmp_path, sizes(), simulate=False)
+    lines, passed = table(rows, LIMIT)
+    assert not passed and "error" in rows[1] and "failed" in lines[3]
 
 
 def test_missing_run_fails(tmp_path):

@@ -56,8 +56,10 @@ The VGA signal path has three tools of its own. `make vga-tables` writes the var
 table of the netlist into doc/, `make translinear` runs each translinear quad at its real current densities
 at codes 0, 4 and 15, and `make startup-study ARRANGEMENT=NAME` runs the code-0 start-up study of one
 arrangement (cold and wake transients at codes 0, 4 and 15 at every corner, then its small-signal figures
-and the cold-start plot). The study's sleep switches and pre-charge sources are ideal elements of the study
-benches only, and no signed-off netlist contains them.
+and the cold-start plot). `make startup-check` runs the three cases that the drawn core must keep inside
+enable_settle (code 0 cold at ss_m20 and tt_85, and a step from code 4 to code 0 at ss_m20) one after the
+other, prints their table and fails when a case misses or does not run. The study's sleep switches and
+pre-charge sources are ideal elements of the study benches only, and no signed-off netlist contains them.
 
 The specification's benches of the VGA (ac, thd, unity and noise, in benches/) run under the sign-off
 command, and `signoff sim signoff/vga.toml BENCH --schematic` runs one of them while designing. `make mc

@@ -173,3 +173,10 @@ def test_unknown_size_fails():
     with pytest.raises(KeyError):
         startup_check.changed(sizes(), {"y2.supply.segments": 1})
     assert startup_check.changed(sizes(), {"y2.supply.w": 0.84})["y2"]["supply"]["w"] == 0.84
+
+
+def test_command_without_runs_fails(capsys):
+    assert startup_check.main(["--reread", "--name", "no_such_runs"]) == 1
+    output = capsys.readouterr()
+    assert output.out.count("failed: no operating-point gain") == len(CHECKED)
+    assert "start-up check: a case failed" in output.err

@@ -239,6 +239,74 @@ passes 0.44 pA and every error is under 1e-4 dB, at the solver's resolution. Wit
 code-0 error of all six together moved from -2.2e-5 to -7.8e-5 dB, while the ff_85 errors are more than a
 thousand times larger. The switches' size is not changed yet (DR31).
 
+## Start-up check
+
+The core must not trade its start-up away, so every change to it is run through three cases of the start-up
+study ("VGA start-up study", The study bench) on the drawn arrangement, with the study's ideal switches and
+its ideal pre-charge of the large nodes. `make startup-check` runs them one after the other and fails when a
+case misses enable_settle or does not run to the end.
+
+| Case | Corner | At the edge |
+|---|---|---|
+| cold, code 0 | ss_m20 and tt_85 | every node starts from the all-off operating point, the reference is boosted and released in steps, and the large nodes are pre-charged during the boost |
+| step_4_0 | ss_m20 | the block is awake and settled at code 4 with the code-0 test current already at in, and the bits switch to code 0 |
+
+The step case has no boost and no pre-charge. Both belong to the enable edge, and a code change finds every
+node near its operating point already. Its pre-charge switches stay open, and their far ends are tied to vss.
+
+Each case is read as in the study. The gain is the difference of the +IB2 and -IB2 runs over 2 IB2, and it
+has settled when it stays within 1% of its final value. The study takes the last sample of the 400 us record
+as the final value. The check reads the gain a second time against the gain of the awake operating point
+(two operating points at +IB2 and -IB2), because a slow tail can leave the record's end short of it. A case
+passes when both readings are inside the limit.
+
+### Pre-charge of the redrawn core
+
+The redrawn core adds one large bias line. The cascode line gc carries the gates of the 72 IB2 sink cascodes,
+the two Y2 sink cascodes, its own cascode and its six-segment hold. It is fed with one unit's current through
+a pfet mirror whose gate is kp, and it is pulled to vss in sleep. Both were added to the pre-charged nodes.
+The trials below were run with `python -m shovek.startup_check --set '{"study_precharge": [...]}' --only 0
+--only 1` on the core of commit 0aa0594, before the check had its operating-point reading. Every trial
+pre-charges the study's earlier list as well. A run with `--only` leaves cases out, so it prints its table
+and fails.
+
+| Also pre-charged | ss_m20, code 0 cold (us) | tt_85, code 0 cold (us) |
+|---|---|---|
+| nothing | not settled, 14.2% off at the end and the gain 1.14 at 100 us | not settled, 1.17% off at the end |
+| gc | 105.3 | 52.2 |
+| gc and rc (the hold's top node) | 105.9 | 52.2 |
+| gc, rc and kp | 90.3 | 53.2 |
+| gc and kp, as drawn | 89.9 | 53.1 |
+| gc, rc, kp and the five inner nodes of the hold | 88.4 | not run |
+
+Without gc the IB2 sinks' cascodes start from their sleep state, and the code-0 gain does not settle inside
+the record at either corner. Pre-charging the mirror's gate kp as well gives gc its feed current from the
+release on, which takes 15 us off the ss_m20 case. The hold's own nodes change the result by less than 2 us, so they are left out.
+The new series segments of the supplies add only inner nodes of their chains, and ny, which now carries a
+MOS capacitor, was pre-charged already.
+
+### Figures
+
+The table is printed by `make startup-check` at commit 1974f96. The wall time is that of each case on one
+core (pinned with taskset), with the operating points and the three transient runs.
+
+| Corner | Case | Code | Final gain | Settled (us) | Operating-point gain | Settled to it (us) | Within limit | Wall time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_m20 | cold | 0 | 0.1294 | 89.9 | 0.1292 | 98.4 | yes | 43.5 |
+| tt_85 | cold | 0 | 0.1290 | 53.1 | 0.1290 | 53.1 | yes | 50.6 |
+| ss_m20 | step_4_0 | 0 | 0.1292 | 68.6 | 0.1292 | 68.6 | yes | 39.7 |
+
+A second run of the target gave the same figures in 52.2, 48.8 and 38.2 s, so the check costs about two
+and a half minutes on one core. On the core before the redraw (commit d4331e7) the same three cases read
+68.2, 86.2 and 64.1 us with the last-sample reading (make startup-check at commit 6ad1468).
+
+Every case holds, but the ss_m20 cold case holds by 1.6 us on the operating-point reading. Its gain
+reaches 0.1304 at 100 us and then creeps down to 0.1294 at the end of the record, still 0.16% above
+the operating point. With the Y2 supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`) the
+same case read 110.6 and 122.4 us, so the Y2 supply's second segment does not slow code 0 here. With the y
+converter's half a on one segment instead of eight (`--set '{"y.supply.count": {"a": 1, "b": 2}}' --only 0`)
+it read 89.6 us with the last-sample reading, before the check had its second one.
+
 ## Open items
 
 The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far

@@ -49,6 +49,7 @@ its line and the DAC from ny, and pull the nfet bias lines to vss in sleep. A ca
 |---|---|---|
 | cold | every node at the all-off operating point | reference boosted ten times for 10 us, three times to 15 us, then released |
 | wake_plus, wake_minus | awake, then 10 ms asleep with +2 IB2 or -2 IB2 driven into in, steered to a dump at vdd/2 | as for cold |
+| step_FROM_TO (step_4_0) | awake and settled at code FROM, with code TO's test current already at in | the bits switch to code TO, with no boost and no pre-charge |
 
 Each run prints the last time the gain is outside 1% of its final value (settled), the same for the
 output at zero input against 1% of the gain's own output swing, and, for the wakes, the largest movement
@@ -93,7 +94,8 @@ code 0 halves the remaining tail.
 
 precharge_all_x4 is drawn: IB2 and Iy four times at code 0, and a replica pre-charge of the bias lines,
 the Gx lines, ny, yr, gy1m and every local loop's supply gate during the boost, which the bias issue must
-build. Every one of its 63 runs settles inside 100 us. The slowest is code 4 at ff_85 after a wake, 86.2 us, and
+build. On the redrawn core the sinks' cascode line gc and its mirror's gate kp are pre-charged as well
+("VGA", Start-up check). Every one of its 63 runs on the study's netlist settles inside 100 us. The slowest is code 4 at ff_85 after a wake, 86.2 us, and
 the slowest at code 0 is a wake at tt_85, 69.6 us.
 
 | Corner | Case | Code | Gain | Settled (us) | Output at zero input settled (us) | Offset (nA) | Largest drift |

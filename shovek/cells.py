@@ -118,6 +118,10 @@ def vga_sizes():
         "iref_units": 9,
         "ib2_units": 9,
         "iby_units": 1,
+        # IBY grows with the code, one more unit with g1 and g2 and two with g3, so that Y2 stays near 1 to 3 h
+        # at every code (with IBY = h it fell to 0.13 h at code 15). The Y2 cell's supply then keeps its
+        # reference out of triode at the hot corners without more gate on the reference's drain.
+        "iby_bits": [0, 1, 1, 2],
         # IB2 and Iy are both raised four times at code 0, which keeps the gain and speeds the code-0
         # nodes; the start-up study compares this with doubling
         "code0_ib2_units": 27,
@@ -152,16 +156,21 @@ def vga_sizes():
         "x": cell(quad, 2, 4, 50 * VGA_IB2_NA, boost_supply=3),
         # The y converter's output b is split 4 to 1 between its loop's sense and the Y1 sinks' gate line.
         # Half a carries IBY and Y2, which falls to 0.06 nA at code 15, so its supply is eight segments in
-        # series for a VSG that keeps its reference out of triode at the hot corners; half b carries Y1 and
-        # takes two.
-        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 2}}),
+        # series for a VSG that keeps its reference out of triode at the hot corners. Half b carries Y1, up to
+        # 15 nA at code 15, so it has one segment and a 0.84/10 beside it switched in by g3, without which its
+        # IBY sink fell to 10 mV at ss_m20.
+        "y": cell(y_unit, 2, 4, 50 * VGA_IBY_NA, split=1, supply={"w": 0.42, "l": 20, "count": {"a": 8, "b": 1}},
+                  bit_supply=[{"bit": 3, "w": 0.84, "l": 10, "halves": "b", "switch": {"w": 0.42, "l": 16}}]),
         # The Y1 supply carries 2.5 Y1 per half, from 4.5 nA at code 1 to 35 nA at code 15, so it grows with
         # the code: 0.42/15, with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3, which keeps its
-        # current density within about two to one over the codes and its VSG high enough at ff_85. Each
-        # switch is two 0.42/4 in series, because one leaked 0.18 nA at ff_85 with its gate at vdd.
+        # current density within about two to one over the codes and its VSG high enough at ff_85. The
+        # switches are 0.42/16, and 0.84/16 for g3, whose supply carries most of 35 nA at code 15: a 0.42/4
+        # leaked 0.18 nA at ff_85 with its gate at vdd, two 0.42/4 in series leaked more than one 0.42/16
+        # and put a node on the local loop that the loop bench read as a second crossing near 300 MHz, and
+        # a 0.42/16 for g3 dropped enough at the THD peak to lift code 15's THD to 1.84% at ss_m20.
         "y1": cell(quad, 1, 4, 50 * 2.1, supply={"w": 0.42, "l": 15},
-                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": 0.42, "l": 4, "count": 2}}
-                               for bit, w, l in ((1, 0.42, 20), (2, 0.42, 15), (3, 1.12, 10))]),
+                   bit_supply=[{"bit": bit, "w": w, "l": l, "switch": {"w": switch, "l": 16}}
+                               for bit, w, l, switch in ((1, 0.42, 20, 0.42), (2, 0.42, 15, 0.42), (3, 1.12, 10, 0.84))]),
         # The Y2 cell runs at a higher density than the quads' units, which lifts its source node. Its supply
         # is two segments in series. More segments raise its reference's VSD at the hot corners but put
         # their gates on the reference's drain, which only Y2/2 drives, and code 0 then settled slowly.

@@ -287,24 +287,34 @@ MOS capacitor, was pre-charged already.
 
 ### Figures
 
-The table is printed by `make startup-check` at commit 1974f96. The wall time is that of each case on one
-core (pinned with taskset), with the operating points and the three transient runs.
+The table is printed by `make startup-check` at commit 70670d9, which carries the core of commit a6797eb
+(IBY steered up with the gain bits, single bit switches). The step case is held to the same 100 us as the
+enable edge. The wall time is that of each case on one core (pinned with taskset), with the operating points
+and the three transient runs.
 
 | Corner | Case | Code | Final gain | Settled (us) | Operating-point gain | Settled to it (us) | Within limit | Wall time (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_m20 | cold | 0 | 0.1294 | 89.9 | 0.1292 | 98.4 | yes | 43.5 |
-| tt_85 | cold | 0 | 0.1290 | 53.1 | 0.1290 | 53.1 | yes | 50.6 |
-| ss_m20 | step_4_0 | 0 | 0.1292 | 68.6 | 0.1292 | 68.6 | yes | 39.7 |
+| ss_m20 | cold | 0 | 0.1294 | 89.8 | 0.1292 | 99.8 | yes | 55.4 |
+| tt_85 | cold | 0 | 0.1290 | 53.0 | 0.1291 | 53.0 | yes | 60.7 |
+| ss_m20 | step_4_0 | 0 | 0.1292 | 124.9 | 0.1292 | 125.3 | no | 47.3 |
 
-A second run of the target gave the same figures in 52.2, 48.8 and 38.2 s, so the check costs about two
-and a half minutes on one core. On the core before the redraw (commit d4331e7) the same three cases read
-68.2, 86.2 and 64.1 us with the last-sample reading (make startup-check at commit 6ad1468).
+A second run of the target gave the same figures in 56.1, 47.9 and 43.6 s, so the check costs two and a
+half to three minutes on one core.
 
-Every case holds, but the ss_m20 cold case holds by 1.6 us on the operating-point reading. Its gain
-reaches 0.1304 at 100 us and then creeps down to 0.1294 at the end of the record, still 0.16% above
-the operating point. With the Y2 supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`) the
-same case read 110.6 and 122.4 us, so the Y2 supply's second segment does not slow code 0 here. With the y
-converter's half a on one segment instead of eight (`--set '{"y.supply.count": {"a": 1, "b": 2}}' --only 0`)
+The step from code 4 to code 0 misses. IBY is now two units at code 4 and one at code 0, so at the edge
+the y converter's references lose half their sink current. The gain falls to 0.1256 about 40 us after the
+edge and creeps back up to 0.1292 over the rest of the record. With IBY fixed at one unit (`--set '{"iby_bits": [0, 0, 0, 0]}' --only 2`) the
+same step settled in 69.4 us, and with half a's supply on one segment (`--set '{"y.supply.count": {"a": 1,
+"b": 1}}' --only 2`) in 103.7 us. On the core of commit 1e75cdd, before IBY followed the bits, the three
+cases read 89.9, 53.1 and 68.6 us by the last sample and 98.4, 53.1 and 68.6 us against the operating point
+(commit 1974f96), and on the core before the redraw (commit d4331e7) 68.2, 86.2 and 64.1 us by the last
+sample (commit 6ad1468).
+
+The ss_m20 cold case holds by 0.2 us on the operating-point reading. Its gain reaches 0.1305 at 100 us and
+then creeps down to 0.1294 at the end of the record, still 0.18% above the operating point. With the Y2
+supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`) the same case read 111.2 and
+125.2 us, so the Y2 supply's second segment does not slow code 0 here. With the y converter's half a on one
+segment instead of eight (`--set '{"y.supply.count": {"a": 1, "b": 2}}' --only 0`, core of commit 1e75cdd)
 it read 89.6 us with the last-sample reading, before the check had its second one.
 
 ## Open items
@@ -326,4 +336,5 @@ The window is too narrow for a supply pfet alone. A larger VSG keeps the hot ref
 pushes the cold sinks into it, and between ss_m20 and ff_85 the supply pfet's VSG at one current density
 moves by about as much as the two headrooms leave. The THD row misses at ff_85 and code 0 for the same reason. The y loop and the y converter's own
 loop b miss their phase-margin rows at codes 0 and 2 to 9, and the enable row waits for the bias block.
-Every miss stands on signoff/pending with its figure.
+Every miss stands on signoff/pending with its figure. The step from code 4 to code 0 misses 100 us at ss_m20
+in the start-up check, and its ss_m20 cold case holds by 0.2 us.

@@ -370,6 +370,84 @@ the groups on yr (95 to 140 mV) copy 0.981 to 1.001, while the IB2 groups at 541
 1.039, which is the error of DR26. At ss_m20 yr sits at 266 to 300 mV and the IB2 groups at 261 to 432 mV,
 and every ratio lies within 0.979 to 1.025.
 
+## Start-up check
+
+The core must not trade its start-up away, so every change to it is run through three cases of the start-up
+study ("VGA start-up study", The study bench) on the drawn arrangement, with the study's ideal switches and
+its ideal pre-charge of the large nodes. `make startup-check` runs them one after the other and fails when a
+case misses enable_settle or does not run to the end.
+
+| Case | Corner | At the edge |
+|---|---|---|
+| cold, code 0 | ss_m20 and tt_85 | every node starts from the all-off operating point, the reference is boosted and released in steps, and the large nodes are pre-charged during the boost |
+| step_4_0 | ss_m20 | the block is awake and settled at code 4 with the code-0 test current already at in, and the bits switch to code 0 |
+
+The step case has no boost and no pre-charge. Both belong to the enable edge, and a code change finds every
+node near its operating point already. Its pre-charge switches stay open, and their far ends are tied to vss.
+
+Each case is read as in the study. The gain is the difference of the +IB2 and -IB2 runs over 2 IB2, and it
+has settled when it stays within 1% of its final value. The study takes the last sample of the 400 us record
+as the final value. The check reads the gain a second time against the gain of the awake operating point
+(two operating points at +IB2 and -IB2), because a slow tail can leave the record's end short of it. A case
+passes when both readings are inside the limit.
+
+### Pre-charge of the redrawn core
+
+The redrawn core adds one large bias line. The cascode line gc carries the gates of the 72 IB2 sink cascodes,
+the two Y2 sink cascodes, its own cascode and its six-segment hold. It is fed with one unit's current through
+a pfet mirror whose gate is kp, and it is pulled to vss in sleep. Both were added to the pre-charged nodes.
+The trials below were run with `python -m shovek.startup_check --set '{"study_precharge": [...]}' --only 0
+--only 1` on the core of commit 0aa0594, before the check had its operating-point reading. Every trial
+pre-charges the study's earlier list as well. A run with `--only` leaves cases out, so it prints its table
+and fails.
+
+| Also pre-charged | ss_m20, code 0 cold (us) | tt_85, code 0 cold (us) |
+|---|---|---|
+| nothing | not settled, 14.2% off at the end and the gain 1.14 at 100 us | not settled, 1.17% off at the end |
+| gc | 105.3 | 52.2 |
+| gc and rc (the hold's top node) | 105.9 | 52.2 |
+| gc, rc and kp | 90.3 | 53.2 |
+| gc and kp, as drawn | 89.9 | 53.1 |
+| gc, rc, kp and the five inner nodes of the hold | 88.4 | not run |
+
+Without gc the IB2 sinks' cascodes start from their sleep state, and the code-0 gain does not settle inside
+the record at either corner. Pre-charging the mirror's gate kp as well gives gc its feed current from the
+release on, which takes 15 us off the ss_m20 case. The hold's own nodes change the result by less than 2 us, so they are left out.
+The new series segments of the supplies add only inner nodes of their chains, and ny, which now carries a
+MOS capacitor, was pre-charged already.
+
+### Figures
+
+The table is printed by `make startup-check` at commit 70670d9, which carries the core of commit a6797eb
+(IBY steered up with the gain bits, single bit switches). The step case is held to the same 100 us as the
+enable edge. The wall time is that of each case on one core (pinned with taskset), with the operating points
+and the three transient runs.
+
+| Corner | Case | Code | Final gain | Settled (us) | Operating-point gain | Settled to it (us) | Within limit | Wall time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_m20 | cold | 0 | 0.1294 | 89.8 | 0.1292 | 99.8 | yes | 55.4 |
+| tt_85 | cold | 0 | 0.1290 | 53.0 | 0.1291 | 53.0 | yes | 60.7 |
+| ss_m20 | step_4_0 | 0 | 0.1292 | 124.9 | 0.1292 | 125.3 | no | 47.3 |
+
+A second run of the target gave the same figures in 56.1, 47.9 and 43.6 s, so the check costs two and a
+half to three minutes on one core.
+
+The step from code 4 to code 0 misses. IBY is now two units at code 4 and one at code 0, so at the edge
+the y converter's references lose half their sink current. The gain falls to 0.1256 about 40 us after the
+edge and creeps back up to 0.1292 over the rest of the record. With IBY fixed at one unit (`--set '{"iby_bits": [0, 0, 0, 0]}' --only 2`) the
+same step settled in 69.4 us, and with half a's supply on one segment (`--set '{"y.supply.count": {"a": 1,
+"b": 1}}' --only 2`) in 103.7 us. On the core of commit 1e75cdd, before IBY followed the bits, the three
+cases read 89.9, 53.1 and 68.6 us by the last sample and 98.4, 53.1 and 68.6 us against the operating point
+(commit 1974f96), and on the core before the redraw (commit d4331e7) 68.2, 86.2 and 64.1 us by the last
+sample (commit 6ad1468).
+
+The ss_m20 cold case holds by 0.2 us on the operating-point reading. Its gain reaches 0.1305 at 100 us and
+then creeps down to 0.1294 at the end of the record, still 0.18% above the operating point. With the Y2
+supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`) the same case read 111.2 and
+125.2 us, so the Y2 supply's second segment does not slow code 0 here. With the y converter's half a on one
+segment instead of eight (`--set '{"y.supply.count": {"a": 1, "b": 2}}' --only 0`, core of commit 1e75cdd)
+it read 89.6 us with the last-sample reading, before the check had its second one.
+
 ## Open items
 
 The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far
@@ -390,4 +468,5 @@ The window is too narrow for a supply pfet alone. A larger VSG keeps the hot ref
 pushes the cold sinks into it, and between ss_m20 and ff_85 the supply pfet's VSG at one current density
 moves by about as much as the two headrooms leave. The THD row misses at ff_85 and code 0 for the same reason. The y loop and the y converter's own
 loop b miss their phase-margin rows at codes 0 and 2 to 9, and the enable row waits for the bias block.
-Every miss stands on signoff/pending with its figure.
+Every miss stands on signoff/pending with its figure. The step from code 4 to code 0 misses 100 us at ss_m20
+in the start-up check, and its ss_m20 cold case holds by 0.2 us.

@@ -118,10 +118,12 @@ def vga_sizes():
         "iref_units": 9,
         "ib2_units": 9,
         "iby_units": 1,
-        # IBY grows with the code, one more unit with g1 and g2 and two with g3, so that Y2 stays near 1 to 3 h
-        # at every code (with IBY = h it fell to 0.13 h at code 15). The Y2 cell's supply then keeps its
-        # reference out of triode at the hot corners without more gate on the reference's drain.
-        "iby_bits": [0, 1, 1, 2],
+        # IBY is four times larger at codes 8 to 15, so that Y2 stays above 1.5 h there (with IBY = h it fell
+        # to 0.13 h at code 15, and the Y2 cell's local loops lost their gain at ff_85). The Y2 cell's supply
+        # then keeps its reference out of triode without more gate on the reference's drain. IBY does not
+        # change below code 8, because a step of IBY between codes 4 and 0 re-settles the y converter at h:
+        # with IBY raised by g1 and g2 as well, the step from code 4 to 0 took 125 us at ss_m20.
+        "iby_bits": [0, 0, 0, 3],
         # IB2 and Iy are both raised four times at code 0, which keeps the gain and speeds the code-0
         # nodes; the start-up study compares this with doubling
         "code0_ib2_units": 27,
@@ -146,7 +148,7 @@ def vga_sizes():
         # the IB2 units' drains at the x references' drains (0.3 to 0.67 V) the 2-over-8 unit chain copied
         # about 4% more there than at yr at ff_85. The cascode and its replica carry one unit each, and the
         # replica's hold is the Y1 line's.
-        "cascode": {"device": {"w": 2.0, "l": 2}, "feed_units": 1, "mirror": {"w": 0.42, "l": 20},
+        "cascode": {"device": {"w": 1.0, "l": 0.5}, "feed_units": 1, "mirror": {"w": 0.42, "l": 20},
                     "hold": {"w": 0.42, "l": 10, "count": 12}, "y2_devices": 1},
         # a MOS capacitor on ny slows the y loop below the y converter's local loop b, which shares its node
         "ny_cap": {"w": 16, "l": 16},

@@ -1,0 +1,75 @@
+"""Probe: the greatest transition frequency gm/(2 pi Cgg) of any device in the VGA, per corner and code."""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from shovek import netlist, spice
+from shovek.paths import CELL_DIR
+
+CODES = (0, 8, 15)
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
+
+
+def vector(device):
+    return f"@m.x1.{device.name.lower()}.m{MODELS[device.kind]}"
+
+
+def deck(corner, path, devices, codes):
+    _, _, vdd = spice.corners()[corner]
+    lines = []
+    for code in codes:
+        lines += [f"alter vg{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(4)] + ["op"]
+        for index, device in enumerate(devices):
+            lines += [f"let ft = {vector(device)}[gm] / (2 * pi * {vector(device)}[cgg])",
+                      f'echo "ft_{code}_{index} = $&ft"']
+        lines.append("destroy all")
+    body = "\n".join([f"vdd vdd 0 {vdd:g}", "iref vdd iref 4n", *[f"vg{bit} g{bit} 0 0" for bit in range(4)],
+                      "iin 0 in dc 0", f"vout out 0 {vdd / 2:g}", "x1 vdd 0 iref g0 g1 g2 g3 in out vga",
+                      ".option noopiter", ".control", *lines, ".endc"])
+    return spice.compose(f"vga device transition frequencies at {corner}", body, corner, [path])
+
+
+def greatest(found, devices, codes):
+    """(frequency, device name, code) of the greatest transition frequency; every figure must be there."""
+    best = None
+    for code in codes:
+        for index, device in enumerate(devices):
+            value = found[f"ft_{code}_{index}"]
+            if best is None or value > best[0]:
+                best = (value, device.name, code)
+    if best is None:
+        raise ValueError("no device to read")
+    return best
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
+    parser.add_argument("--corners", nargs="*", default=None)
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    try:
+        _, devices = netlist.flatten(arguments.netlist, "vga")
+        corners = arguments.corners or spice.corner_names()
+
+        def one(corner):
+            names = [f"ft_{code}_{index}" for code in CODES for index in range(len(devices))]
+            return corner, spice.figures(spice.run(deck(corner, arguments.netlist, devices, CODES), timeout=900), names)
+
+        print("| Corner | Greatest gm/(2 pi Cgg) (kHz) | Device | Code |\n|---|---|---|---|")
+        with ThreadPoolExecutor(arguments.workers) as pool:
+            for corner, found in pool.map(one, corners):
+                value, name, code = greatest(found, devices, CODES)
+                if not math.isfinite(value):
+                    raise spice.SpiceError(f"{name} at {corner} gave no transition frequency")
+                print(f"| {corner} | {value / 1e3:.0f} | {name} | {code} |", flush=True)
+    except (OSError, KeyError, ValueError, spice.SpiceError, netlist.NetlistError) as error:
+        print(f"vga device ft: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,10 +25,11 @@ from shovek.netlist import NetlistError, read
 CELL = "vga"
 CODES = tuple(range(16))
 IREF_NA = 4.0
-# The sweep stops at 100 MHz, thirteen times the greatest gm/(2 pi Cgg) of any device in the cell (7.7 MHz,
-# benches/probes/vga_device_ft.py). Above it no device has gain, and Tian's reading of the Y1 cell's loops
-# through the switched supplies' capacitances crossed |T| = 1 again at 160 to 460 MHz.
-SWEEP = (0.1, 1e8, 20)
+# The sweep stops at 10 MHz, five times the greatest gm/(2 pi Cgg) of any device in the translinear cells
+# (1.9 MHz, benches/probes/vga_device_ft.py), whose supply pfets, references and outputs carry every loop.
+# Above it the loops have no gain left, while Tian's reading of the Y1 cell's loops through the switched
+# supplies' capacitances rose as f and crossed |T| = 1 again near 60 MHz at ss_85.
+SWEEP = (0.1, 1e7, 20)
 MARGIN_FIGURES = ("pm_x_deg", "fu_x_khz", "pm_y_deg", "fu_y_khz", "pm_local_deg", "fu_local_khz")
 
 THD_CORNER = "ff_85"

@@ -42,3 +42,10 @@ def test_kit_vector_names():
 
 def test_missing_netlist_fails(tmp_path):
     assert probe.main(["--netlist", str(tmp_path / "none.spice"), "--corners", "tt_27"]) == 1
+
+
+def test_greatest_within_the_cells():
+    found = {"ft_0_0": 1e6, "ft_0_1": 7e6}
+    assert probe.greatest(found, DEVICES, (0,), probe.CELLS) == (1e6, "XO1.XMSa", 0)
+    with pytest.raises(ValueError):
+        probe.greatest(found, [DEVICES[1]], (0,), probe.CELLS)

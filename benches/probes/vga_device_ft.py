@@ -1,4 +1,8 @@
-"""Probe: the greatest transition frequency gm/(2 pi Cgg) of any device in the VGA, per corner and code."""
+"""Probe: the greatest transition frequency gm/(2 pi Cgg) of the VGA's devices, per corner and code.
+
+It prints the greatest over every device and over the devices of the four translinear cells, whose supply
+pfets, references and outputs carry every local loop.
+"""
 
 import argparse
 import math
@@ -9,6 +13,7 @@ from shovek import netlist, spice
 from shovek.paths import CELL_DIR
 
 CODES = (0, 8, 15)
+CELLS = ("XX.", "XY.", "XO1.", "XO2.")
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
@@ -31,11 +36,14 @@ def deck(corner, path, devices, codes):
     return spice.compose(f"vga device transition frequencies at {corner}", body, corner, [path])
 
 
-def greatest(found, devices, codes):
-    """(frequency, device name, code) of the greatest transition frequency; every figure must be there."""
+def greatest(found, devices, codes, within=None):
+    """(frequency, device name, code) of the greatest transition frequency, over the devices whose names start
+    with one of within (every device by default); every figure must be there."""
     best = None
     for code in codes:
         for index, device in enumerate(devices):
+            if within is not None and not device.name.startswith(within):
+                continue
             value = found[f"ft_{code}_{index}"]
             if best is None or value > best[0]:
                 best = (value, device.name, code)
@@ -58,13 +66,17 @@ def main(argv=None):
             names = [f"ft_{code}_{index}" for code in CODES for index in range(len(devices))]
             return corner, spice.figures(spice.run(deck(corner, arguments.netlist, devices, CODES), timeout=900), names)
 
-        print("| Corner | Greatest gm/(2 pi Cgg) (kHz) | Device | Code |\n|---|---|---|---|")
+        print("| Corner | Greatest gm/(2 pi Cgg) (kHz) | Device | Code | In the translinear cells (kHz) | Device | Code |\n"
+              "|---|---|---|---|---|---|---|")
         with ThreadPoolExecutor(arguments.workers) as pool:
             for corner, found in pool.map(one, corners):
-                value, name, code = greatest(found, devices, CODES)
-                if not math.isfinite(value):
-                    raise spice.SpiceError(f"{name} at {corner} gave no transition frequency")
-                print(f"| {corner} | {value / 1e3:.0f} | {name} | {code} |", flush=True)
+                row = []
+                for within in (None, CELLS):
+                    value, name, code = greatest(found, devices, CODES, within)
+                    if not math.isfinite(value):
+                        raise spice.SpiceError(f"{name} at {corner} gave no transition frequency")
+                    row += [f"{value / 1e3:.0f}", name, str(code)]
+                print(f"| {corner} | {' | '.join(row)} |", flush=True)
     except (OSError, KeyError, ValueError, spice.SpiceError, netlist.NetlistError) as error:
         print(f"vga device ft: {error}", file=sys.stderr)
         return 1

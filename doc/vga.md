@@ -44,19 +44,54 @@ beside each one at code 0, through a pfet switch from vdd whose gate is the code
 the sleep switch in series with a supply pfet, this switch sits near vdd, where an nfet would pass only
 picoamps.
 
-The Y1 cell's supply pfet carries 2.5 Y1, which grows from about 10 nA at code 4 to 35 nA at code 15. One
-square device kept the Y1 sinks out of triode at ss_m20 and code 15 but left the references in triode at
-the hot corners, so the supply now grows with the code. A 1.68/10 device is always on, and 0.84/10, 1.68/10
-and 6.72/10 devices are switched in by g1, g2 and g3 through 0.42/4 pfet switches (a wider switch leaked
-enough at ff_85 to spoil the low codes). Four more units of the Y1 sum's lower diode are switched in by g3,
-which lowers yr and gives the Y1 sinks room at codes 8 to 15. The loop bench breaks the gates of all the
-supply pfets of a half together (its own and the switched ones, with each segment of a supply drawn as a
-series chain), and it stops before simulating if any gate in the cell other than the half's MOS capacitor
-is still on the reference's drain.
+The Y1 cell's supply carries 2.5 Y1, which grows from about 4.5 nA at code 1 to 35 nA at code 15. A
+supply pfet of one size cannot serve that span: sized for code 15 it leaves the references in triode at
+the hot corners at the low codes, where its VSG collapses, and sized for code 1 it drives the Y1 sinks into
+triode at ss_m20 and code 15. So the supply grows with the code. A 0.42/15 device is always on, and 0.42/20,
+0.42/15 and 1.12/10 devices are switched in by g1, g2 and g3 through pfet switches from vdd, which keeps
+the supply's current density within about two to one over the codes. The switches are 0.42/16 (0.84/16 for
+g3, whose supply carries most of code 15's current), long enough that the off ones leak little at ff_85.
+
+The y converter's half a carries IBY and Y2, which are small at every code, so its supply is eight 0.42/20
+segments in series, whose VSG keeps the reference out of triode at the hot corners. Half b carries Y1 as
+well, so it has one 0.42/20 segment and a 0.84/10 beside it switched in by g3. The Y2 cell's supply is two
+0.42/20 segments. More segments would raise its reference's VSD further, but every segment's gate sits on
+the reference's drain, which only Y2/2 drives, and code 0 then settles slowly (DR29).
+
+IBY is h at codes 0 to 7 and four times larger at codes 8 to 15, steered in by g3. With IBY = h at every
+code, Y2 fell to 0.06 nA at code 15, its references lost their drains at ff_85 and the Y2 cell's local loops
+had no gain left there. Raising IBY moves the split of Y1 and Y2 but not their difference, so the gain
+stays at the law. IBY is not changed below code 8, because a step of the code between 4 and 0 would then
+re-settle the y converter at h (with IBY raised by g1 and g2 as well, `make startup-check` at commit
+a6797eb read 124.9 us for that step at ss_m20).
+
+The Y1 sum node yr is held by a self-cascode: the Y1 line's unit stands over a weak nfet on its own gate
+(twelve 0.42/10 in series), so gy1m sits near UT ln(1 + S_unit/S_hold) above vss, and yr with it, at 140 to
+225 mV over the corners and codes. The two-diode stack that this replaces held yr at 95 to 300 mV and left
+the Y1 sinks no room at ss_m20 for the larger supply VSG that the hot corners need.
+
+The DAC's units deliver Iy at yr, while the IB2 sinks draw from the x references' drains, 0.3 to 0.67 V.
+The 2-over-8 unit chain copies about 4% more at the higher drain voltage at ff_85, which lowered the unity
+code there by about 0.5 dB (DR26). Each IB2 and Y2 sink unit therefore works through a cascode nfet (1/0.5,
+one per unit) on the line gc. The line comes from a replica: one unit's current, turned round by a pfet
+mirror, feeds a cascode device that stands over a hold like the Y1 line's, so its source rc sits at the
+self-cascode voltage, and every cascoded unit's drain sits there too, within about 30 mV of yr. No trim
+device is drawn.
+
+A 16/16 pfet MOS capacitor on ny slows the y loop. The y loop runs inside the y converter's local loop b,
+and without the capacitor the two shared the y converter's small compensation: on the netlist before this
+core (commit d4331e7) the loop bench read the y loop under 45 degrees at 57 of its 112 figures and loop b at
+75, at codes 0 to 11.
 
 Each local loop has a MOS capacitor from the reference's drain to vdd, 50 fF per nA of the reference's
 current at the unity code, one value at every code. The loop bench (benches/loop.py) measures the phase
-margin of the x loop, the y loop and the eight local loops at all 16 codes.
+margin of the x loop, the y loop and the eight local loops at all 16 codes. It breaks the gates of all the
+supply pfets of a half together (its own and the switched ones, every segment of a series chain), and it
+stops before simulating if any gate in the cell other than the half's MOS capacitor is still on the
+reference's drain. Its sweep ends at 10 MHz, five times the greatest gm/(2 pi Cgg) of any device in the translinear cells
+(1.9 MHz, XX.XMSa at ss_m20 and code 8, from benches/probes/vga_device_ft.py at every corner). Above that
+the loops have no gain left, while Tian's reading of the Y1 cell's loops through the switched supplies'
+capacitances rose in proportion to frequency and crossed |T| = 1 again near 60 MHz at ss_85 and code 8.
 
 ## Ports
 
@@ -73,18 +108,22 @@ margin of the x loop, the y loop and the eight local loops at all 16 codes.
 | Part | Device | Drawn |
 |---|---|---|
 | DAC, IB2 and bias units | nfet | 5.1/2 over 5.1/8 (one chain per unit), h = 0.444 nA each |
+| IB2 and Y2 sink cascodes, cascode replica | nfet | 1/0.5, one per unit, on the line gc |
 | Y2 copy line | nfet | 1.27/2 over 1.27/8 |
 | x converter quad | pfet | references 2 units, outputs 4 units, each unit two 4.375/20 fingers (175 um2) |
 | Y1 cell quad | pfet | references 1 unit, outputs 4 units of the same 175 um2 |
 | y converter, Y2 cell | pfet | 0.42/20 units, references 2 and 1, outputs 4 |
-| supply pfets | pfet | x 0.42/10 (four at code 0), y converter and Y2 0.42/20, Y1 1.68/10 with 0.84/10, 1.68/10 and 6.72/10 switched in by g1, g2 and g3 |
-| compensation | pfet MOS capacitor | x 4.95/4.95, Y1 3.59/3.59, y converter 1.65/1.65, Y2 1.36/1.36 |
+| supply pfets | pfet | x 0.42/10 (four at code 0); y converter half a eight 0.42/20 in series, half b 0.42/20 with 0.84/10 switched in by g3; Y2 two 0.42/20 in series; Y1 0.42/15 with 0.42/20, 0.42/15 and 1.12/10 switched in by g1, g2 and g3 |
+| supply switches | pfet | 0.42/16, 0.84/16 for the Y1 cell's g3, 0.42/4 for the x converter's code-0 supplies |
+| compensation | pfet MOS capacitor | x 4.95/4.95, Y1 3.59/3.59, y converter 1.65/1.65, Y2 1.36/1.36, ny 16/16 |
 | Gx- generator | pfet | one quad unit over a 0.42/20 segment, fed by nine DAC units |
 | fold and push-pull mirrors | nfet | four units each side |
-| Y1 sum diode | nfet | four units, four more switched in by g3 |
-| steering, supply switches, logic | nfet, pfet | 0.42/4 |
+| Y1 line hold, cascode replica hold | nfet | twelve 0.42/10 in series each |
+| IBY sinks | nfet | one unit per half, three more steered in by g3 |
+| cascode line feed | nfet, pfet | one unit into a 0.42/20 pfet mirror |
+| steering, logic | nfet, pfet | 0.42/4 |
 
-The gate area of the netlist is 14,422 um2 (benches/probes/vga_headroom.py), under the area stretch row's 20,000 um2 before wiring.
+GATE_AREA_LINE
 
 ## Benches
 

@@ -183,39 +183,87 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - The output cells' local loops ring, and oscillate once scaled.
      - high
      - A compensation MOS capacitor from each reference drain to vdd at 50 fF per nA of the reference
-       current at the unity code, one value for all codes.
-     - The loop bench's pm_local row at all 16 codes at every corner, held on the schematic. The output
-       cells' loops hold 70 degrees and the x cell's 59 degrees at every code with the one value, and the
-       y converter's half-b loop misses (33.3 degrees at tt_85, code 4; see the pending list).
+       current at the unity code, one value for all codes, and a 16/16 MOS capacitor on ny, which slows
+       the y loop out of the way of the y converter's local loop b.
+     - The loop bench's pm_x, pm_y and pm_local rows at all 16 codes at every corner, held on the
+       schematic ("VGA", Figures on the schematic).
    * - DR21
      - The 0.42/10 local-loop supply pfet and the code-15 bandwidth.
      - high
      - The x cell keeps 0.42/10, with three more switched in at code 0, where IB2 is four times larger.
-       The y converter and the Y2 cell take 0.42/20. The Y1 cell's supply grows with the code (1.68/10,
-       and 0.84/10, 1.68/10 and 6.72/10 switched in by g1, g2 and g3), which keeps its sinks' headroom
-       at ss_m20 and code 15 and its references' headroom at the hot corners.
+       The other supplies run at a higher current density, some as series segments, and the Y1 cell's and
+       the y converter's half b grow with the code through switched supplies ("VGA", How it works).
      - The bandwidth row at every corner, held on the schematic by the ac bench, and the loop bench's pm_x
        and pm_local rows.
    * - DR22
      - References out of saturation at ff_85, and a narrow Gx- window.
      - high
      - The pfet level shift was drawn and removed, because it starves the local loops' sinks of headroom.
-       With it the code-0 gain read -8.7 dB at tt_27 against -19.1 dB, and at ss_m20 the range fell to
-       0.8 dB (the study's level_shift arrangement). The Gx- generator tracks the corner with one stack
-       segment, the Y2 cell runs at a higher density, and the Y1 cell's supply grows with the code. The
-       Y1 cell's references still come within 63 mV of their drains at ff_85 and code 4, and the y
-       converter's within 6 to 28 mV at codes 0, 4 and 15 (benches/probes/vga_headroom.py). A hot-corner study of level shifts on one cell, other supply sizes, a
-       lower yr, a wider Gx- generator and bit-switched supplies found none that brings ff_85 within the
-       unity row without breaking the cold corners or the code-0 THD ("VGA", Open items).
-     - The thd and unity_gain_spread rows at ff_85 (the thd and unity benches), the loop bench's
-       thd_gx_shift row at ff_85 and the translinear bench at ff_85, all held on the schematic and all
-       missing at ff_85 (see the pending list and the tests' listed misses).
+       The core holds yr with a self-cascode instead of a diode stack, which leaves the sinks room at
+       ss_m20 for supply pfets at a higher current density, and raises IBY four times at codes 8 to 15, so
+       that Y2 no longer falls to 0.06 nA. Every reference then keeps at least 2 UT at every code and
+       corner except the Y2 cell at codes 3 to 7 at ff_85 and tt_85, where Y2 is smallest ("VGA",
+       Headroom and DAC copy probes).
+     - The thd and unity_gain_spread rows at every corner, the loop bench's thd_gx_shift row at ff_85, the
+       translinear bench at every corner, and benches/probes/vga_headroom.py at all 16 codes.
    * - DR23
      - The sleep switch in series with a supply pfet cannot be an nfet.
      - medium
      - The study's supply-side switches are ideal. The real long pfet switch comes with bias and enable.
      - Not covered yet: the hold check with the real switch at ff_85, the idd bench and the
        powerdown_current row come with bias and enable.
+   * - DR24
+     - The enable figures rest on an ideal pre-charge that no planned current can deliver: the DAC line
+       needs 4.8 pC at ss_m20 and the tenfold boost gives 0.40 pC.
+     - high
+     - None yet. The DAC line's hold, its real pre-charge driver and the cut of its load come with enable
+       and sleep.
+     - Not covered yet: the startup bench with the real driver, in the enable, sleep and start-up stage.
+   * - DR25
+     - The start-up bench as the study runs it costs about 93 CPU minutes, which breaks the CI time.
+     - high, budget
+     - None yet. The study stays a make target outside CI, and `make startup-check` runs only three cases
+       (about 2.5 minutes on one core).
+     - Not covered yet: CI's form of the startup bench, in the enable, sleep and start-up stage.
+   * - DR26
+     - At ff_85 the IB2 sinks copy the DAC line about 4% more than the DAC's own groups at yr, because
+       their drains sit 0.3 to 0.67 V higher, and the unity code read -1.44 dB.
+     - medium
+     - Every IB2 and Y2 sink unit works through a cascode on a line whose replica holds the units' drains
+       at the self-cascode voltage that also holds yr, and no trim device is drawn.
+     - The unity_gain_spread row at every corner (nominal code 4 within 0.3 dB), and
+       benches/probes/vga_dac_copy.py, which prints every DAC group's drain voltage and copy ratio
+       ("VGA", Headroom and DAC copy probes).
+   * - DR27
+     - At ff_85 code 1 was worse than the codes that the benches ran: its Y1 reference sat 34.6 mV from its
+       drain, its gain 3.42 dB under the law and its THD at 1.998%, and each off 0.42/4 bit switch leaked
+       0.18 nA.
+     - medium
+     - The thd bench and the headroom probe run every code. The Y1 supply grows with the code so that its
+       density stays within about two to one, and the bit switches are 0.42/16 (0.84/16 for the Y1 cell's g3).
+     - The thd row at all 16 codes at every corner, benches/probes/vga_headroom.py at all 16 codes, and
+       benches/probes/pfet_switch_leak.py.
+   * - DR28
+     - The study's sleep switches never parted the output drains, and Gx+ drifted 132 mV at ff_85 with
+       ideal switches.
+     - medium
+     - None yet.
+     - Not covered yet: the netlist test and the study's rerun come with the start-up and crossing study,
+       and the hold check with the startup bench.
+   * - DR29
+     - The review's Y2 supply stack of six segments kept code 0 from settling (168 us at ss_m20).
+     - high
+     - The Y2 supply is two segments, and the Y2 references get their headroom at the high codes from IBY,
+       which is raised at codes 8 to 15, instead of from more gate on their drains.
+     - `make startup-check`: code 0 cold at ss_m20 and tt_85 with the study's ideal pre-charge, and a step
+       from code 4 to 0 at ss_m20, each within 100 us ("VGA", Start-up check).
+   * - DR30
+     - The startup bench and the 16-code thd bench overrun their CI shares.
+     - high, budget
+     - The thd deck settles for half a period with a 4 us step ceiling, and a corner costs 22 to 24 CPU
+       seconds at 16 codes. The startup bench is not built yet.
+     - Not covered yet: the startup bench's share, measured on the extracted netlist, in the enable, sleep
+       and start-up stage. The README's table of phase times covers the thd bench.
    * - DR31
      - A pfet switch near vdd that leaks at ff_85 moves a low code's gain. The x converter's code-0 supply
        switches (gate z0b) and the Y1 cell's bit switches (gates g1b to g3b) each pass 0.18 nA when off at

@@ -151,26 +151,28 @@ in the tests as listed misses of the single-pole model in "shovek architecture" 
 
 ## Figures on the schematic
 
-The table comes from `signoff sim signoff/vga.toml BENCH --schematic` for the ac, thd and noise benches at
-every corner, on the netlist as committed. The gains are at 100 Hz, and the law gives -19.1, 0.0 and
-+10.7 dB at codes 0, 4 and 15. The THD is the worst of the 16 codes, with its code.
+The table comes from `signoff sim signoff/vga.toml BENCH --schematic` for the ac, thd, noise and loop benches
+at every corner, on the netlist of commit 48b9059. The gains are at 100 Hz, and the law gives -19.1, 0.0 and
++10.7 dB at codes 0, 4 and 15. The THD is the worst of the 16 codes, with its code, and each phase margin the
+least of the 16 codes.
 
-| Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | gain_range (dB) | gain_monotonic (dB) | bandwidth (kHz) | thd (%) | input_noise (pA) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27 | -17.71 | -0.17 | +9.81 | 27.52 | 0.538 | 22.8 | 0.83 (1) | 21.1 |
-| tt_m20 | -17.81 | -0.08 | +10.07 | 27.88 | 0.552 | 23.9 | 0.75 (1) | 19.5 |
-| tt_85 | -18.38 | -0.34 | +9.80 | 28.18 | 0.540 | 20.5 | 1.22 (1) | 22.4 |
-| ss_m20 | -17.60 | +0.01 | +10.04 | 27.64 | 0.525 | 23.9 | 0.74 (1) | 19.1 |
-| ss_85 | -17.96 | -0.17 | +9.90 | 27.85 | 0.539 | 20.7 | 0.89 (1) | 22.1 |
-| ff_m20 | -18.00 | -0.20 | +9.99 | 27.99 | 0.552 | 23.9 | 0.78 (1) | 19.8 |
-| ff_85 | -20.69 | -1.44 | +9.59 | 30.27 | 0.566 | 20.3 | 2.29 (0) | 22.6 |
-| Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch |
+| Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | gain_range (dB) | gain_monotonic (dB) | bandwidth (kHz) | thd (%, code) | input_noise (pA) | pm_x, pm_y, pm_local (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | -17.62 | -0.08 | +9.86 | 27.48 | 0.531 | 22.7 | 0.80 (1) | 21.1 | 58.4, 57.0, 54.5 |
+| tt_m20 | -17.80 | -0.06 | +10.08 | 27.88 | 0.546 | 23.8 | 0.75 (1) | 19.4 | 59.8, 56.7, 54.5 |
+| tt_85 | -17.81 | -0.07 | +9.92 | 27.73 | 0.529 | 20.5 | 0.89 (1) | 22.4 | 57.2, 56.8, 54.0 |
+| ss_m20 | -17.71 | -0.06 | +9.97 | 27.68 | 0.519 | 24.1 | 0.75 (1) | 19.2 | 60.3, 57.5, 55.3 |
+| ss_85 | -17.81 | -0.08 | +9.94 | 27.75 | 0.531 | 20.9 | 0.89 (1) | 22.2 | 57.7, 57.5, 54.6 |
+| ff_m20 | -17.88 | -0.08 | +10.08 | 27.96 | 0.544 | 23.4 | 0.77 (1) | 19.6 | 58.8, 55.9, 53.8 |
+| ff_85 | -17.88 | -0.02 | +9.90 | 27.78 | 0.529 | 19.9 | 1.04 (1) | 22.4 | 56.3, 56.3, 53.3 |
+| Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch | at least 45 |
 
-Every row holds at every corner except THD at ff_85. Code 1 has the most distortion at the other six
-corners, and at ff_85 it reads 1.9998% (1.9977% with two settling periods and the finer step), just under
-the row, beside code 0's 2.29% (DR27). Code 0 reads 0.7 to 1.5 dB above the law except at ff_85, and code
-15 reads 0.7 to 1.2 dB under it. This is the bend of the law that "shovek architecture"
-(Core) expects from the spread of current densities over the codes, and it leaves the range above 27.5 dB.
+Every row holds at every corner and every code. The unity code sits within 0.08 dB of 0 dB at every
+corner, against 1.44 dB under it at ff_85 before this core. The loop bench's thd_gx_shift row reads 0.91%
+at worst at ff_85 (codes 0 and 15 with Gx- moved by -30, 0 and +30 mV). Code 0 reads 1.2 to 1.5 dB above the
+law and code 15 0.7 to 0.9 dB under it. This is the bend of the law that "shovek architecture" (Core)
+expects from the spread of current densities over the codes, and it leaves the range above 27.4 dB.
+Code 1 is the THD's worst code at every corner (0.75 to 1.04%), ahead of codes 0 and 2.
 
 ## Translinear bench
 

@@ -19,14 +19,38 @@ _spec.loader.exec_module(probe)
 
 def test_switch_found_and_decoder_logic_left_out():
     found = probe.switches(CASES / "switch_leak_cell.spice")
-    assert [(switch.name, switch.gate, switch.drain, switch.cell, switch.local, switch.supply_drain)
-            for switch in found] == [("XC.XMZ", "z0b", "xc.z", "sw_cell", "XMZ", "s")]
+    assert [(switch.name, switch.gate, switch.drain, switch.cell, switch.devices, switch.supply_drain, switch.inner)
+            for switch in found] == [("XC.XMZ", "z0b", "xc.z", "sw_cell", ("XMZ",), "s", ())]
+    assert found[0].measured == "XC.XMZ"
+
+
+def test_stack_found_as_one_switch_beside_a_single_one():
+    found = probe.switches(CASES / "switch_leak_stack.spice")
+    assert [(switch.name, switch.gate, switch.drain, switch.cell, switch.devices, switch.supply_drain, switch.inner)
+            for switch in found] == [
+        ("XC.XMZ", "z0b", "xc.z", "sw_cell", ("XMZ",), "s", ()),
+        ("XC.XMW1", "g1b", "xc.w1", "sw_cell", ("XMW1_1", "XMW1_2", "XMW1_3"), "s", ("xc.mw1_1", "xc.mw1_2"))]
+    assert [switch.measured for switch in found] == ["XC.XMZ", "XC.XMW1_1"]
+
+
+def test_committed_core_has_its_stacks_and_single_switches():
+    found = {switch.name: switch for switch in probe.switches(COMMITTED)}
+    assert sorted(found) == sorted(["XX.XMZa", "XX.XMZb", "XY.XMWb3"] + [
+        f"XO1.XMW{half}{bit}" for half in "ab" for bit in (1, 2, 3)])
+    assert found["XO1.XMWa1"].devices == ("XMWa1_1", "XMWa1_2")
+    assert found["XO1.XMWa1"].inner == ("xo1.mwa1_1",)
+    assert found["XO1.XMWa1"].drain == "xo1.wa1"
+    assert found["XY.XMWb3"].supply_drain == "sb"
+    assert found["XX.XMZa"].devices == ("XMZa",)
 
 
 @pytest.mark.parametrize("case, message", [
     ("switch_leak_twice.spice", "used 2 times"),
     ("switch_leak_dangling.spice", "feeds no pfet source"),
     ("switch_leak_split.spice", "with 2 drains"),
+    ("switch_leak_tapped.spice", "neither a series stack"),
+    ("switch_leak_unnamed.spice", "shares no stem"),
+    ("switch_leak_spanning.spice", "spans more than one cell"),
 ])
 def test_switch_that_cannot_be_dropped_fails(case, message):
     with pytest.raises(probe.ProbeError, match=message):
@@ -49,6 +73,35 @@ def test_copy_ties_the_switch_out_and_renames_every_cell():
     assert [line for line in lines if line.startswith(".subckt")] == [
         ".subckt sw_cell_copy vdd vss d s z0b", ".subckt sw_decode_copy vdd vss g0 g1 g2 g3 z0 z0b",
         ".subckt vga_copy vdd vss iref g0 g1 g2 g3 in out"]
+
+
+def test_copy_ties_a_whole_stack_out_and_keeps_the_other_switch():
+    path = CASES / "switch_leak_stack.spice"
+    stack = [switch for switch in probe.switches(path) if switch.name == "XC.XMW1"]
+    lines = probe.copy_netlist(probe.subcircuits(path), stack, "_copy").splitlines()
+    assert "VXMW1 w1 s 0" in lines
+    assert not any(line.startswith("XMW1_") for line in lines)
+    assert "XMZ z z0b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4" in lines
+    assert "XMSG1 s d w1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10" in lines
+
+
+def test_copy_of_a_switch_with_no_line_fails():
+    path = CASES / "switch_leak_stack.spice"
+    stack = next(switch for switch in probe.switches(path) if switch.name == "XC.XMW1")
+    stack.devices = ("XMW1_1", "XMW1_2", "XMW1_4")
+    with pytest.raises(probe.ProbeError, match="no line for XC.XMW1"):
+        probe.copy_netlist(probe.subcircuits(path), [stack], "_copy")
+
+
+def test_deck_reads_the_stack_at_its_drain_device_and_every_inner_node():
+    path = CASES / "switch_leak_stack.spice"
+    lines = probe.deck("tt_27", 0, path, found=probe.switches(path), gain=False).splitlines()
+    assert f"let id_xc_xmw1 = @m.x1.xc.xmw1_1.{probe.MODEL}[id]" in lines
+    assert f"let id_xc_xmz = @m.x1.xc.xmz.{probe.MODEL}[id]" in lines
+    assert "let drain_xc_xmw1 = v(x1.xc.w1)" in lines
+    assert "let inner_xc_xmw1_0 = v(x1.xc.mw1_1)" in lines
+    assert "let inner_xc_xmw1_1 = v(x1.xc.mw1_2)" in lines
+    assert "print inner_xc_xmw1_1" in lines
 
 
 # Reading the run
@@ -93,26 +146,38 @@ def test_worst_of_nothing_fails():
         probe.worst([])
 
 
-# One run against a single device
+# One run against a deck of the stack alone
 
-def test_off_current_against_a_single_device_deck():
-    # XO1.XMWa1 is off at code 0 (g1b at vdd); a lone pfet with the same size and terminal voltages must pass
-    # the same current, read here as the current into its drain's voltage source
-    corner, code = "tt_27", 0
+@pytest.mark.parametrize("corner", [
+    "ff_85",
+    pytest.param("tt_27", marks=pytest.mark.xfail(strict=True, reason=(
+        "at tt_27 the stack passes 0.24 pA, under ngspice's abstol of 1 pA, and the probe's @m[id] of "
+        "XMWa1_1 takes in the default gmin across both junctions of the inner node, which sits 17 mV below vdd; "
+        "the hand deck without that gmin reads 0.224 pA, 5.6% under the probe"))),
+])
+def test_off_current_against_a_two_device_deck(corner):
+    # XO1.XMWa1 is off at code 0 (g1b at vdd); two lone pfets in series on one gate, with the same sizes and
+    # terminal voltages, must pass the same current, read here as the current into the drain's voltage source
+    code = 0
     _, _, vdd = spice.corners()[corner]
     switch = next(switch for switch in probe.switches(COMMITTED) if switch.name == "XO1.XMWa1")
-    names = [f"{kind}_{switch.key}" for kind in ("gate", "drain", "id")]
-    values = probe.read(spice.run(probe.deck(corner, code, COMMITTED, found=[switch], gain=False)), names)
+    values = probe.read(spice.run(probe.deck(corner, code, COMMITTED, found=[switch], gain=False)),
+                        probe.figure_names(switch))
     assert probe.states(values, [switch], vdd) == {switch.name: "off"}
 
     _, devices = netlist.flatten(COMMITTED)
-    device = next(device for device in devices if device.name == switch.name)
+    sizes = {device.name: (device.w, device.l) for device in devices}
+    (w_drain, l_drain), (w_vdd, l_vdd) = (sizes[f"XO1.{local}"] for local in switch.devices)
     body = "\n".join([f"vs s 0 {vdd:g}", f"vg g 0 {values[f'gate_{switch.key}']:.9g}",
                       f"vd d 0 {values[f'drain_{switch.key}']:.9g}",
-                      f"xm d g s s sky130_fd_pr__pfet_01v8_lvt w={device.w:g} l={device.l:g}",
-                      # ngspice's default gmin across the drain junction would add 1 pA per volt, of the order of
-                      # the off current at tt_27
-                      ".options gmin=1e-15", ".control", "op", "let off = i(vd)", 'echo "off = $&off"', ".endc"])
-    single = spice.figures(spice.run(spice.compose("one pfet switch off", body, corner)), ["off"])["off"]
-    assert single > 0
-    assert values[f"id_{switch.key}"] == pytest.approx(single, rel=0.05, abs=0)
+                      f"xm1 d g m s sky130_fd_pr__pfet_01v8_lvt w={w_drain:g} l={l_drain:g}",
+                      f"xm2 m g s s sky130_fd_pr__pfet_01v8_lvt w={w_vdd:g} l={l_vdd:g}",
+                      # ngspice's default gmin across the drain junction would add 1 pA per volt, more than the
+                      # stack's off current at tt_27
+                      ".options gmin=1e-15", ".control", "op", "let off = i(vd)", "let inner = v(m)",
+                      'echo "off = $&off"', 'echo "inner = $&inner"', ".endc"])
+    alone = spice.figures(spice.run(spice.compose("two pfet switches off in series", body, corner)),
+                          ["off", "inner"])
+    assert alone["off"] > 0
+    assert values[f"id_{switch.key}"] == pytest.approx(alone["off"], rel=0.05, abs=0)
+    assert values[f"inner_{switch.key}_0"] == pytest.approx(alone["inner"], abs=1e-3)

@@ -1,11 +1,12 @@
 """Probe: off current of the VGA's pfet supply switches and the gain error that each causes, at codes 0 and 4.
 
-A supply switch is a pfet from vdd, gated by a line of the gain-code decoder, whose drain feeds the sources of
-switched supply pfets, and its state at a code is read from its gate voltage in an operating point. The gain
-error is the gain of the committed netlist minus that of a copy in which the off switch is replaced by a 0 V
-tie from its drain to the drain of the supply pfets it feeds, so that those carry nothing. A floating drain
-would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 are of the order of the
-off current itself.
+A supply switch is a pfet from vdd, or a series stack of pfets on one gate, gated by a line of the gain-code
+decoder, whose drain feeds the sources of switched supply pfets. Its state at a code is read from its gate
+voltage in an operating point, and its off current from the stack's device whose drain feeds the supply pfets.
+The gain error is the gain of the committed netlist minus that of a copy in which the off switch is replaced
+by a 0 V tie from its drain to the drain of the supply pfets it feeds, so that those carry nothing. A floating
+drain would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 are of the order
+of the off current itself.
 """
 
 import argparse
@@ -36,16 +37,28 @@ class ProbeError(RuntimeError):
 
 @dataclasses.dataclass
 class Switch:
+    """One switch, named by its device or, for a stack, by the stem of its devices' names. devices runs from
+    the drain that feeds the supply pfets down to vdd, and inner holds the nets between them."""
     name: str
     gate: str
     drain: str
     cell: str
-    local: str
+    devices: tuple
     supply_drain: str
+    inner: tuple = ()
 
     @property
     def key(self):
         return re.sub(r"\W", "_", self.name.lower())
+
+    @property
+    def local(self):
+        return self.name.split(".")[-1]
+
+    @property
+    def measured(self):
+        """The flattened name of the device whose drain current is read."""
+        return self.name.rpartition(".")[0] + "." + self.devices[0] if "." in self.name else self.devices[0]
 
 
 # Netlist
@@ -101,56 +114,99 @@ def local_supply_drain(cells, cell, local):
     return drains.pop()
 
 
+def stem(stack):
+    """The name of a series stack: its device's name, or the stem that every device's name shares before _n."""
+    if len(stack) == 1:
+        return stack[0].name
+    parts = [re.fullmatch(r"(.+)_(\d+)", device.name) for device in stack]
+    names = ", ".join(device.name for device in stack)
+    if not all(parts) or len({part[1] for part in parts}) != 1 or len({part[2] for part in parts}) != len(stack):
+        raise ProbeError(f"the series stack {names} shares no stem with a numbered suffix to name it by")
+    return parts[0][1]
+
+
+def stack_from(device, by_source, terminals):
+    """The series stack that starts at a switch device on vdd, listed from vdd up: each further device takes the
+    same gate on a node that joins nothing else, and the stack ends where its drain feeds other pfets."""
+    stack = [device]
+    while True:
+        node = stack[-1].drain
+        fed = [other for other in by_source.get(node, []) if other not in stack]
+        if not fed:
+            raise ProbeError(f"{stack[-1].name} is gated by the code line {device.gate} but feeds no pfet source")
+        same = [other for other in fed if other.gate == device.gate]
+        if not same:
+            return stack
+        if len(fed) != 1 or terminals[node] != 2:
+            raise ProbeError(f"{stack[-1].name} drives {node}, which joins a pfet on its own gate {device.gate} "
+                             "and other terminals, so it is neither a series stack nor a supply switch")
+        stack.append(same[0])
+
+
 def switches(netlist, top="vga"):
-    """Every pfet supply switch of the netlist, in netlist order."""
+    """Every pfet supply switch of the netlist, single or stacked, in netlist order."""
     cells = subcircuits(netlist)
     _, devices = netlists.flatten(netlist, top)
     instance, lines = decoder(cells, top)
-    sources = {device.source for device in devices if device.kind == "pfet"}
+    by_source, terminals = {}, {}
+    for device in devices:
+        if device.kind == "pfet":
+            by_source.setdefault(device.source, []).append(device)
+        for node in (device.drain, device.gate, device.source):
+            terminals[node] = terminals.get(node, 0) + 1
+
     found = []
     for device in devices:
         if device.kind != "pfet" or device.gate not in lines or device.source != "vdd":
             continue
         if device.name.lower().startswith(instance + "."):
             continue
-        if device.drain not in sources:
-            raise ProbeError(f"{device.name} is gated by the code line {device.gate} but feeds no pfet source")
-        cell, local = instance_path(cells, device.name, top)
-        found.append(Switch(device.name, device.gate, device.drain, cell, local,
-                            local_supply_drain(cells, cell, local)))
+        stack = stack_from(device, by_source, terminals)[::-1]
+        places = [instance_path(cells, member.name, top) for member in stack]
+        if len({cell for cell, _ in places}) != 1:
+            raise ProbeError(f"the series stack {', '.join(member.name for member in stack)} spans more than one "
+                             "cell, so a copy cannot tie it out")
+        cell = places[0][0]
+        found.append(Switch(stem(stack), device.gate, stack[0].drain, cell, tuple(local for _, local in places),
+                            local_supply_drain(cells, cell, places[0][1]),
+                            tuple(member.source for member in stack[:-1])))
     if not found:
         raise ProbeError(f"{netlist} has no pfet supply switch")
     return found
 
 
 def copy_netlist(cells, removed, suffix):
-    """Every cell renamed with a suffix, with the removed switches tied out."""
-    ties = {(switch.cell, switch.local.lower()): switch for switch in removed}
+    """Every cell renamed with a suffix, with the removed switches tied out, each stack by one tie in place of its
+    device at the drain."""
+    ties = {(switch.cell, local.lower()): (switch, position)
+            for switch in removed for position, local in enumerate(switch.devices)}
     lines = []
     for cell, (ports, body) in cells.items():
         lines.append(f".subckt {cell}{suffix} {' '.join(ports)}")
         for _, words in body:
-            switch = ties.pop((cell, words[0].lower()), None)
-            if switch:
-                lines.append(f"V{words[0]} {words[1]} {switch.supply_drain} 0")
+            switch, position = ties.pop((cell, words[0].lower()), (None, None))
+            if switch and position == 0:
+                lines.append(f"V{switch.local} {words[1]} {switch.supply_drain} 0")
+            elif switch:
+                continue
             elif words[0][0] in "xX" and words[-1].lower() in cells:
                 lines.append(" ".join(words[:-1] + [words[-1].lower() + suffix]))
             else:
                 lines.append(" ".join(words))
         lines.append(f".ends {cell}{suffix}")
     if ties:
-        raise ProbeError("no line for " + ", ".join(switch.name for switch in ties.values()))
+        raise ProbeError("no line for " + ", ".join(sorted({switch.name for switch, _ in ties.values()})))
     return "\n".join(lines) + "\n"
 
 
 # Decks
 
 def probe_name(switch):
-    return f"@m.x1.{switch.name.lower()}.{MODEL}[id]"
+    return f"@m.x1.{switch.measured.lower()}.{MODEL}[id]"
 
 
 def deck(corner, code, netlist, cell="vga", found=(), gain=True, reltol=None):
-    """The unity bench's circuit at a code: the switches' gate and drain voltages and drain currents in an
+    """The unity bench's circuit at a code: the switches' gate, drain and inner voltages and drain currents in an
     operating point, then the gain at 100 Hz printed to 15 digits, since the errors are far below the 6 of echo."""
     _, _, vdd = spice.corners()[corner]
     lines = [f"vdd vdd 0 {vdd:g}", f"iref vdd iref {IREF_NA:g}n",
@@ -164,7 +220,8 @@ def deck(corner, code, netlist, cell="vga", found=(), gain=True, reltol=None):
     for switch in found:
         lines += [f"let gate_{switch.key} = v(x1.{switch.gate})", f"let drain_{switch.key} = v(x1.{switch.drain})",
                   f"let id_{switch.key} = {probe_name(switch)}"]
-        lines += [f"print {kind}_{switch.key}" for kind in ("gate", "drain", "id")]
+        lines += [f"let inner_{switch.key}_{i} = v(x1.{net})" for i, net in enumerate(switch.inner)]
+        lines += [f"print {name}" for name in figure_names(switch)]
     if gain:
         lines += ["ac lin 1 100 100", "let gain = -20 * log10(1 / real(vout#branch))", "print gain"]
     lines.append(".endc")
@@ -173,6 +230,11 @@ def deck(corner, code, netlist, cell="vga", found=(), gain=True, reltol=None):
 
 
 # Measurement
+
+def figure_names(switch):
+    return [f"{kind}_{switch.key}" for kind in ("gate", "drain", "id")] + [
+        f"inner_{switch.key}_{i}" for i in range(len(switch.inner))]
+
 
 def read(output, names):
     """The named figures of a run; a missing, garbled or non-finite one fails."""
@@ -208,7 +270,7 @@ def worst(items):
 def operating_point(corner, code, netlist, found, reltol=None):
     """States, off currents and the gain of the committed netlist at one code and corner."""
     _, _, vdd = spice.corners()[corner]
-    names = [f"{kind}_{switch.key}" for switch in found for kind in ("gate", "drain", "id")] + ["gain"]
+    names = [name for switch in found for name in figure_names(switch)] + ["gain"]
     values = read(spice.run(deck(corner, code, netlist, found=found, reltol=reltol), TIMEOUT_S), names)
     state = states(values, found, vdd)
     if "off" not in state.values():
@@ -216,6 +278,8 @@ def operating_point(corner, code, netlist, found, reltol=None):
     return {"state": state, "gain": values["gain"],
             "current": {switch.name: values[f"id_{switch.key}"] for switch in found if state[switch.name] == "off"},
             "drain": {switch.name: values[f"drain_{switch.key}"] for switch in found},
+            "inner": {switch.name: [values[f"inner_{switch.key}_{i}"] for i in range(len(switch.inner))]
+                      for switch in found},
             "gate": {switch.name: values[f"gate_{switch.key}"] for switch in found}}
 
 

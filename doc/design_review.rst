@@ -223,19 +223,24 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        gain rather than lifting it. The six off switches lower code 0 by 0.43 dB and code 4 by 0.09 dB at
        ff_85, and all eight lower code 1 by 0.54 dB there.
      - medium
-     - None yet. The switches are pfets because an on switch must pass current with its drain at 0.989 to
-       0.998 V, where an nfet with its gate at vdd would pass only picoamps (as for the sleep switch of
-       DR23). They are 0.42/4, the size of the netlist's steering switches and logic, narrow to keep the off
-       current small, and drop 2 to 11 mV when on. The Y1 cell's switches set nearly all of the error (0.095
-       to 0.097 dB each in half a and 0.053 to 0.055 dB in half b at code 0, ff_85), against about 0.001 dB,
-       of the other sign, for each x converter switch at code 4. Cutting their leakage (stacked or longer
-       devices) is one of the fixes for code 1 at ff_85 in "Design review of the VGA plan" (Review of the
-       drawn signal path).
+     - The bit switches of the Y1 cell and of the y converter's half b are single 0.42/16 pfets, and the x
+       converter's code-0 switches stay 0.42/4. The switches are pfets because an on switch must pass current
+       with its drain at 0.989 to 0.994 V, where an nfet with its gate at vdd would pass only picoamps (as for
+       the sleep switch of DR23), and they drop 6 to 11 mV when on. At ff_85 a 0.42/16 passes 37.5 pA when
+       off (0.09 pA at tt_27), where two 0.42/4 in series passed 96 pA. The seven off switches lower code 0
+       by 0.020 dB, code 4 moves by +0.0001 dB, and all nine lower code 1 by 0.045 dB there. At code 4 the
+       x converter's switches (184 pA each) raise the gain by about as much as the Y1 switches lower it,
+       about 0.002 dB each way.
      - In part: benches/probes/pfet_switch_leak.py (make probes) prints every pfet supply switch's state,
        drain voltage and off current (@m[id]) at codes 0 and 4, ff_85 and tt_27, and the gain at 100 Hz of
        the committed netlist minus that of a copy with the off switch tied out, one switch at a time and all
-       together. The figures above come from `python benches/probes/pfet_switch_leak.py`, and those of
-       code 1 from the same probe with `--corners ff_85 --codes 1`. "VGA" (pfet supply switches) gives the
-       table. tests/test_switch_leak.py tests the probe's reading of ngspice's output, its state and worst-of
-       picks, and its off current of XO1.XMWa1 at tt_27 and code 0 against a single-device deck within 5%.
-       The probe records the figures and holds no limit.
+       together. It takes a series stack of pfets on one gate as one switch, reads its off current at the
+       device whose drain feeds the supply pfets and ties the whole stack out. The figures above come from
+       `python benches/probes/pfet_switch_leak.py` on the committed netlist, and those of code 1 from the
+       same probe with `--corners ff_85 --codes 1`. "VGA" (pfet supply switches) gives the table and the
+       figures of the earlier drawings. tests/test_switch_leak.py tests the probe's reading of ngspice's
+       output, its state and worst-of picks, its finding of single and stacked switches, and its off current
+       of XO1.XMWa1 at code 0 against a deck of the switch alone at the same terminal voltages, both as drawn
+       and as two 0.42/4 in series, within 5% at ff_85. At tt_27 both are listed misses, because the
+       probe's @m[id] leaves out the drain junction's own leakage (11% of a 0.42/16's channel current) and
+       takes in ngspice's gmin at a stack's inner node. The probe records the figures and holds no limit.

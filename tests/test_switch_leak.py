@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 from pathlib import Path
 
@@ -13,6 +14,21 @@ _spec = importlib.util.spec_from_file_location("pfet_switch_leak",
                                                ROOT / "benches" / "probes" / "pfet_switch_leak.py")
 probe = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(probe)
+
+
+@pytest.fixture(scope="module")
+def stacked_core(tmp_path_factory):
+    """The VGA with the bit switches of the Y1 cell and the y converter drawn as two 0.42/4 in series."""
+    from shovek import render
+    from shovek.cells import CELLS
+
+    sizes = copy.deepcopy(CELLS["vga"])
+    for cell in ("y", "y1"):
+        for supply in sizes[cell]["bit_supply"]:
+            supply["switch"] = {"w": 0.42, "l": 4, "count": 2}
+    path = tmp_path_factory.mktemp("stacked") / "vga.spice"
+    path.write_text(render.render("vga", sizes))
+    return path
 
 
 # Finding the switches
@@ -33,14 +49,22 @@ def test_stack_found_as_one_switch_beside_a_single_one():
     assert [switch.measured for switch in found] == ["XC.XMZ", "XC.XMW1_1"]
 
 
-def test_committed_core_has_its_stacks_and_single_switches():
+def test_committed_core_has_nine_single_switches():
     found = {switch.name: switch for switch in probe.switches(COMMITTED)}
+    assert sorted(found) == sorted(["XX.XMZa", "XX.XMZb", "XY.XMWb3"] + [
+        f"XO1.XMW{half}{bit}" for half in "ab" for bit in (1, 2, 3)])
+    assert all(switch.devices == (switch.local,) and not switch.inner for switch in found.values())
+    assert found["XY.XMWb3"].supply_drain == "sb"
+
+
+def test_stacked_core_has_its_stacks_and_single_switches(stacked_core):
+    found = {switch.name: switch for switch in probe.switches(stacked_core)}
     assert sorted(found) == sorted(["XX.XMZa", "XX.XMZb", "XY.XMWb3"] + [
         f"XO1.XMW{half}{bit}" for half in "ab" for bit in (1, 2, 3)])
     assert found["XO1.XMWa1"].devices == ("XMWa1_1", "XMWa1_2")
     assert found["XO1.XMWa1"].inner == ("xo1.mwa1_1",)
     assert found["XO1.XMWa1"].drain == "xo1.wa1"
-    assert found["XY.XMWb3"].supply_drain == "sb"
+    assert found["XY.XMWb3"].devices == ("XMWb3_1", "XMWb3_2")
     assert found["XX.XMZa"].devices == ("XMZa",)
 
 
@@ -146,38 +170,55 @@ def test_worst_of_nothing_fails():
         probe.worst([])
 
 
-# One run against a deck of the stack alone
+# One run against a deck of the switch alone
 
-@pytest.mark.parametrize("corner", [
-    "ff_85",
-    pytest.param("tt_27", marks=pytest.mark.xfail(strict=True, reason=(
-        "at tt_27 the stack passes 0.24 pA, under ngspice's abstol of 1 pA, and the probe's @m[id] of "
-        "XMWa1_1 takes in the default gmin across both junctions of the inner node, which sits 17 mV below vdd; "
-        "the hand deck without that gmin reads 0.224 pA, 5.6% under the probe"))),
-])
-def test_off_current_against_a_two_device_deck(corner):
-    # XO1.XMWa1 is off at code 0 (g1b at vdd); two lone pfets in series on one gate, with the same sizes and
-    # terminal voltages, must pass the same current, read here as the current into the drain's voltage source
-    code = 0
+def switch_alone(switch, sizes, values, corner):
+    """The switch's devices in series on their own, at the gate and drain voltages of the run, with vdd at the
+    source: the current into the drain's voltage source and each inner node's voltage."""
     _, _, vdd = spice.corners()[corner]
-    switch = next(switch for switch in probe.switches(COMMITTED) if switch.name == "XO1.XMWa1")
-    values = probe.read(spice.run(probe.deck(corner, code, COMMITTED, found=[switch], gain=False)),
+    nodes = ["d"] + [f"m{i}" for i in range(len(switch.inner))] + ["s"]
+    prefix = switch.name.rpartition(".")[0]
+    lines = [f"vs s 0 {vdd:g}", f"vg g 0 {values[f'gate_{switch.key}']:.9g}",
+             f"vd d 0 {values[f'drain_{switch.key}']:.9g}"]
+    for i, local in enumerate(switch.devices):
+        w, l = sizes[f"{prefix}.{local}"]
+        lines.append(f"xm{i} {nodes[i]} g {nodes[i + 1]} s sky130_fd_pr__pfet_01v8_lvt w={w:g} l={l:g}")
+    names = ["off"] + [f"inner{i}" for i in range(len(switch.inner))]
+    # ngspice's default gmin across the drain junction would add 1 pA per volt, more than the off current at tt_27
+    lines += [".options gmin=1e-15", ".control", "op", "let off = i(vd)",
+              *[f"let inner{i} = v(m{i})" for i in range(len(switch.inner))],
+              *[f'echo "{name} = $&{name}"' for name in names], ".endc"]
+    return spice.figures(spice.run(spice.compose("pfet switch off on its own", "\n".join(lines), corner)), names)
+
+
+TT_27_SINGLE = ("at tt_27 the 0.42/16 switch's channel passes 0.090 pA, which is what the probe reads (@m[id]), and "
+                "the current into the drain's source in the deck alone adds the drain junction's own 0.010 pA "
+                "(ibd), 11% more; the probe leaves the junction's share of the off current out")
+TT_27_STACK = ("at tt_27 the stack passes 0.24 pA, under ngspice's abstol of 1 pA, and the probe's @m[id] of XMWa1_1 "
+               "takes in the default gmin across both junctions of the inner node, which sits 17 mV below vdd; the "
+               "deck of the two devices alone, without that gmin, reads 0.224 pA, 5.6% under the probe")
+
+
+@pytest.mark.parametrize("core, corner", [
+    ("committed", "ff_85"),
+    pytest.param("committed", "tt_27", marks=pytest.mark.xfail(strict=True, reason=TT_27_SINGLE)),
+    ("stacked", "ff_85"),
+    pytest.param("stacked", "tt_27", marks=pytest.mark.xfail(strict=True, reason=TT_27_STACK)),
+])
+def test_off_current_against_a_deck_of_the_switch_alone(core, corner, request):
+    # XO1.XMWa1 is off at code 0 (g1b at vdd); its devices alone, with the same sizes and terminal voltages,
+    # must pass the same current, read here as the current into the drain's voltage source
+    path = COMMITTED if core == "committed" else request.getfixturevalue("stacked_core")
+    _, _, vdd = spice.corners()[corner]
+    switch = next(switch for switch in probe.switches(path) if switch.name == "XO1.XMWa1")
+    assert len(switch.devices) == (1 if core == "committed" else 2)
+    values = probe.read(spice.run(probe.deck(corner, 0, path, found=[switch], gain=False)),
                         probe.figure_names(switch))
     assert probe.states(values, [switch], vdd) == {switch.name: "off"}
 
-    _, devices = netlist.flatten(COMMITTED)
-    sizes = {device.name: (device.w, device.l) for device in devices}
-    (w_drain, l_drain), (w_vdd, l_vdd) = (sizes[f"XO1.{local}"] for local in switch.devices)
-    body = "\n".join([f"vs s 0 {vdd:g}", f"vg g 0 {values[f'gate_{switch.key}']:.9g}",
-                      f"vd d 0 {values[f'drain_{switch.key}']:.9g}",
-                      f"xm1 d g m s sky130_fd_pr__pfet_01v8_lvt w={w_drain:g} l={l_drain:g}",
-                      f"xm2 m g s s sky130_fd_pr__pfet_01v8_lvt w={w_vdd:g} l={l_vdd:g}",
-                      # ngspice's default gmin across the drain junction would add 1 pA per volt, more than the
-                      # stack's off current at tt_27
-                      ".options gmin=1e-15", ".control", "op", "let off = i(vd)", "let inner = v(m)",
-                      'echo "off = $&off"', 'echo "inner = $&inner"', ".endc"])
-    alone = spice.figures(spice.run(spice.compose("two pfet switches off in series", body, corner)),
-                          ["off", "inner"])
+    _, devices = netlist.flatten(path)
+    alone = switch_alone(switch, {device.name: (device.w, device.l) for device in devices}, values, corner)
     assert alone["off"] > 0
     assert values[f"id_{switch.key}"] == pytest.approx(alone["off"], rel=0.05, abs=0)
-    assert values[f"inner_{switch.key}_0"] == pytest.approx(alone["inner"], abs=1e-3)
+    for i in range(len(switch.inner)):
+        assert values[f"inner_{switch.key}_{i}"] == pytest.approx(alone[f"inner{i}"], abs=1e-3)

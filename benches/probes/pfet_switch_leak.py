@@ -278,8 +278,6 @@ def operating_point(corner, code, netlist, found, reltol=None):
     return {"state": state, "gain": values["gain"],
             "current": {switch.name: values[f"id_{switch.key}"] for switch in found if state[switch.name] == "off"},
             "drain": {switch.name: values[f"drain_{switch.key}"] for switch in found},
-            "inner": {switch.name: [values[f"inner_{switch.key}_{i}"] for i in range(len(switch.inner))]
-                      for switch in found},
             "gate": {switch.name: values[f"gate_{switch.key}"] for switch in found}}
 
 

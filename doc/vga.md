@@ -194,50 +194,77 @@ and 0.229 dB with the 2 um top, which the sizer's chain formula does not predict
 
 ## pfet supply switches
 
-Two sets of switches connect supply pfets near vdd: the x converter's code-0 switches (XX.XMZa and XX.XMZb,
-gate z0b) and the Y1 cell's bit switches (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b). They are pfets from
-vdd, like the sleep switch of DR23, because an on switch must pass current with its drain at 0.989 to 0.998
-V, where an nfet with its gate at vdd would pass only picoamps. They are 0.42/4, and their drains sit at
-0.82 to 0.88 V when off. An off switch passes the current of a 0.42/4 pfet at VSG = 0 into the supply pfets
-behind it, and those pass it on to the half's source node beside the always-on supply pfet.
+Two sets of switches connect supply pfets near vdd. The x converter's code-0 switches (XX.XMZa and XX.XMZb,
+gate z0b) are 0.42/4. The bit switches of the Y1 cell (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b) and of the
+y converter's half b (XY.XMWb3, gate g3b) are 0.42/16. They are pfets from vdd, like the sleep switch of
+DR23, because an on switch must pass current with its drain at 0.989 to 0.994 V, where an nfet with its
+gate at vdd would pass only picoamps. Their drains sit at 0.82 to 0.89 V when off. An off switch passes the
+current of its pfet at VSG = 0 into the supply pfets behind it, and those pass it on to the half's source
+node beside the always-on supply pfet.
 
 benches/probes/pfet_switch_leak.py (make probes) finds every such switch in the rendered netlist and reads
-its state at a code from its gate voltage. It prints the off current (@m[id] of the device) and the gain
-error, which is the committed netlist's gain at 100 Hz, taken as the unity bench takes it, minus the gain of
-a copy without the off switch. In the copy the switch is replaced by a 0 V tie from its drain to the half's
-source node, so the supply pfets behind it carry nothing. A floating drain would instead settle where
-junction leakage and ngspice's gmin balance, which at tt_27 is of the order of the off current itself. The
-decoder's own pfets are left out, because their drains only drive gates. Its output on the netlist as
-committed (`python benches/probes/pfet_switch_leak.py`, 3 min 54 s on two cores):
+its state at a code from its gate voltage. A switch drawn as a series stack on one gate (the chain of the
+device macros, such as XMWa1_1 over XMWa1_2) is taken as one switch, named by its stem (XO1.XMWa1). The probe
+prints the off current (@m[id] of the device, or of the stack's device whose drain feeds the supply pfets)
+and the gain error. The gain error is the committed netlist's gain at 100 Hz, taken as the unity bench takes
+it, minus the gain of a copy without the off switch. In the copy the switch, or its whole stack, is replaced
+by a 0 V tie from its drain to the half's source node, so the supply pfets behind it carry nothing. A
+floating drain would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 is of
+the order of the off current itself. The decoder's own pfets are left out, because their drains only drive
+gates. Its output on the netlist as committed (`python benches/probes/pfet_switch_leak.py`, 7 min 54 s on one
+core):
 
 | Corner | Switch | Gate | Code 0 | Drain (V) | Off current (pA) | Gain error (dB) | Code 4 | Drain (V) | Off current (pA) | Gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +1.04e-03 |
-| ff_85 | XX.XMZb | z0b | on | 0.990 |  |  | off | 0.848 | 184 | +4.69e-04 |
-| ff_85 | XO1.XMWa1 | g1b | off | 0.868 | 181 | -9.50e-02 | off | 0.879 | 180 | -3.27e-02 |
-| ff_85 | XO1.XMWa2 | g2b | off | 0.863 | 182 | -9.56e-02 | on | 0.998 |  |  |
-| ff_85 | XO1.XMWa3 | g3b | off | 0.847 | 184 | -9.71e-02 | off | 0.863 | 182 | -3.33e-02 |
-| ff_85 | XO1.XMWb1 | g1b | off | 0.867 | 181 | -5.32e-02 | off | 0.878 | 180 | -1.59e-02 |
-| ff_85 | XO1.XMWb2 | g2b | off | 0.861 | 182 | -5.36e-02 | on | 0.998 |  |  |
-| ff_85 | XO1.XMWb3 | g3b | off | 0.846 | 184 | -5.45e-02 | off | 0.863 | 182 | -1.62e-02 |
-| ff_85 | every off switch | | 6 off |  | 1.09e+03 | -4.29e-01 | 6 off |  | 1.09e+03 | -9.48e-02 |
-| tt_27 | XX.XMZa | z0b | on | 0.989 |  |  | off | 0.843 | 0.439 | -1.04e-06 |
-| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.843 | 0.438 | -1.32e-06 |
-| tt_27 | XO1.XMWa1 | g1b | off | 0.820 | 0.444 | -4.44e-06 | off | 0.844 | 0.438 | -1.73e-06 |
-| tt_27 | XO1.XMWa2 | g2b | off | 0.820 | 0.444 | -4.51e-06 | on | 0.998 |  |  |
-| tt_27 | XO1.XMWa3 | g3b | off | 0.820 | 0.444 | -3.70e-06 | off | 0.844 | 0.438 | -1.61e-06 |
-| tt_27 | XO1.XMWb1 | g1b | off | 0.821 | 0.444 | -2.13e-06 | off | 0.845 | 0.438 | -9.31e-07 |
-| tt_27 | XO1.XMWb2 | g2b | off | 0.820 | 0.444 | -2.03e-06 | on | 0.998 |  |  |
-| tt_27 | XO1.XMWb3 | g3b | off | 0.820 | 0.444 | -2.68e-06 | off | 0.845 | 0.438 | -8.85e-07 |
-| tt_27 | every off switch | | 6 off |  | 2.66 | -2.15e-05 | 6 off |  | 2.63 | -7.69e-06 |
+| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.846 | 184 | +1.63e-03 |
+| ff_85 | XX.XMZb | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +5.31e-04 |
+| ff_85 | XY.XMWb3 | g3b | off | 0.849 | 37.4 | -3.88e-05 | off | 0.877 | 37.1 | -5.58e-05 |
+| ff_85 | XO1.XMWa1 | g1b | off | 0.829 | 37.5 | -4.53e-03 | off | 0.854 | 37.4 | -7.05e-04 |
+| ff_85 | XO1.XMWa2 | g2b | off | 0.827 | 37.5 | -4.53e-03 | on | 0.994 |  |  |
+| ff_85 | XO1.XMWa3 | g3b | off | 0.822 | 37.6 | -4.54e-03 | off | 0.850 | 37.4 | -7.34e-04 |
+| ff_85 | XO1.XMWb1 | g1b | off | 0.829 | 37.5 | -2.26e-03 | off | 0.855 | 37.3 | -3.29e-04 |
+| ff_85 | XO1.XMWb2 | g2b | off | 0.827 | 37.5 | -2.28e-03 | on | 0.994 |  |  |
+| ff_85 | XO1.XMWb3 | g3b | off | 0.822 | 37.6 | -2.27e-03 | off | 0.852 | 37.4 | -3.66e-04 |
+| ff_85 | every off switch | | 7 off |  | 263 | -1.98e-02 | 7 off |  | 554 | +8.85e-05 |
+| tt_27 | XX.XMZa | z0b | on | 0.990 |  |  | off | 0.842 | 0.439 | -3.99e-07 |
+| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.842 | 0.439 | -5.81e-07 |
+| tt_27 | XY.XMWb3 | g3b | off | 0.863 | 0.0896 | +1.40e-05 | off | 0.891 | 0.0886 | -6.83e-08 |
+| tt_27 | XO1.XMWa1 | g1b | off | 0.819 | 0.0903 | -1.04e-06 | off | 0.848 | 0.0899 | -5.42e-07 |
+| tt_27 | XO1.XMWa2 | g2b | off | 0.819 | 0.0903 | -9.65e-07 | on | 0.993 |  |  |
+| tt_27 | XO1.XMWa3 | g3b | off | 0.819 | 0.0903 | -1.27e-06 | off | 0.847 | 0.0899 | -5.85e-07 |
+| tt_27 | XO1.XMWb1 | g1b | off | 0.819 | 0.0903 | -7.23e-07 | off | 0.848 | 0.0899 | -2.75e-07 |
+| tt_27 | XO1.XMWb2 | g2b | off | 0.819 | 0.0903 | -4.30e-07 | on | 0.993 |  |  |
+| tt_27 | XO1.XMWb3 | g3b | off | 0.819 | 0.0903 | -4.24e-07 | off | 0.848 | 0.0899 | -1.07e-07 |
+| tt_27 | every off switch | | 7 off |  | 0.631 | +9.10e-06 | 7 off |  | 1.33 | -2.33e-06 |
 
-At ff_85 every off switch passes 0.18 nA, and the leakage lowers the gain. The six Y1 switches that are off
-at code 0 lower it by 0.43 dB, and the six off switches at code 4 by 0.09 dB, part of the unity row's miss
-there. Half a's switches weigh nearly twice half b's, and the x converter's move code 4 by 0.001 dB or less.
-Code 1, where all eight are off, loses 0.54 dB at ff_85 (`--corners ff_85 --codes 1`). At tt_27 each switch
-passes 0.44 pA and every error is under 1e-4 dB, at the solver's resolution. With `--reltol 1e-5` the
-code-0 error of all six together moved from -2.2e-5 to -7.8e-5 dB, while the ff_85 errors are more than a
-thousand times larger. The switches' size is not changed yet (DR31).
+At ff_85 each 0.42/16 bit switch passes 37.5 pA when off, and each 0.42/4 code-0 switch 184 pA. The seven
+switches that are off at code 0 lower its gain by 0.020 dB. At code 4 the four Y1 switches lower it by
+about 0.002 dB, the two x converter switches raise it by about as much, and together they move it by
++0.0001 dB. Code 1, where all nine are off, loses 0.045 dB at ff_85 (`--corners ff_85 --codes 1`, 2 min
+19 s on one core). Half a's switches weigh twice half b's, and the y converter's switch weighs under
+2e-4 dB at every code run. At tt_27 a bit switch passes 0.09 pA and every error is under 2e-5 dB, at the
+solver's resolution.
+
+The bit switches were drawn twice before. The table gives each drawing's off currents at ff_85 and the gain
+errors of every off switch together there:
+
+| Bit switch | Off current (pA) | Code 0 (dB) | Code 4 (dB) | Code 1 (dB) |
+|---|---|---|---|---|
+| one 0.42/4, on the core before the redraw | 180 to 184 | -0.43 | -0.095 | -0.54 |
+| two 0.42/4 in series | 94.5 to 97.0 | -0.054 | -0.0034 | -0.128 |
+| one 0.42/16, as drawn | 37.1 to 37.6 | -0.020 | +0.0001 | -0.045 |
+
+The last two rows come from the same probe on two netlists that differ only in the bit switches. The
+stacked one was committed at 845087b, and the sizes render it again with each bit switch set to
+`{"w": 0.42, "l": 4, "count": 2}`. A stack of two 0.42/4 halves the off current of one, while one 0.42/16
+cuts it by nearly five. The first row's core was redrawn since, and a Y1 switch's error per picoamp of off
+current at code 0 fell from 5.2e-4 to 1.3e-4 dB with it. Of the eightfold drop at code 0 from the first row to
+the second, the core therefore accounts for about four and the stack for about two.
+
+Note that @m[id] is the channel current alone. The drain junction adds its own leakage, which a deck of the
+0.42/16 switch alone at the same terminal voltages reads as 0.010 pA at tt_27, 11% of the channel current
+(tests/test_switch_leak.py, which lists that case as a miss). At ff_85 that deck and the probe agree within
+0.1%, for the single switch and for the stack.
 
 ## Open items
 

@@ -223,14 +223,14 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        gain rather than lifting it. The six off switches lower code 0 by 0.43 dB and code 4 by 0.09 dB at
        ff_85, and all eight lower code 1 by 0.54 dB there.
      - medium
-     - The bit switches of the Y1 cell and of the y converter's half b are single 0.42/16 pfets, and the x
-       converter's code-0 switches stay 0.42/4. The switches are pfets because an on switch must pass current
-       with its drain at 0.989 to 0.994 V, where an nfet with its gate at vdd would pass only picoamps (as for
-       the sleep switch of DR23), and they drop 6 to 11 mV when on. At ff_85 a 0.42/16 passes 37.5 pA when
-       off (0.09 pA at tt_27), where two 0.42/4 in series passed 96 pA. The seven off switches lower code 0
-       by 0.020 dB, code 4 moves by +0.0001 dB, and all nine lower code 1 by 0.045 dB there. At code 4 the
-       x converter's switches (184 pA each) raise the gain by about as much as the Y1 switches lower it,
-       about 0.002 dB each way.
+     - The bit switches are single pfets of 0.42/16, and 0.84/16 on the Y1 cell's g3b, and the x converter's
+       code-0 switches stay 0.42/4. The switches are pfets because an on switch must pass current with its
+       drain at 0.989 to 0.994 V, where an nfet with its gate at vdd would pass only picoamps (as for the
+       sleep switch of DR23), and they drop 6 to 11 mV when on. At ff_85 a 0.42/16 passes 37.5 pA when off
+       and a 0.84/16 61 pA (0.09 and 0.20 pA at tt_27), where two 0.42/4 in series passed 96 pA. The seven
+       off switches lower code 0 by 0.024 dB and code 4 by 0.0005 dB, and all nine lower code 1 by 0.055 dB
+       there. At code 4 the x converter's switches (184 pA each) raise the gain by 0.0023 dB, nearly as
+       much as the Y1 switches lower it.
      - In part: benches/probes/pfet_switch_leak.py (make probes) prints every pfet supply switch's state,
        drain voltage and off current (@m[id]) at codes 0 and 4, ff_85 and tt_27, and the gain at 100 Hz of
        the committed netlist minus that of a copy with the off switch tied out, one switch at a time and all
@@ -242,5 +242,5 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        output, its state and worst-of picks, its finding of single and stacked switches, and its off current
        of XO1.XMWa1 at code 0 against a deck of the switch alone at the same terminal voltages, both as drawn
        and as two 0.42/4 in series, within 5% at ff_85. At tt_27 both are listed misses, because the
-       probe's @m[id] leaves out the drain junction's own leakage (11% of a 0.42/16's channel current) and
-       takes in ngspice's gmin at a stack's inner node. The probe records the figures and holds no limit.
+       probe's @m[id] leaves out the drain junction's own leakage (11% of a 0.42/16's channel current there)
+       and takes in ngspice's gmin at a stack's inner node. The probe records the figures and holds no limit.

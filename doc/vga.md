@@ -197,12 +197,12 @@ and 0.229 dB with the 2 um top, which the sizer's chain formula does not predict
 ## pfet supply switches
 
 Two sets of switches connect supply pfets near vdd. The x converter's code-0 switches (XX.XMZa and XX.XMZb,
-gate z0b) are 0.42/4. The bit switches of the Y1 cell (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b) and of the
-y converter's half b (XY.XMWb3, gate g3b) are 0.42/16. They are pfets from vdd, like the sleep switch of
-DR23, because an on switch must pass current with its drain at 0.989 to 0.994 V, where an nfet with its
-gate at vdd would pass only picoamps. Their drains sit at 0.82 to 0.89 V when off. An off switch passes the
-current of its pfet at VSG = 0 into the supply pfets behind it, and those pass it on to the half's source
-node beside the always-on supply pfet.
+gate z0b) are 0.42/4. The bit switches of the Y1 cell (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b) are 0.42/16,
+and 0.84/16 on g3b, and the y converter's half b has one more (XY.XMWb3, gate g3b) of 0.42/16. They are pfets
+from vdd, like the sleep switch of DR23, because an on switch must pass current with its drain at 0.989 to
+0.994 V, where an nfet with its gate at vdd would pass only picoamps. Their drains sit at 0.82 to 0.89 V when
+off. An off switch passes the current of its pfet at VSG = 0 into the supply pfets behind it, and those pass
+it on to the half's source node beside the always-on supply pfet.
 
 benches/probes/pfet_switch_leak.py (make probes) finds every such switch in the rendered netlist and reads
 its state at a code from its gate voltage. A switch drawn as a series stack on one gate (the chain of the
@@ -213,189 +213,61 @@ it, minus the gain of a copy without the off switch. In the copy the switch, or 
 by a 0 V tie from its drain to the half's source node, so the supply pfets behind it carry nothing. A
 floating drain would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 is of
 the order of the off current itself. The decoder's own pfets are left out, because their drains only drive
-gates. Its output on the netlist as committed (`python benches/probes/pfet_switch_leak.py`, 7 min 54 s on one
+gates. Its output on the netlist as committed (`python benches/probes/pfet_switch_leak.py`, 7 min 56 s on one
 core):
 
 | Corner | Switch | Gate | Code 0 | Drain (V) | Off current (pA) | Gain error (dB) | Code 4 | Drain (V) | Off current (pA) | Gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.846 | 184 | +1.63e-03 |
-| ff_85 | XX.XMZb | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +5.31e-04 |
-| ff_85 | XY.XMWb3 | g3b | off | 0.849 | 37.4 | -3.88e-05 | off | 0.877 | 37.1 | -5.58e-05 |
-| ff_85 | XO1.XMWa1 | g1b | off | 0.829 | 37.5 | -4.53e-03 | off | 0.854 | 37.4 | -7.05e-04 |
-| ff_85 | XO1.XMWa2 | g2b | off | 0.827 | 37.5 | -4.53e-03 | on | 0.994 |  |  |
-| ff_85 | XO1.XMWa3 | g3b | off | 0.822 | 37.6 | -4.54e-03 | off | 0.850 | 37.4 | -7.34e-04 |
-| ff_85 | XO1.XMWb1 | g1b | off | 0.829 | 37.5 | -2.26e-03 | off | 0.855 | 37.3 | -3.29e-04 |
-| ff_85 | XO1.XMWb2 | g2b | off | 0.827 | 37.5 | -2.28e-03 | on | 0.994 |  |  |
-| ff_85 | XO1.XMWb3 | g3b | off | 0.822 | 37.6 | -2.27e-03 | off | 0.852 | 37.4 | -3.66e-04 |
-| ff_85 | every off switch | | 7 off |  | 263 | -1.98e-02 | 7 off |  | 554 | +8.85e-05 |
-| tt_27 | XX.XMZa | z0b | on | 0.990 |  |  | off | 0.842 | 0.439 | -3.99e-07 |
-| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.842 | 0.439 | -5.81e-07 |
-| tt_27 | XY.XMWb3 | g3b | off | 0.863 | 0.0896 | +1.40e-05 | off | 0.891 | 0.0886 | -6.83e-08 |
-| tt_27 | XO1.XMWa1 | g1b | off | 0.819 | 0.0903 | -1.04e-06 | off | 0.848 | 0.0899 | -5.42e-07 |
-| tt_27 | XO1.XMWa2 | g2b | off | 0.819 | 0.0903 | -9.65e-07 | on | 0.993 |  |  |
-| tt_27 | XO1.XMWa3 | g3b | off | 0.819 | 0.0903 | -1.27e-06 | off | 0.847 | 0.0899 | -5.85e-07 |
-| tt_27 | XO1.XMWb1 | g1b | off | 0.819 | 0.0903 | -7.23e-07 | off | 0.848 | 0.0899 | -2.75e-07 |
-| tt_27 | XO1.XMWb2 | g2b | off | 0.819 | 0.0903 | -4.30e-07 | on | 0.993 |  |  |
-| tt_27 | XO1.XMWb3 | g3b | off | 0.819 | 0.0903 | -4.24e-07 | off | 0.848 | 0.0899 | -1.07e-07 |
-| tt_27 | every off switch | | 7 off |  | 0.631 | +9.10e-06 | 7 off |  | 1.33 | -2.33e-06 |
+| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.846 | 184 | +1.66e-03 |
+| ff_85 | XX.XMZb | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +5.95e-04 |
+| ff_85 | XY.XMWb3 | g3b | off | 0.849 | 37.4 | -4.12e-05 | off | 0.877 | 37.1 | -2.86e-05 |
+| ff_85 | XO1.XMWa1 | g1b | off | 0.829 | 37.5 | -4.60e-03 | off | 0.854 | 37.4 | -7.11e-04 |
+| ff_85 | XO1.XMWa2 | g2b | off | 0.827 | 37.5 | -4.61e-03 | on | 0.994 |  |  |
+| ff_85 | XO1.XMWa3 | g3b | off | 0.823 | 61.1 | -7.39e-03 | off | 0.851 | 60.8 | -1.15e-03 |
+| ff_85 | XO1.XMWb1 | g1b | off | 0.829 | 37.5 | -2.32e-03 | off | 0.855 | 37.3 | -3.41e-04 |
+| ff_85 | XO1.XMWb2 | g2b | off | 0.827 | 37.5 | -2.31e-03 | on | 0.994 |  |  |
+| ff_85 | XO1.XMWb3 | g3b | off | 0.824 | 61.1 | -3.72e-03 | off | 0.852 | 60.8 | -5.53e-04 |
+| ff_85 | every off switch | | 7 off |  | 310 | -2.41e-02 | 7 off |  | 601 | -5.43e-04 |
+| tt_27 | XX.XMZa | z0b | on | 0.990 |  |  | off | 0.842 | 0.439 | -3.45e-07 |
+| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.842 | 0.439 | -6.22e-07 |
+| tt_27 | XY.XMWb3 | g3b | off | 0.863 | 0.0896 | +3.18e-07 | off | 0.891 | 0.0886 | +1.48e-07 |
+| tt_27 | XO1.XMWa1 | g1b | off | 0.819 | 0.0903 | -1.39e-06 | off | 0.848 | 0.0899 | -3.14e-07 |
+| tt_27 | XO1.XMWa2 | g2b | off | 0.819 | 0.0903 | -1.18e-06 | on | 0.993 |  |  |
+| tt_27 | XO1.XMWa3 | g3b | off | 0.819 | 0.201 | -1.63e-06 | off | 0.847 | 0.2 | -5.33e-07 |
+| tt_27 | XO1.XMWb1 | g1b | off | 0.819 | 0.0903 | -6.89e-07 | off | 0.848 | 0.0899 | -1.12e-09 |
+| tt_27 | XO1.XMWb2 | g2b | off | 0.819 | 0.0903 | -5.12e-07 | on | 0.993 |  |  |
+| tt_27 | XO1.XMWb3 | g3b | off | 0.819 | 0.201 | -9.12e-07 | off | 0.848 | 0.2 | -1.50e-07 |
+| tt_27 | every off switch | | 7 off |  | 0.852 | +8.54e-06 | 7 off |  | 1.55 | -2.48e-06 |
 
-At ff_85 each 0.42/16 bit switch passes 37.5 pA when off, and each 0.42/4 code-0 switch 184 pA. The seven
-switches that are off at code 0 lower its gain by 0.020 dB. At code 4 the four Y1 switches lower it by
-about 0.002 dB, the two x converter switches raise it by about as much, and together they move it by
-+0.0001 dB. Code 1, where all nine are off, loses 0.045 dB at ff_85 (`--corners ff_85 --codes 1`, 2 min
-19 s on one core). Half a's switches weigh twice half b's, and the y converter's switch weighs under
-2e-4 dB at every code run. At tt_27 a bit switch passes 0.09 pA and every error is under 2e-5 dB, at the
-solver's resolution.
+At ff_85 each 0.42/16 bit switch passes 37.5 pA when off, each 0.84/16 61 pA and each 0.42/4 code-0 switch
+184 pA. The seven switches that are off at code 0 lower its gain by 0.024 dB. At code 4 the four Y1
+switches lower it by 0.0028 dB and the two x converter switches raise it by 0.0023 dB, so together they
+move it by -0.0005 dB. Code 1, where all nine are off, loses 0.055 dB at ff_85 (`--corners ff_85 --codes 1`,
+1 min 50 s on one core). Half a's switches weigh twice half b's, and the y converter's switch weighs
+2e-4 dB or less at every code run. At tt_27 a 0.42/16 switch passes 0.09 pA and every error is under
+1e-5 dB, at the solver's resolution.
 
 The bit switches were drawn twice before. The table gives each drawing's off currents at ff_85 and the gain
 errors of every off switch together there:
 
-| Bit switch | Off current (pA) | Code 0 (dB) | Code 4 (dB) | Code 1 (dB) |
+| Bit switches | Off current (pA) | Code 0 (dB) | Code 4 (dB) | Code 1 (dB) |
 |---|---|---|---|---|
-| one 0.42/4, on the core before the redraw | 180 to 184 | -0.43 | -0.095 | -0.54 |
-| two 0.42/4 in series | 94.5 to 97.0 | -0.054 | -0.0034 | -0.128 |
-| one 0.42/16, as drawn | 37.1 to 37.6 | -0.020 | +0.0001 | -0.045 |
+| one 0.42/4 each, on the core before the redraw | 180 to 184 | -0.43 | -0.095 | -0.54 |
+| two 0.42/4 in series each | 94.5 to 97.0 | -0.054 | -0.0034 | -0.128 |
+| 0.42/16, and 0.84/16 on the Y1 cell's g3b, as drawn | 37.1 to 61.1 | -0.024 | -0.0005 | -0.055 |
 
 The last two rows come from the same probe on two netlists that differ only in the bit switches. The
-stacked one was committed at 845087b, and the sizes render it again with each bit switch set to
-`{"w": 0.42, "l": 4, "count": 2}`. A stack of two 0.42/4 halves the off current of one, while one 0.42/16
-cuts it by nearly five. The first row's core was redrawn since, and a Y1 switch's error per picoamp of off
-current at code 0 fell from 5.2e-4 to 1.3e-4 dB with it. Of the eightfold drop at code 0 from the first row to
-the second, the core therefore accounts for about four and the stack for about two.
+stacked one is the committed netlist rendered again with each bit switch set to
+`{"w": 0.42, "l": 4, "count": 2}`, as the core was drawn at 845087b, and the probe ran on it with
+`--netlist`. A stack of two 0.42/4 halves the off current of one, and one 0.42/16 cuts it by nearly five.
+The first row's core was redrawn since, and a Y1 switch's error per picoamp of off current at code 0 fell
+from 5.2e-4 to 1.3e-4 dB with it. Of the eightfold drop at code 0 from the first row to the second, the core
+therefore accounts for about four and the stack for about two.
 
 Note that @m[id] is the channel current alone. The drain junction adds its own leakage, which a deck of the
 0.42/16 switch alone at the same terminal voltages reads as 0.010 pA at tt_27, 11% of the channel current
 (tests/test_switch_leak.py, which lists that case as a miss). At ff_85 that deck and the probe agree within
 0.1%, for the single switch and for the stack.
-
-## Headroom and DAC copy probes
-
-Two probes read the operating point of the rendered netlist at every code and corner. Both find what they
-measure in the flattened netlist, so devices added to the core are picked up without a list of node names.
-
-benches/probes/vga_headroom.py takes as references the MR devices of the cells vga_x, vga_y, vga_y1 and
-vga_y2, one reference for each half. Below each reference's drain it follows the nfets from drain to source
-down to vss. Devices in series whose joining net touches nothing else form a stack, and a stack is cut
-where its gate changes, so a 2-over-8 unit is one sink and a cascode over it would be another. For each
-code and corner it prints:
-
-- every reference's VSD, in bold under 2 UT at the corner's temperature, and the gain's error against the
-  law from a DC step of 0.8 nA at in,
-- every sink's VDS from its top drain to its bottom source, in bold under 4 UT. A sink that no conducting
-  stack joins to a drain it feeds at that code (a steered group sent to vdd) reads off, and one whose gate
-  sits within a tenth of vdd of vdd reads switch, because the steering and code-0 switches are meant to sit
-  in triode,
-- the least VDS of the devices at each level of every sink, without a flag, since the lower device of a
-  unit sits at 22 to 43 mV in these runs, as the lower half of a stacked device does,
-- the least of both figures for each corner, and every flag.
-
-`--codes`, `--corners` and `--set` (a variant of the sizes) narrow or change the run. Its output on the
-netlist as committed (`python benches/probes/vga_headroom.py --corners ff_85 ss_m20`, 27 s on two cores)
-gives these reference VSDs (mV):
-
-| Corner | Code | XX xda | XX xdb | XY yda | XY ydb | XO1 y1da | XO1 y1db | XO2 y2da | XO2 y2db | Gain error (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ff_85 | 0 | 275.2 | 280.6 | **28.1** | 135.9 | **44.5** | **47.7** | 91.3 | 95.2 | -1.60 |
-| ff_85 | 1 | 178.0 | 182.2 | **33.6** | 123.3 | **34.6** | **37.6** | 97.6 | 102.7 | -3.42 |
-| ff_85 | 2 | 178.0 | 182.2 | **24.2** | 147.7 | **38.0** | **41.2** | 85.8 | 90.6 | -2.79 |
-| ff_85 | 3 | 178.0 | 182.2 | **19.0** | 169.0 | **53.4** | **57.8** | 79.5 | 84.1 | -1.83 |
-| ff_85 | 4 | 178.0 | 182.2 | **15.8** | 187.8 | 62.6 | 67.4 | 75.7 | 80.1 | -1.44 |
-| ff_85 | 5 | 178.0 | 182.2 | **13.6** | 204.9 | 77.4 | 82.9 | 73.1 | 77.4 | -1.04 |
-| ff_85 | 6 | 178.0 | 182.2 | **11.9** | 220.7 | 76.3 | 81.5 | 71.3 | 75.5 | -1.16 |
-| ff_85 | 7 | 178.0 | 182.2 | **10.7** | 235.5 | 88.3 | 94.0 | 69.8 | 74.0 | -0.99 |
-| ff_85 | 8 | 178.0 | 182.2 | **9.7** | 249.3 | 85.5 | 90.9 | 68.8 | 72.9 | -1.17 |
-| ff_85 | 9 | 178.0 | 182.2 | **8.9** | 262.6 | 95.5 | 101.2 | 67.9 | 72.0 | -1.07 |
-| ff_85 | 10 | 178.0 | 182.2 | **8.2** | 275.4 | 94.9 | 100.4 | 67.1 | 71.2 | -1.14 |
-| ff_85 | 11 | 178.0 | 182.2 | **7.7** | 287.7 | 103.6 | 109.3 | 66.5 | 70.6 | -1.09 |
-| ff_85 | 12 | 178.0 | 182.2 | **7.2** | 299.5 | 107.9 | 113.6 | 66.0 | 70.0 | -1.10 |
-| ff_85 | 13 | 178.0 | 182.2 | **6.8** | 311.1 | 115.7 | 121.6 | 65.6 | 69.6 | -1.10 |
-| ff_85 | 14 | 178.0 | 182.2 | **6.4** | 322.3 | 114.5 | 120.3 | 65.2 | 69.1 | -1.15 |
-| ff_85 | 15 | 178.0 | 182.2 | **6.1** | 333.2 | 121.5 | 127.4 | 64.8 | 68.8 | -1.15 |
-| ss_m20 | 0 | 631.7 | 630.6 | 447.3 | 556.4 | 407.5 | 407.0 | 480.7 | 479.7 | +1.48 |
-| ss_m20 | 1 | 556.1 | 555.7 | 459.5 | 546.8 | 391.5 | 391.6 | 498.4 | 497.8 | +1.04 |
-| ss_m20 | 2 | 556.1 | 555.7 | 436.8 | 565.5 | 399.1 | 399.2 | 464.4 | 463.9 | +0.51 |
-| ss_m20 | 3 | 556.1 | 555.7 | 419.8 | 582.0 | 422.8 | 422.9 | 437.3 | 436.7 | +0.20 |
-| ss_m20 | 4 | 556.1 | 555.7 | 406.7 | 596.6 | 430.8 | 430.8 | 414.9 | 414.3 | +0.01 |
-| ss_m20 | 5 | 556.1 | 555.7 | 396.0 | 609.8 | 447.3 | 447.3 | 395.8 | 395.3 | -0.15 |
-| ss_m20 | 6 | 556.1 | 555.7 | 387.1 | 621.8 | 448.5 | 448.5 | 379.2 | 378.7 | -0.24 |
-| ss_m20 | 7 | 556.1 | 555.7 | 379.5 | 633.0 | 461.0 | 460.9 | 364.5 | 363.9 | -0.36 |
-| ss_m20 | 8 | 556.1 | 555.7 | 372.9 | 643.5 | 454.6 | 454.5 | 351.3 | 350.7 | -0.37 |
-| ss_m20 | 9 | 556.1 | 555.7 | 367.0 | 653.5 | 464.7 | 464.6 | 339.2 | 338.7 | -0.44 |
-| ss_m20 | 10 | 556.1 | 555.7 | 361.7 | 662.9 | 465.8 | 465.7 | 328.2 | 327.6 | -0.48 |
-| ss_m20 | 11 | 556.1 | 555.7 | 356.9 | 672.0 | 474.2 | 474.1 | 318.0 | 317.4 | -0.54 |
-| ss_m20 | 12 | 556.1 | 555.7 | 352.5 | 680.7 | 476.9 | 476.7 | 308.5 | 307.9 | -0.58 |
-| ss_m20 | 13 | 556.1 | 555.7 | 348.3 | 689.1 | 484.1 | 484.0 | 299.6 | 299.1 | -0.63 |
-| ss_m20 | 14 | 556.1 | 555.7 | 344.5 | 697.2 | 484.3 | 484.1 | 291.3 | 290.8 | -0.65 |
-| ss_m20 | 15 | 556.1 | 555.7 | 340.9 | 705.1 | 490.6 | 490.4 | 283.5 | 283.0 | -0.71 |
-
-At ss_m20 nothing is flagged. The least sink VDS there is 100.0 mV, the Y1 sinks at code 15, against 4 UT of
-87.2 mV. At ff_85 the y converter's half a sits under 2 UT at every code, from 33.6 mV at code 1 down to
-6.1 mV at code 15, and the Y1 references at codes 0 to 3, least at code 1 (34.6 and 37.6 mV), where the
-gain is 3.42 dB under the law. The sinks flagged at ff_85 are the stacks that take current out of yr (its
-always-on unit, the Y2 copy and the steered groups), at 94.5 to 123.1 mV against 4 UT of 123.5 mV, at codes
-0 to 4, 8 and 9, because yr sits at 95 to 140 mV there. The run prints 45 flags at ff_85 and none at ss_m20.
-
-benches/probes/vga_dac_copy.py takes the DAC gate line to be the net that gates the most nfets (iref, and
-`--line` names another). Its groups are the chains on that line, gathered by the drain at the top of their
-stacks, so a unit under a cascode still counts in its sink's group, and the first group is the line's own
-diode. Every unit must have the diode's sizes and no m copies, or the probe fails. For each group it prints
-the drain voltage of its chains, the drain voltage of their bottom devices and the copy ratio, which is the
-group's current per unit over the diode's, both read as @m[id] of the bottom devices. Its output on the
-netlist as committed (`python benches/probes/vga_dac_copy.py --corners ff_85 ss_m20`, 20 s on two cores),
-shown here at codes 0, 1, 4 and 15, is at ff_85:
-
-| Group (drain) | Units | Drain at codes 0, 1, 4, 15 (mV) | Copy ratio at codes 0, 1, 4, 15 |
-|---|---|---|---|
-| iref (XMI_0_1 to XMI_8_2) | 9 | 136, 136, 136, 136 | 1.0000, 1.0000, 1.0000, 1.0000 |
-| yr (XMY_0_1 to XMY_0_2) | 1 | 101, 95, 123, 140 | 0.9859, 0.9807, 0.9966, 1.0007 |
-| dg0 (XMG0_0_1 to XMG0_1_2) | 2 | 642, 94, 642, 140 | 1.0376, 0.9806, 1.0376, 1.0007 |
-| dg1 (XMG1_0_1 to XMG1_3_2) | 4 | 618, 618, 618, 140 | 1.0362, 1.0362, 1.0362, 1.0006 |
-| dg2 (XMG2_0_1 to XMG2_7_2) | 8 | 593, 593, 123, 139 | 1.0348, 1.0348, 0.9965, 1.0006 |
-| dg3 (XMG3_0_1 to XMG3_15_2) | 16 | 566, 566, 566, 139 | 1.0333, 1.0333, 1.0333, 1.0005 |
-| dgz (XMGZ_0_1 to XMGZ_2_2) | 3 | 101, 628, 628, 628 | 0.9858, 1.0368, 1.0368, 1.0368 |
-| ny (XMYL_0_1 to XMYL_0_2) | 1 | 637, 649, 598, 516 | 1.0373, 1.0379, 1.0351, 1.0303 |
-| dgl0 (XMGL0_0_1 to XMGL0_1_2) | 2 | 642, 623, 642, 515 | 1.0376, 1.0365, 1.0376, 1.0303 |
-| dgl1 (XMGL1_0_1 to XMGL1_3_2) | 4 | 618, 618, 618, 513 | 1.0362, 1.0362, 1.0362, 1.0302 |
-| dgl2 (XMGL2_0_1 to XMGL2_7_2) | 8 | 593, 593, 571, 510 | 1.0348, 1.0348, 1.0335, 1.0300 |
-| dgl3 (XMGL3_0_1 to XMGL3_15_2) | 16 | 566, 566, 566, 505 | 1.0333, 1.0333, 1.0333, 1.0297 |
-| dgzl (XMGZL_0_1 to XMGZL_2_2) | 3 | 610, 628, 628, 628 | 1.0358, 1.0368, 1.0368, 1.0368 |
-| xda (XMXa_0_1 to XMXa_8_2) | 9 | 629, 666, 666, 666 | 1.0368, 1.0389, 1.0389, 1.0389 |
-| xza (XMXZa_0_1 to XMXZa_26_2) | 27 | 541, 546, 546, 546 | 1.0318, 1.0321, 1.0321, 1.0321 |
-| xdb (XMXb_0_1 to XMXb_8_2) | 9 | 625, 663, 663, 663 | 1.0366, 1.0387, 1.0387, 1.0387 |
-| xzb (XMXZb_0_1 to XMXZb_26_2) | 27 | 541, 546, 546, 546 | 1.0318, 1.0321, 1.0321, 1.0321 |
-| yda (XMYA_0_1 to XMYA_0_2) | 1 | 799, 796, 804, 809 | 1.0459, 1.0458, 1.0462, 1.0464 |
-| ydb (XMYB_0_1 to XMYB_0_2) | 1 | 711, 723, 658, 512 | 1.0413, 1.0420, 1.0385, 1.0301 |
-| gxm (XMQ_0_1 to XMQ_8_2) | 9 | 693, 693, 693, 693 | 1.0404, 1.0404, 1.0404, 1.0404 |
-
-and at ss_m20:
-
-| Group (drain) | Units | Drain at codes 0, 1, 4, 15 (mV) | Copy ratio at codes 0, 1, 4, 15 |
-|---|---|---|---|
-| iref (XMI_0_1 to XMI_8_2) | 9 | 304, 304, 304, 304 | 1.0000, 1.0000, 1.0000, 1.0000 |
-| yr (XMY_0_1 to XMY_0_2) | 1 | 271, 266, 288, 300 | 0.9955, 0.9949, 0.9978, 0.9994 |
-| dg0 (XMG0_0_1 to XMG0_1_2) | 2 | 509, 265, 509, 299 | 1.0246, 0.9949, 1.0246, 0.9994 |
-| dg1 (XMG1_0_1 to XMG1_3_2) | 4 | 490, 490, 490, 299 | 1.0224, 1.0224, 1.0224, 0.9993 |
-| dg2 (XMG2_0_1 to XMG2_7_2) | 8 | 470, 470, 287, 299 | 1.0201, 1.0201, 0.9977, 0.9993 |
-| dg3 (XMG3_0_1 to XMG3_15_2) | 16 | 449, 449, 449, 298 | 1.0177, 1.0177, 1.0177, 0.9991 |
-| dgz (XMGZ_0_1 to XMGZ_2_2) | 3 | 270, 498, 498, 498 | 0.9955, 1.0233, 1.0233, 1.0233 |
-| ny (XMYL_0_1 to XMYL_0_2) | 1 | 262, 271, 229, 163 | 0.9944, 0.9957, 0.9898, 0.9795 |
-| dgl0 (XMGL0_0_1 to XMGL0_1_2) | 2 | 509, 271, 509, 163 | 1.0246, 0.9956, 1.0246, 0.9795 |
-| dgl1 (XMGL1_0_1 to XMGL1_3_2) | 4 | 490, 490, 490, 162 | 1.0224, 1.0224, 1.0224, 0.9794 |
-| dgl2 (XMGL2_0_1 to XMGL2_7_2) | 8 | 470, 470, 228, 162 | 1.0201, 1.0201, 0.9897, 0.9794 |
-| dgl3 (XMGL3_0_1 to XMGL3_15_2) | 16 | 449, 449, 449, 162 | 1.0177, 1.0177, 1.0177, 0.9793 |
-| dgzl (XMGZL_0_1 to XMGZL_2_2) | 3 | 262, 498, 498, 498 | 0.9944, 1.0233, 1.0233, 1.0233 |
-| xda (XMXa_0_1 to XMXa_8_2) | 9 | 264, 288, 288, 288 | 0.9946, 0.9978, 0.9978, 0.9978 |
-| xza (XMXZa_0_1 to XMXZa_26_2) | 27 | 261, 432, 432, 432 | 0.9943, 1.0157, 1.0157, 1.0157 |
-| xdb (XMXb_0_1 to XMXb_8_2) | 9 | 265, 288, 288, 288 | 0.9948, 0.9979, 0.9979, 0.9979 |
-| xzb (XMXZb_0_1 to XMXZb_26_2) | 27 | 262, 432, 432, 432 | 0.9944, 1.0157, 1.0157, 1.0157 |
-| yda (XMYA_0_1 to XMYA_0_2) | 1 | 397, 392, 411, 423 | 1.0115, 1.0109, 1.0132, 1.0147 |
-| ydb (XMYB_0_1 to XMYB_0_2) | 1 | 321, 330, 280, 171 | 1.0021, 1.0033, 0.9968, 0.9809 |
-| gxm (XMQ_0_1 to XMQ_8_2) | 9 | 304, 304, 304, 304 | 1.0000, 1.0000, 1.0000, 1.0000 |
-
-The bottom devices sit at 22 to 43 mV in every group. The copy ratio follows the group's drain. At ff_85
-the groups on yr (95 to 140 mV) copy 0.981 to 1.001, while the IB2 groups at 541 to 666 mV copy 1.032 to
-1.039, which is the error of DR26. At ss_m20 yr sits at 266 to 300 mV and the IB2 groups at 261 to 432 mV,
-and every ratio lies within 0.979 to 1.025.
 
 ## Open items
 

@@ -180,22 +180,22 @@ Code 1 is the THD's worst code at every corner (0.75 to 1.04%), ahead of codes 0
 runs them at the current densities of codes 0, 4 and 15. Ideal local loops hold each reference at its sink
 current, every drain sits at the level of the netlist's own operating point, and an ideal x loop forces
 Ia - Ib to the input current. The bench holds the unity code within 0.2 dB of the law and the range from
-code 0 to code 15 above 25 dB. The table comes from one run at every corner on the netlist as committed.
+code 0 to code 15 above 25 dB. The table comes from one run at every corner on the netlist of commit
+48b9059.
 
 | Corner | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | Range (dB) | Least reference VSD (mV) | Holds |
 |---|---|---|---|---|---|---|
-| tt_27 | -17.482 | +0.063 | +10.022 | 27.50 | 76 (y2a at code 15) | pass |
-| tt_m20 | -17.751 | +0.021 | +10.182 | 27.93 | 197 (y2a at code 15) | pass |
-| tt_85 | -17.441 | +0.199 | +10.140 | 27.58 | 22 (y2a at code 15) | pass |
-| ss_m20 | -17.709 | -0.010 | +10.117 | 27.83 | 298 (y2b at code 15) | pass |
-| ss_85 | -17.610 | +0.106 | +10.113 | 27.72 | 59 (y2a at code 15) | pass |
-| ff_m20 | -17.777 | +0.055 | +10.237 | 28.01 | 97 (y2a at code 15) | pass |
-| ff_85 | -16.879 | +0.431 | +10.215 | 27.09 | 13 (y2a at code 15) | unity code off by +0.431 dB |
+| tt_27 | -17.577 | -0.014 | +9.965 | 27.54 | 229 (y2a at code 4) | pass |
+| tt_m20 | -17.827 | -0.045 | +10.128 | 27.95 | 343 (y2a at code 4) | pass |
+| tt_85 | -17.690 | +0.035 | +10.061 | 27.75 | 103 (y2a at code 4) | pass |
+| ss_m20 | -17.791 | -0.082 | +10.060 | 27.85 | 445 (y2b at code 4) | pass |
+| ss_85 | -17.763 | -0.008 | +10.043 | 27.81 | 214 (y2a at code 4) | pass |
+| ff_m20 | -17.852 | -0.009 | +10.183 | 28.04 | 241 (y2a at code 4) | pass |
+| ff_85 | -17.538 | +0.097 | +10.094 | 27.63 | 32 (y2a at code 4) | pass |
 
-The ff_85 miss is listed, and the make target prints its reason beside the table. At the netlist's drain
-levels the Y2 references sit 13 mV below their sources at code 15, and the y1b quad reads +1.35 dB at
-code 4. The tests run the bench at tt_27 only (tests/test_translinear.py), against the law's 0 dB at
-code 4 and its 29.83 dB range.
+Every corner holds, ff_85 included, where the core before this one read +0.431 dB at code 4. The tests run
+the bench at tt_27 only (tests/test_translinear.py), against the law's 0 dB at code 4 and its 29.83 dB
+range.
 
 ## Mismatch
 
@@ -203,37 +203,39 @@ The unity bench runs 40 fixed-seed samples at every corner, each at codes 4, 0 a
 unity_gain_spread and gain_range_mismatch rows judge mean minus and plus 3 sigma of the same samples.
 `make mc` runs it through `signoff sim` (`RUNS=N` for another count), then `python -m shovek.mismatch`,
 which writes the tables and the histograms (vga_mismatch.png). The tables below and the histograms come
-from those steps with 40 samples on the netlist as committed.
+from `make mc WORKERS=6` with 40 samples on the netlist of commit 48b9059.
 
 Unity gain (unity.gain_db), with unity_gain_spread's mean minus and plus 3 sigma:
 
 | Corner | Samples | Mean (dB) | Sigma (dB) | Least | Greatest | unity_gain_spread |
 |---|---|---|---|---|---|---|
-| tt_27 | 40 | -0.161 | 0.178 | -0.611 | +0.175 | -0.694, +0.372 |
-| tt_m20 | 40 | -0.074 | 0.199 | -0.583 | +0.308 | -0.672, +0.523 |
-| tt_85 | 40 | -0.339 | 0.161 | -0.744 | -0.008 | -0.823, +0.145 |
-| ss_m20 | 40 | +0.021 | 0.200 | -0.485 | +0.412 | -0.578, +0.621 |
-| ss_85 | 40 | -0.164 | 0.159 | -0.561 | +0.151 | -0.642, +0.313 |
-| ff_m20 | 40 | -0.187 | 0.199 | -0.696 | +0.192 | -0.783, +0.409 |
-| ff_85 | 40 | -1.447 | 0.202 | -1.997 | -1.030 | -2.053, -0.842 |
+| tt_27 | 40 | -0.000 | 0.178 | -0.459 | +0.478 | -0.534, +0.533 |
+| tt_m20 | 40 | +0.035 | 0.203 | -0.464 | +0.603 | -0.574, +0.645 |
+| tt_85 | 40 | -0.001 | 0.157 | -0.410 | +0.396 | -0.470, +0.469 |
+| ss_m20 | 40 | +0.035 | 0.205 | -0.467 | +0.613 | -0.581, +0.650 |
+| ss_85 | 40 | -0.005 | 0.158 | -0.420 | +0.404 | -0.479, +0.468 |
+| ff_m20 | 40 | +0.014 | 0.201 | -0.483 | +0.571 | -0.590, +0.618 |
+| ff_85 | 40 | +0.044 | 0.158 | -0.365 | +0.448 | -0.430, +0.519 |
 
 Gain range (unity.gain_range_db), with gain_range_mismatch's mean minus and plus 3 sigma:
 
 | Corner | Samples | Mean (dB) | Sigma (dB) | Least | Greatest | gain_range_mismatch |
 |---|---|---|---|---|---|---|
-| tt_27 | 40 | +27.522 | 0.158 | +27.227 | +28.024 | +27.047, +27.996 |
-| tt_m20 | 40 | +27.888 | 0.185 | +27.550 | +28.503 | +27.334, +28.442 |
-| tt_85 | 40 | +28.187 | 0.163 | +27.869 | +28.654 | +27.698, +28.675 |
-| ss_m20 | 40 | +27.646 | 0.189 | +27.319 | +28.282 | +27.078, +28.215 |
-| ss_85 | 40 | +27.859 | 0.142 | +27.603 | +28.295 | +27.432, +28.287 |
-| ff_m20 | 40 | +27.994 | 0.186 | +27.659 | +28.611 | +27.436, +28.551 |
-| ff_85 | 40 | +30.290 | 0.292 | +29.737 | +31.118 | +29.414, +31.166 |
+| tt_27 | 40 | +27.455 | 0.147 | +27.183 | +27.817 | +27.015, +27.895 |
+| tt_m20 | 40 | +27.856 | 0.168 | +27.526 | +28.312 | +27.353, +28.358 |
+| tt_85 | 40 | +27.699 | 0.130 | +27.460 | +27.989 | +27.309, +28.090 |
+| ss_m20 | 40 | +27.658 | 0.170 | +27.323 | +28.129 | +27.147, +28.169 |
+| ss_85 | 40 | +27.729 | 0.130 | +27.488 | +28.020 | +27.339, +28.118 |
+| ff_m20 | 40 | +27.937 | 0.168 | +27.607 | +28.390 | +27.433, +28.440 |
+| ff_85 | 40 | +27.754 | 0.148 | +27.487 | +28.079 | +27.310, +28.198 |
 
 ![Histograms of the unity gain and the gain range over the samples](vga_mismatch.png)
 
-The unity gain's sigma is 0.16 to 0.20 dB. The nfet mirror unit's short top device set much of it. In
-the 40 samples of benches/probes/unit_top_length.py at ss_m20 the sigma was 0.357 dB with a 0.5 um top
-and 0.229 dB with the 2 um top, which the sizer's chain formula does not predict.
+The unity code's mean now sits within 0.05 dB of 0 dB at every corner, and its 3 sigma span stays inside
+-0.59 and +0.65 dB, which leaves 0.35 dB of the row's 1 dB. The unity gain's sigma is 0.16 to 0.21 dB. The
+nfet mirror unit's short top device set much of it. In the 40 samples of benches/probes/unit_top_length.py
+at ss_m20 the sigma was 0.357 dB with a 0.5 um top and 0.229 dB with the 2 um top, which the sizer's chain
+formula does not predict.
 
 ## pfet supply switches
 
@@ -254,8 +256,8 @@ it, minus the gain of a copy without the off switch. In the copy the switch, or 
 by a 0 V tie from its drain to the half's source node, so the supply pfets behind it carry nothing. A
 floating drain would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 is of
 the order of the off current itself. The decoder's own pfets are left out, because their drains only drive
-gates. Its output on the netlist as committed (`python benches/probes/pfet_switch_leak.py`, 7 min 56 s on one
-core):
+gates. Its output on the netlist of commit fd6febf, whose switches and supplies are those drawn now
+(`python benches/probes/pfet_switch_leak.py`, 7 min 56 s on one core):
 
 | Corner | Switch | Gate | Code 0 | Drain (V) | Off current (pA) | Gain error (dB) | Code 4 | Drain (V) | Off current (pA) | Gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -310,6 +312,51 @@ Note that @m[id] is the channel current alone. The drain junction adds its own l
 (tests/test_switch_leak.py, which lists that case as a miss). At ff_85 that deck and the probe agree within
 0.1%, for the single switch and for the stack.
 
+## Headroom and DAC copy probes
+
+Two probes read the operating point of the rendered netlist at every code and corner. Both find what they
+measure in the flattened netlist (shovek/headroom.py), so devices added to the core are picked up without a
+list of node names.
+
+benches/probes/vga_headroom.py takes as references the MR devices of the cells vga_x, vga_y, vga_y1 and
+vga_y2, one for each half, and follows the nfets below each reference's drain down to vss. Devices in
+series whose joining net touches nothing else form a stack, cut where the gate changes, so a 2-over-8 unit
+is one sink and its cascode another. For each code and corner it prints every reference's VSD, in bold under
+2 UT at the corner's temperature, every sink's VDS from its top drain to its bottom source, in bold under
+4 UT, and the gain's error against the law from a DC step of 0.8 nA at in. A steered group sent to vdd reads
+off, and a stack whose gate sits within a tenth of vdd of vdd reads switch, because the steering switches
+are meant to sit in triode. The least VDS of the devices at each level of every sink is printed without a
+flag, since the lower device of a unit sits at 22 to 43 mV by design. `--codes`, `--corners` and `--set`
+(a variant of the sizes) narrow or change the run.
+
+On the netlist of commit 48b9059 (`python benches/probes/vga_headroom.py`, 2 min 25 s on six cores) no sink
+is flagged at any code or corner, the least sink VDS being 104 mV at ss_m20 (4.8 UT, an IBY group at code
+8). Every reference keeps at least 2 UT except in the Y2 cell at codes 3 to 7 at ff_85 (42 mV at code 3
+down to 17 mV at code 7) and at code 7 at tt_85 (50 mV), and the y converter's half a at code 7 at ff_85
+(59 mV). These are the codes where Y2 is smallest while IBY is still h. Their effect on the gain is under
+0.05 dB: with IBY raised by g1 and g2 as well, which keeps every one of them above 119 mV (`--set
+'{"iby_bits": [0, 1, 1, 2]}' --corners ff_85 tt_85 --codes 3 4 5 6 7`), the gain errors at those codes
+moved by 0.00 to 0.05 dB. Their THD is 0.29 to 0.33% at ff_85 (the thd bench). The probe prints 13 flags,
+all of them these references. The netlist's gate area is 14,768 um2 (W L over every device, printed by the
+same probe), under the area stretch row's 20,000 um2 before wiring.
+
+benches/probes/vga_dac_copy.py takes the DAC gate line to be the net that gates the most nfets (iref, and
+`--line` names another). Its groups are the chains on that line, gathered by the drain at the top of their
+stacks, so a unit under a cascode counts in its sink's group, and the first group is the line's own diode.
+For each group it prints the drain voltage of its chains and of their bottom devices, and the copy ratio,
+the group's current per unit over the diode's, both read as @m[id] of the bottom devices. On the same
+netlist (`python benches/probes/vga_dac_copy.py`, 1 min 46 s on six cores) the groups at code 4 read:
+
+| Corner | DAC unit at yr: drain (mV), copy ratio | IB2 group of half a: drain (mV), copy ratio |
+|---|---|---|
+| tt_27 | 170, 0.9932 | 147, 0.9896 |
+| ss_m20 | 159, 0.9789 | 118, 0.9697 |
+| ff_85 | 186, 1.0072 | 185, 1.0071 |
+
+Before the cascodes, the IB2 groups at ff_85 sat at 541 to 666 mV and copied 1.032 to 1.039, against 0.981
+to 1.001 for the groups at yr (the same probe on the netlist of commit d4331e7). At ss_m20 the cascodes'
+short devices hold the IB2 groups about 40 mV under yr, and they copy 0.9% less than the DAC there.
+
 ## Start-up check
 
 The core must not trade its start-up away, so every change to it is run through three cases of the start-up
@@ -334,7 +381,7 @@ passes when both readings are inside the limit.
 ### Pre-charge of the redrawn core
 
 The redrawn core adds one large bias line. The cascode line gc carries the gates of the 72 IB2 sink cascodes,
-the two Y2 sink cascodes, its own cascode and its six-segment hold. It is fed with one unit's current through
+the two Y2 sink cascodes, its own cascode and its hold. It is fed with one unit's current through
 a pfet mirror whose gate is kp, and it is pulled to vss in sleep. Both were added to the pre-charged nodes.
 The trials below were run with `python -m shovek.startup_check --set '{"study_precharge": [...]}' --only 0
 --only 1` on the core of commit 0aa0594, before the check had its operating-point reading. Every trial
@@ -358,55 +405,56 @@ MOS capacitor, was pre-charged already.
 
 ### Figures
 
-The table is printed by `make startup-check` at commit 70670d9, which carries the core of commit a6797eb
-(IBY steered up with the gain bits, single bit switches). The step case is held to the same 100 us as the
-enable edge. The wall time is that of each case on one core (pinned with taskset), with the operating points
+The table is printed by `make startup-check` on the netlist of commit 48b9059. The step case is held to the
+same 100 us as the enable edge. The wall time is that of each case on one core, with the operating points
 and the three transient runs.
 
 | Corner | Case | Code | Final gain | Settled (us) | Operating-point gain | Settled to it (us) | Within limit | Wall time (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_m20 | cold | 0 | 0.1294 | 89.8 | 0.1292 | 99.8 | yes | 55.4 |
-| tt_85 | cold | 0 | 0.1290 | 53.0 | 0.1291 | 53.0 | yes | 60.7 |
-| ss_m20 | step_4_0 | 0 | 0.1292 | 124.9 | 0.1292 | 125.3 | no | 47.3 |
+| ss_m20 | cold | 0 | 0.1304 | 61.0 | 0.1302 | 68.6 | yes | 51.9 |
+| tt_85 | cold | 0 | 0.1291 | 56.1 | 0.1291 | 56.2 | yes | 47.5 |
+| ss_m20 | step_4_0 | 0 | 0.1302 | 71.1 | 0.1302 | 71.2 | yes | 44.6 |
 
-A second run of the target gave the same figures in 56.1, 47.9 and 43.6 s, so the check costs two and a
-half to three minutes on one core.
+Two changes brought the core there from the first redrawn form. On the core of commit a6797eb, where IBY
+also rose with g1 and g2 and the cascodes were 2/2, the same cases read 89.8, 53.0 and 124.9 us by the last
+sample and 99.8, 53.0 and 125.3 us against the operating point (commit 70670d9). IBY was two units at code 4
+and one at code 0 there, so at the step the y converter's references lost half their sink current. With
+IBY fixed at one unit (`--set '{"iby_bits": [0, 0, 0, 0]}' --only 2`) the step settled in 69.4 us, and with
+half a's supply on one segment (`--set '{"y.supply.count": {"a": 1, "b": 1}}' --only 2`) in 103.7 us, so
+IBY now changes only with g3. The slow tail of the ss_m20 cold case was the cascode line gc recovering
+after the pre-charge's release: its 75 gates of 2/2 (300 um2) were fed by one unit's current. Cascodes of
+1/0.5 put an eighth of that gate on the line. With them, and with IBY changed as above (which leaves code 0
+alone), the case settled in 61.0 us.
 
-The step from code 4 to code 0 misses. IBY is now two units at code 4 and one at code 0, so at the edge
-the y converter's references lose half their sink current. The gain falls to 0.1256 about 40 us after the
-edge and creeps back up to 0.1292 over the rest of the record. With IBY fixed at one unit (`--set '{"iby_bits": [0, 0, 0, 0]}' --only 2`) the
-same step settled in 69.4 us, and with half a's supply on one segment (`--set '{"y.supply.count": {"a": 1,
-"b": 1}}' --only 2`) in 103.7 us. On the core of commit 1e75cdd, before IBY followed the bits, the three
-cases read 89.9, 53.1 and 68.6 us by the last sample and 98.4, 53.1 and 68.6 us against the operating point
-(commit 1974f96), and on the core before the redraw (commit d4331e7) 68.2, 86.2 and 64.1 us by the last
-sample (commit 6ad1468).
+With the Y2 supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`, core of commit a6797eb)
+the cold ss_m20 case read 111.2 and 125.2 us, slower than the drawn two segments, so the second segment
+does not slow code 0 here (DR29).
 
-The ss_m20 cold case holds by 0.2 us on the operating-point reading. Its gain reaches 0.1305 at 100 us and
-then creeps down to 0.1294 at the end of the record, still 0.18% above the operating point. With the Y2
-supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`) the same case read 111.2 and
-125.2 us, so the Y2 supply's second segment does not slow code 0 here. With the y converter's half a on one
-segment instead of eight (`--set '{"y.supply.count": {"a": 1, "b": 2}}' --only 0`, core of commit 1e75cdd)
-it read 89.6 us with the last-sample reading, before the check had its second one.
+## Attempts
+
+The core before this one missed the unity row at ff_85 (mean -1.45 dB), the code-0 THD there (2.29%) and the
+y converter's loop margins, and its earlier attempts on the Y1 supply, a Y1 level shift and the Gx-
+generator are in the history of this note. This core started from the arrangement that "Design review of
+the VGA plan" (Probe after the fourth review) found, took the cascodes of DR26 in place of its trim finger,
+and changed what the benches then showed:
+
+| Step | What the benches showed | Kept |
+|---|---|---|
+| review arrangement with cascodes, no trim (commit 122a577) | unity code within -0.03 to -0.11 dB at every corner, unity_gain_spread and thd met; the Y2 cell's local loops had \|T\| under 1 at 0.1 Hz at ff_85 and codes 8 to 15 (loop bench at 1e75cdd) | yes |
+| IBY raised with g1, g2 and g3 (845087b) | every reference at least 119 mV at ff_85 and tt_85, codes 3 to 7 (headroom probe with `--set '{"iby_bits": [0, 1, 1, 2]}'` on 48b9059); with the y converter's half b on two segments and no g3 supply, the IBY sink below it falls to 13 mV at ss_m20 and code 15 (headroom probe with `--set '{"y.supply": {"w": 0.42, "l": 20, "count": {"a": 8, "b": 2}}, "y.bit_supply": []}' --corners ss_m20 --codes 8 15` on 48b9059) | IBY with g3 only, half b on one segment with a 0.84/10 on g3 |
+| bit switches two 0.42/4 in series (845087b) | Tian's reading crossed \|T\| = 1 again near 300 MHz in the Y1 cell's loops at ss_85 (loop bench at 845087b, swept to 1 GHz) | no, single 0.42/16 |
+| the Y1 cell's g3 switch 0.42/16 (712c967) | THD 1.84% at ss_m20 and code 15 (thd bench at 712c967) | no, 0.84/16 |
+| IBY raised with g1 and g2 as well (a6797eb) | the step from code 4 to 0 at ss_m20 took 124.9 us (start-up check) | no |
+| Y2 supply of six segments, as in the review's arrangement | the Y2 references gain 19 to 58 mV at ff_85 at codes 3, 4 and 7 (headroom probe with `--set '{"y2.supply": {"w": 0.42, "l": 20, "count": 6}}' --corners ff_85 --codes 3 4 7`), and DR29 found code 0 settling in 168 us | no, two segments |
+
+A third IBY arrangement was also run with the start-up check: one more IBY unit at code 0, so that IBY is 2 h
+at codes 0 and 4 and the step leaves it alone. Both ss_m20 cases settled more slowly than without it, because
+the code-0 gain is then the difference of larger Y1 and Y2. The template no longer draws that unit.
 
 ## Open items
 
-The unity row misses at ff_85, where the mean is -1.45 dB. At 85 C the lvt pfet's threshold falls so far
-that the local loops cannot hold their references out of triode (DR22). The reference's drain sits one
-supply VSG below vdd, and the supply pfet's VSG must cover both the reference's and its own headroom.
-benches/probes/vga_headroom.py (Headroom and DAC copy probes) prints every reference's VSD, its sinks'
-headroom and the gain error, and `--set` renders a variant of the sizes. Three attempts besides the drawn one
-were run with its earlier form, which read codes 0, 4 and 15 and the Y1 sinks alone:
-
-| Attempt | ff_85, code 4 | Cost at ss_m20 |
-|---|---|---|
-| drawn: Y1 supply switched with the gain bits | -1.44 dB, Y1 reference at 63 mV | none (code 15 at -0.71 dB) |
-| one 4/10 Y1 supply (`{"y1.supply": {"w": 4.0, "l": 10}, "y1.bit_supply": []}`) | -1.20 dB | code 15 at -1.85 dB, Y1 sinks at 56 mV |
-| the Gx- generator's segment 1.68/20 wide (`{"generator.stack.w": 1.68}`) | -0.48 dB | code 0 at +1.93 dB, and Gx- moves at every corner (its THD was not run with the committed benches) |
-| a level shift in the Y1 cell (`{"y1.shift": {"w": 0.42, "l": 2}}`) | not reached | the probe fails: code 0's output step reverses sign |
-
-The window is too narrow for a supply pfet alone. A larger VSG keeps the hot references out of triode but
-pushes the cold sinks into it, and between ss_m20 and ff_85 the supply pfet's VSG at one current density
-moves by about as much as the two headrooms leave. The THD row misses at ff_85 and code 0 for the same reason. The y loop and the y converter's own
-loop b miss their phase-margin rows at codes 0 and 2 to 9, and the enable row waits for the bias block.
-Every miss stands on signoff/pending with its figure. The step from code 4 to code 0 misses 100 us at ss_m20
-in the start-up check, and its ss_m20 cold case holds by 0.2 us.
+The Y2 cell's references sit under 2 UT at codes 3 to 7 at ff_85 and at code 7 at tt_85, and the y
+converter's half a at code 7 at ff_85 (Headroom and DAC copy probes), with the gain moved by 0.05 dB at most
+and the THD under 0.34% there. Every row of the specification that the benches measure holds on the
+schematic at every code and corner. The enable row waits for the bias block, and the start-up study's wake
+cases and drift figures belong to an earlier netlist. Every open row stands on signoff/pending.

@@ -272,7 +272,7 @@ def test_figures_map_back_to_nets_and_devices_and_a_missing_one_fails():
 
 def test_dac_diode_carries_the_reference_current():
     # At tt_27 the nine diode units of the committed netlist must carry the 4 nA of the bench's reference
-    # source, read as @m[id] of their bottom devices, and the x converter's nine units nearly as much.
+    # source, read as @m[id] of their bottom devices, and the x converter's nine units under their cascodes nearly as much.
     corner, code = "tt_27", 4
     ports, devices = netlist.flatten(COMMITTED, "vga")
     found = headroom.dac_groups(devices, ports, headroom.dac_line(devices))
@@ -284,7 +284,7 @@ def test_dac_diode_carries_the_reference_current():
     _, currents = points[code]
     assert sum(currents[chain.devices[-1].name] for chain in found[0].chains) == pytest.approx(4e-9, rel=1e-3)
     rows = headroom.dac_copy(found, *points[code])
-    xda = next(row for group, row in zip(found, rows) if group.stack_drain == "xda")
+    xda = next(row for group, row in zip(found, rows) if group.stack_drain == "xca")
     assert xda["ratio"] == pytest.approx(1.0, abs=0.05)
 
 

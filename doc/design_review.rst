@@ -273,12 +273,12 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - medium
      - The bit switches are single pfets of 0.42/16, and 0.84/16 on the Y1 cell's g3b, and the x converter's
        code-0 switches stay 0.42/4. The switches are pfets because an on switch must pass current with its
-       drain at 0.989 to 0.994 V, where an nfet with its gate at vdd would pass only picoamps (as for the
-       sleep switch of DR23), and they drop 6 to 11 mV when on. At ff_85 a 0.42/16 passes 37.5 pA when off
+       drain at 0.989 to 0.995 V, where an nfet with its gate at vdd would pass only picoamps (as for the
+       sleep switch of DR23), and they drop 5 to 11 mV when on. At ff_85 a 0.42/16 passes 37.5 pA when off
        and a 0.84/16 61 pA (0.09 and 0.20 pA at tt_27), where two 0.42/4 in series passed 96 pA. The seven
-       off switches lower code 0 by 0.024 dB and code 4 by 0.0005 dB, and all nine lower code 1 by 0.055 dB
-       there. At code 4 the x converter's switches (184 pA each) raise the gain by 0.0023 dB, nearly as
-       much as the Y1 switches lower it.
+       off switches lower code 0 by 0.024 dB and code 4 by 0.0015 dB, and all nine lower code 1 by 0.056 dB
+       there. At code 4 the x converter's switches (184 pA each) raise the gain by 0.0022 dB, and the Y1
+       switches lower it by 0.0038 dB.
      - In part: benches/probes/pfet_switch_leak.py (make probes) prints every pfet supply switch's state,
        drain voltage and off current (@m[id]) at codes 0 and 4, ff_85 and tt_27, and the gain at 100 Hz of
        the committed netlist minus that of a copy with the off switch tied out, one switch at a time and all

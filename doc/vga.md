@@ -243,7 +243,7 @@ Two sets of switches connect supply pfets near vdd. The x converter's code-0 swi
 gate z0b) are 0.42/4. The bit switches of the Y1 cell (XO1.XMWa1 to XO1.XMWb3, gates g1b to g3b) are 0.42/16,
 and 0.84/16 on g3b, and the y converter's half b has one more (XY.XMWb3, gate g3b) of 0.42/16. They are pfets
 from vdd, like the sleep switch of DR23, because an on switch must pass current with its drain at 0.989 to
-0.994 V, where an nfet with its gate at vdd would pass only picoamps. Their drains sit at 0.82 to 0.89 V when
+0.995 V, where an nfet with its gate at vdd would pass only picoamps. Their drains sit at 0.82 to 0.86 V when
 off. An off switch passes the current of its pfet at VSG = 0 into the supply pfets behind it, and those pass
 it on to the half's source node beside the always-on supply pfet.
 
@@ -256,39 +256,39 @@ it, minus the gain of a copy without the off switch. In the copy the switch, or 
 by a 0 V tie from its drain to the half's source node, so the supply pfets behind it carry nothing. A
 floating drain would instead settle where junction leakage and ngspice's gmin balance, which at tt_27 is of
 the order of the off current itself. The decoder's own pfets are left out, because their drains only drive
-gates. Its output on the netlist of commit fd6febf, whose switches and supplies are those drawn now
-(`python benches/probes/pfet_switch_leak.py`, 7 min 56 s on one core):
+gates. Its output on the netlist as committed (`python benches/probes/pfet_switch_leak.py`, 8 min 1 s on one
+core):
 
 | Corner | Switch | Gate | Code 0 | Drain (V) | Off current (pA) | Gain error (dB) | Code 4 | Drain (V) | Off current (pA) | Gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.846 | 184 | +1.66e-03 |
-| ff_85 | XX.XMZb | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +5.95e-04 |
-| ff_85 | XY.XMWb3 | g3b | off | 0.849 | 37.4 | -4.12e-05 | off | 0.877 | 37.1 | -2.86e-05 |
-| ff_85 | XO1.XMWa1 | g1b | off | 0.829 | 37.5 | -4.60e-03 | off | 0.854 | 37.4 | -7.11e-04 |
-| ff_85 | XO1.XMWa2 | g2b | off | 0.827 | 37.5 | -4.61e-03 | on | 0.994 |  |  |
-| ff_85 | XO1.XMWa3 | g3b | off | 0.823 | 61.1 | -7.39e-03 | off | 0.851 | 60.8 | -1.15e-03 |
-| ff_85 | XO1.XMWb1 | g1b | off | 0.829 | 37.5 | -2.32e-03 | off | 0.855 | 37.3 | -3.41e-04 |
-| ff_85 | XO1.XMWb2 | g2b | off | 0.827 | 37.5 | -2.31e-03 | on | 0.994 |  |  |
-| ff_85 | XO1.XMWb3 | g3b | off | 0.824 | 61.1 | -3.72e-03 | off | 0.852 | 60.8 | -5.53e-04 |
-| ff_85 | every off switch | | 7 off |  | 310 | -2.41e-02 | 7 off |  | 601 | -5.43e-04 |
-| tt_27 | XX.XMZa | z0b | on | 0.990 |  |  | off | 0.842 | 0.439 | -3.45e-07 |
-| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.842 | 0.439 | -6.22e-07 |
-| tt_27 | XY.XMWb3 | g3b | off | 0.863 | 0.0896 | +3.18e-07 | off | 0.891 | 0.0886 | +1.48e-07 |
-| tt_27 | XO1.XMWa1 | g1b | off | 0.819 | 0.0903 | -1.39e-06 | off | 0.848 | 0.0899 | -3.14e-07 |
-| tt_27 | XO1.XMWa2 | g2b | off | 0.819 | 0.0903 | -1.18e-06 | on | 0.993 |  |  |
-| tt_27 | XO1.XMWa3 | g3b | off | 0.819 | 0.201 | -1.63e-06 | off | 0.847 | 0.2 | -5.33e-07 |
-| tt_27 | XO1.XMWb1 | g1b | off | 0.819 | 0.0903 | -6.89e-07 | off | 0.848 | 0.0899 | -1.12e-09 |
-| tt_27 | XO1.XMWb2 | g2b | off | 0.819 | 0.0903 | -5.12e-07 | on | 0.993 |  |  |
-| tt_27 | XO1.XMWb3 | g3b | off | 0.819 | 0.201 | -9.12e-07 | off | 0.848 | 0.2 | -1.50e-07 |
-| tt_27 | every off switch | | 7 off |  | 0.852 | +8.54e-06 | 7 off |  | 1.55 | -2.48e-06 |
+| ff_85 | XX.XMZa | z0b | on | 0.991 |  |  | off | 0.846 | 184 | +1.65e-03 |
+| ff_85 | XX.XMZb | z0b | on | 0.991 |  |  | off | 0.847 | 184 | +5.68e-04 |
+| ff_85 | XY.XMWb3 | g3b | off | 0.849 | 37.4 | -1.49e-05 | off | 0.847 | 37.4 | +8.72e-06 |
+| ff_85 | XO1.XMWa1 | g1b | off | 0.829 | 37.5 | -4.60e-03 | off | 0.851 | 37.4 | -9.80e-04 |
+| ff_85 | XO1.XMWa2 | g2b | off | 0.827 | 37.5 | -4.59e-03 | on | 0.995 |  |  |
+| ff_85 | XO1.XMWa3 | g3b | off | 0.823 | 61.1 | -7.40e-03 | off | 0.847 | 60.9 | -1.59e-03 |
+| ff_85 | XO1.XMWb1 | g1b | off | 0.829 | 37.5 | -2.31e-03 | off | 0.852 | 37.4 | -4.69e-04 |
+| ff_85 | XO1.XMWb2 | g2b | off | 0.827 | 37.5 | -2.30e-03 | on | 0.994 |  |  |
+| ff_85 | XO1.XMWb3 | g3b | off | 0.824 | 61.1 | -3.73e-03 | off | 0.849 | 60.8 | -7.60e-04 |
+| ff_85 | every off switch | | 7 off |  | 310 | -2.42e-02 | 7 off |  | 602 | -1.54e-03 |
+| tt_27 | XX.XMZa | z0b | on | 0.990 |  |  | off | 0.842 | 0.439 | -5.56e-07 |
+| tt_27 | XX.XMZb | z0b | on | 0.989 |  |  | off | 0.842 | 0.439 | -7.11e-07 |
+| tt_27 | XY.XMWb3 | g3b | off | 0.862 | 0.0896 | -3.93e-06 | off | 0.862 | 0.0896 | -3.59e-08 |
+| tt_27 | XO1.XMWa1 | g1b | off | 0.819 | 0.0903 | -7.35e-06 | off | 0.843 | 0.0899 | -6.21e-07 |
+| tt_27 | XO1.XMWa2 | g2b | off | 0.819 | 0.0903 | -7.55e-06 | on | 0.994 |  |  |
+| tt_27 | XO1.XMWa3 | g3b | off | 0.819 | 0.201 | -1.65e-06 | off | 0.843 | 0.2 | -6.63e-07 |
+| tt_27 | XO1.XMWb1 | g1b | off | 0.819 | 0.0903 | -6.74e-06 | off | 0.844 | 0.0899 | -2.24e-07 |
+| tt_27 | XO1.XMWb2 | g2b | off | 0.819 | 0.0903 | -6.68e-06 | on | 0.994 |  |  |
+| tt_27 | XO1.XMWb3 | g3b | off | 0.819 | 0.201 | -6.83e-06 | off | 0.844 | 0.2 | -3.43e-07 |
+| tt_27 | every off switch | | 7 off |  | 0.852 | -1.22e-05 | 7 off |  | 1.55 | -2.48e-06 |
 
 At ff_85 each 0.42/16 bit switch passes 37.5 pA when off, each 0.84/16 61 pA and each 0.42/4 code-0 switch
 184 pA. The seven switches that are off at code 0 lower its gain by 0.024 dB. At code 4 the four Y1
-switches lower it by 0.0028 dB and the two x converter switches raise it by 0.0023 dB, so together they
-move it by -0.0005 dB. Code 1, where all nine are off, loses 0.055 dB at ff_85 (`--corners ff_85 --codes 1`,
-1 min 50 s on one core). Half a's switches weigh twice half b's, and the y converter's switch weighs
-2e-4 dB or less at every code run. At tt_27 a 0.42/16 switch passes 0.09 pA and every error is under
-1e-5 dB, at the solver's resolution.
+switches lower it by 0.0038 dB and the two x converter switches raise it by 0.0022 dB, so together they
+lower it by 0.0015 dB. Code 1, where all nine are off, loses 0.056 dB at ff_85 (`--corners ff_85 --codes 1`,
+2 min 14 s on one core). Half a's switches weigh twice half b's, and the y converter's switch weighs
+2.3e-4 dB or less at every code run. At tt_27 a 0.42/16 switch passes 0.09 pA and every error is under
+2e-5 dB, at the solver's resolution.
 
 The bit switches were drawn twice before. The table gives each drawing's off currents at ff_85 and the gain
 errors of every off switch together there:
@@ -296,8 +296,8 @@ errors of every off switch together there:
 | Bit switches | Off current (pA) | Code 0 (dB) | Code 4 (dB) | Code 1 (dB) |
 |---|---|---|---|---|
 | one 0.42/4 each, on the core before the redraw | 180 to 184 | -0.43 | -0.095 | -0.54 |
-| two 0.42/4 in series each | 94.5 to 97.0 | -0.054 | -0.0034 | -0.128 |
-| 0.42/16, and 0.84/16 on the Y1 cell's g3b, as drawn | 37.1 to 61.1 | -0.024 | -0.0005 | -0.055 |
+| two 0.42/4 in series each | 95.7 to 97.0 | -0.0545 | -0.0055 | -0.129 |
+| 0.42/16, and 0.84/16 on the Y1 cell's g3b, as drawn | 37.4 to 61.1 | -0.0242 | -0.0015 | -0.0556 |
 
 The last two rows come from the same probe on two netlists that differ only in the bit switches. The
 stacked one is the committed netlist rendered again with each bit switch set to

@@ -7,39 +7,39 @@ I is the current that sets the node's time constant C n UT / I. It is the diode 
 
 Within 5% past the fitted widths, the nfet finger of 5.1 um takes the parameters at 5 um.
 
-The weight is the node's weight in the gain at code 0 from the variance table's model. A line's settling error moves every copy on it against its diode, and a reference's drain or source moves the outputs of its half. in carries the whole Iin path and weighs 1, and yr carries the Y1 sum, so it weighs Y1/Iy. ny and the gy2 line set Ya, which moves Y1 and Y2 by the same current, and gy1 with its lower diode gy1m sets only the voltage of yr, so all four weigh 0 in the static gain. So do the Gx- line, which is common to every quad, and the iref line, common to Iy, IB2 and IBY. The rule divides the allowed time constant by the weight only where the weight exceeds one, so a node is over the rule when C n UT / I times the larger of 1 and its weight exceeds 14 us.
+The weight is the node's weight in the gain at code 0 from the variance table's model. A line's settling error moves every copy on it against its diode, and a reference's drain or source moves the outputs of its half. in carries the whole Iin path and weighs 1, and yr carries the Y1 sum, so it weighs Y1/Iy. ny and the gy2 line set Ya, which moves Y1 and Y2 by the same current, and gy1 with its self-cascode node gy1m sets only the voltage of yr, so all four weigh 0 in the static gain. So do the Gx- line, which is common to every quad, and the iref line, common to Iy, IB2 and IBY. The rule divides the allowed time constant by the weight only where the weight exceeds one, so a node is over the rule when C n UT / I times the larger of 1 and its weight exceeds 14 us.
 
 | Node | Role | Gate area (um2) | C (fF) | Charged by | I (nA) | n | n UT (mV) | C n UT / I (us) | Weight, code 0 | Times weight (us) | Over the rule |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| in | x loop node | 1967.0 | 16057.5 | XX.MOa, XX.MOb | 63.298 | 1.787 | 39.0 | 9.89 | +1.000 | 9.89 |  |
-| ny | y loop node | 58.8 | 480.0 | XY.MOb, XY.MOa | 2.488 | 1.871 | 40.8 | 7.87 | +0.000 | 7.87 |  |
-| yr | Y1 sum node | 0.0 | 0.0 | MY1A, MY1B | 2.136 | 1.000 | 21.8 | 0.00 | +1.207 | 0.00 |  |
+| in | x loop node | 1967.0 | 16057.5 | XX.MOa, XX.MOb | 61.767 | 1.787 | 39.0 | 10.14 | +1.000 | 10.14 |  |
+| ny | y loop node | 314.8 | 2569.8 | XY.MOb, XY.MOa | 2.479 | 1.871 | 40.8 | 42.31 | +0.000 | 42.31 | over |
+| yr | Y1 sum node | 0.0 | 0.0 | MY1A, MY1B | 2.087 | 1.000 | 21.8 | 0.00 | +1.207 | 0.00 |  |
 | gxm | Gx- line | 2200.8 | 17966.1 | MQR | 3.999 | 1.787 | 39.0 | 175.17 | +0.000 | 175.17 | over |
-| iref | DAC line | 8160.0 | 67930.5 | MI | 3.997 | 1.317 | 28.7 | 488.31 | +0.000 | 488.31 | over |
-| gy1 | Y1 sink line | 255.0 | 2122.8 | MY1 | 0.529 | 1.317 | 28.7 | 115.32 | +0.000 | 115.32 | over |
-| gy1m | Y1 sink line, lower diode | 408.0 | 3396.5 | MY1S | 0.527 | 1.317 | 28.7 | 185.31 | +0.000 | 185.31 | over |
-| gy2 | Y2 copy line | 101.6 | 845.8 | MY2 | 0.364 | 1.362 | 29.7 | 69.10 | +0.000 | 69.10 | over |
-| xf | x fold line | 408.0 | 3396.5 | MF | 31.813 | 1.317 | 28.7 | 3.07 | -0.500 | 3.07 |  |
-| pp | push-pull line | 408.0 | 3396.5 | MPP | 5.008 | 1.317 | 28.7 | 19.49 | +0.500 | 19.49 | over |
-| xda | x reference drain a | 41.3 | 337.2 | XX.MRa | 15.906 | 1.836 | 40.1 | 0.85 | -0.500 | 0.85 |  |
-| xx.sa | x source a | 0.0 | 0.0 | XX.MSa | 47.714 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
-| xdb | x reference drain b | 41.3 | 337.2 | XX.MRb | 15.908 | 1.836 | 40.1 | 0.85 | -0.500 | 0.85 |  |
-| xx.sb | x source b | 0.0 | 0.0 | XX.MSb | 47.395 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
-| yda | y reference drain a | 11.1 | 90.8 | XY.MRa | 0.448 | 1.871 | 40.8 | 8.26 | +0.000 | 8.26 |  |
-| xy.sa | y source a | 0.0 | 0.0 | XY.MSa | 0.809 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
-| ydb | y reference drain b | 11.1 | 90.8 | XY.MRb | 0.444 | 1.871 | 40.8 | 8.35 | +0.000 | 8.35 |  |
-| xy.sb | y source b | 0.0 | 0.0 | XY.MSb | 3.099 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
-| y1da | Y1 reference drain a | 122.1 | 996.7 | XO1.MRa | 1.068 | 1.796 | 39.2 | 36.58 | +0.604 | 36.58 | over |
-| xo1.sa | Y1 source a | 0.0 | 0.0 | XO1.MSa | 5.340 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
-| y1db | Y1 reference drain b | 122.1 | 996.7 | XO1.MRb | 1.068 | 1.796 | 39.2 | 36.58 | +0.604 | 36.58 | over |
-| xo1.sb | Y1 source b | 0.0 | 0.0 | XO1.MSb | 5.326 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
-| y2da | Y2 reference drain a | 10.2 | 83.7 | XO2.MRa | 0.183 | 1.871 | 40.8 | 18.63 | -0.104 | 18.63 | over |
-| xo2.sa | Y2 source a | 0.0 | 0.0 | XO2.MSa | 0.922 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
-| y2db | Y2 reference drain b | 10.2 | 83.7 | XO2.MRb | 0.183 | 1.871 | 40.8 | 18.63 | -0.104 | 18.63 | over |
-| xo2.sb | Y2 source b | 0.0 | 0.0 | XO2.MSb | 0.909 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
+| iref | DAC line | 8517.0 | 70902.4 | MI | 3.997 | 1.317 | 28.7 | 509.67 | +0.000 | 509.67 | over |
+| gy1 | Y1 sink line | 305.4 | 2542.4 | MY1 | 0.530 | 1.317 | 28.7 | 137.89 | +0.000 | 137.89 | over |
+| gy1m | Y1 sink line, self-cascode node | 0.0 | 0.0 | MY1 | 0.530 | 1.317 | 28.7 | 0.00 | +0.000 | 0.00 |  |
+| gy2 | Y2 copy line | 101.6 | 845.8 | MY2 | 0.359 | 1.362 | 29.7 | 70.07 | +0.000 | 70.07 | over |
+| xf | x fold line | 408.0 | 3396.5 | MF | 31.042 | 1.317 | 28.7 | 3.14 | -0.500 | 3.14 |  |
+| pp | push-pull line | 408.0 | 3396.5 | MPP | 4.833 | 1.317 | 28.7 | 20.19 | +0.500 | 20.19 | over |
+| xda | x reference drain a | 41.3 | 337.2 | XX.MRa | 15.520 | 1.836 | 40.1 | 0.87 | -0.500 | 0.87 |  |
+| xx.sa | x source a | 0.0 | 0.0 | XX.MSa | 46.557 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
+| xdb | x reference drain b | 41.3 | 337.2 | XX.MRb | 15.520 | 1.836 | 40.1 | 0.87 | -0.500 | 0.87 |  |
+| xx.sb | x source b | 0.0 | 0.0 | XX.MSb | 46.246 | 1.000 | 21.8 | 0.00 | -0.500 | 0.00 |  |
+| yda | y reference drain a | 69.9 | 570.8 | XY.MRa | 0.441 | 1.871 | 40.8 | 52.78 | +0.000 | 52.78 | over |
+| xy.sa | y source a | 0.0 | 0.0 | XY.MSa | 0.797 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
+| ydb | y reference drain b | 19.5 | 159.4 | XY.MRb | 0.444 | 1.871 | 40.8 | 14.64 | +0.000 | 14.64 | over |
+| xy.sb | y source b | 0.0 | 0.0 | XY.MSb | 3.095 | 1.000 | 21.8 | 0.00 | +0.000 | 0.00 |  |
+| y1da | Y1 reference drain a | 45.1 | 368.1 | XO1.MRa | 1.043 | 1.859 | 40.6 | 14.31 | +0.604 | 14.31 | over |
+| xo1.sa | Y1 source a | 0.0 | 0.0 | XO1.MSa | 5.180 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
+| y1db | Y1 reference drain b | 45.1 | 368.1 | XO1.MRb | 1.043 | 1.859 | 40.6 | 14.31 | +0.604 | 14.31 | over |
+| xo1.sb | Y1 source b | 0.0 | 0.0 | XO1.MSb | 5.168 | 1.000 | 21.8 | 0.00 | +0.604 | 0.00 |  |
+| y2da | Y2 reference drain a | 18.6 | 152.2 | XO2.MRa | 0.173 | 1.871 | 40.8 | 35.88 | -0.104 | 35.88 | over |
+| xo2.sa | Y2 source a | 0.0 | 0.0 | XO2.MSa | 0.871 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
+| y2db | Y2 reference drain b | 18.6 | 152.2 | XO2.MRb | 0.173 | 1.871 | 40.8 | 35.88 | -0.104 | 35.88 | over |
+| xo2.sb | Y2 source b | 0.0 | 0.0 | XO2.MSb | 0.859 | 1.000 | 21.8 | 0.00 | -0.104 | 0.00 |  |
 
-The three worst nodes are iref (488.3 us), gy1m (185.3 us) and gxm (175.2 us).
+The three worst nodes are iref (509.7 us), gxm (175.2 us) and gy1 (137.9 us).
 
-The nodes over the rule are gxm, iref, gy1, gy1m, gy2, pp, y1da, y1db, y2da and y2db.
+The nodes over the rule are ny, gxm, iref, gy1, gy2, pp, yda, ydb, y1da, y1db, y2da and y2db.
 
-No gate sits on yr, xx.sa, xx.sb, xy.sa, xy.sb, xo1.sa, xo1.sb, xo2.sa and xo2.sb, so nothing is counted there. Their junction capacitance and the channel's share of the gate capacitance are left out, so their settling needs a transient simulation.
+No gate sits on yr, gy1m, xx.sa, xx.sb, xy.sa, xy.sb, xo1.sa, xo1.sb, xo2.sa and xo2.sb, so nothing is counted there. Their junction capacitance and the channel's share of the gate capacitance are left out, so their settling needs a transient simulation.

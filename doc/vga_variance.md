@@ -26,7 +26,6 @@ Within 5% past the fitted widths, the nfet finger of 5.1 um takes the parameters
 | Y1 sum | Y1 reference sink a | MY1A (2 units) | 102.0 | 1.316 | 1.90 | +0.000 | +0.00 | +0.000 | +0.00 |
 | Y1 sum | Y1 reference sink b | MY1B (2 units) | 102.0 | 1.316 | 1.90 | +0.000 | +0.00 | +0.000 | +0.00 |
 | Y1 sum | gy1 diode | MY1 (1 unit) | 51.0 | 1.316 | 2.69 | +0.000 | +0.00 | +0.000 | +0.00 |
-| Y1 sum | gy1m diode | MY1S (4 units) | 204.0 | 1.316 | 1.35 | +0.000 | +0.00 | +0.000 | +0.00 |
 | Y1 sum | y split output into gy1 | XY.MObc | 8.4 | 1.871 | 9.21 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y reference a | XY.MRa | 16.8 | 1.871 | 6.51 | +0.000 | +0.00 | +0.000 | +0.00 |
 | y loop | y output a into gy2 | XY.MOa | 33.6 | 1.871 | 4.60 | +0.000 | +0.00 | +0.000 | +0.00 |
@@ -68,7 +67,7 @@ The nominal range, code 15 over code 0, is 29.83 dB, 5.83 dB above the 24 dB flo
 
 Both columns pass.
 
-Kirchhoff's law at yr makes the sum of the two Y1 references the main DAC's Iy plus the copy of Y2 there (MY2R), whatever the Y1 sinks do. Their mismatch only shares Y1 unevenly between the two halves, which moves the output's quiescent current but not the gain, so MY1A and MY1B weigh 0. The gy1 and gy1m diodes and the y converter's split output set only the voltages of gy1 and yr, and weigh 0 for the same reason.
+Kirchhoff's law at yr makes the sum of the two Y1 references the main DAC's Iy plus the copy of Y2 there (MY2R), whatever the Y1 sinks do. Their mismatch only shares Y1 unevenly between the two halves, which moves the output's quiescent current but not the gain, so MY1A and MY1B weigh 0. The gy1 line unit, its self-cascode hold and the y converter's split output set only the voltages of gy1 and yr, and weigh 0 for the same reason.
 
 The y loop's devices, its DAC and its copy of Y2 into ny set Ya, the current of the gy2 line. Ya reaches the Y1 sum through MY2R and the Y2 cell's references through MY2A and MY2B by the same amount, so Y1 - Y2 stays at Iy and these rows weigh 0. The gy2 diode scales every copy of Ya alike and weighs 0 as well. Only MY2R against MY2A and MY2B carries the Y2 path's weight, Y2/Iy. A row of weight 0 still reaches the gain through the product of its error and another device's, mostly those of the Y2 cell's references and of MY2R. Over every such pair the model's second derivatives add 0.063% at code 4 and 0.205% at code 0, which the root sums above leave out.
 

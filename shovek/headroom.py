@@ -7,6 +7,7 @@ the chains of every stack met going down from a drain, and the DAC groups are th
 gathered by the drain at the top of their stacks.
 """
 
+import argparse
 import dataclasses
 import math
 import re
@@ -579,3 +580,26 @@ def dac_summary(tables, found):
         low, high = least(items), greatest(items)
         lines.append(f"{corner}: copy ratio {low[1]:.4f} ({low[0]}) to {high[1]:.4f} ({high[0]})")
     return "\n".join(lines)
+
+
+# The probes' command lines
+
+PROBE_CODES = tuple(range(16))
+
+
+def probe_parser(description, netlist_path, workers=2):
+    """The arguments that both probes take: the netlist, the corners, the codes and the worker count."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--netlist", default=str(netlist_path))
+    parser.add_argument("--corners", nargs="*", default=None)
+    parser.add_argument("--codes", nargs="*", type=int, default=list(PROBE_CODES))
+    parser.add_argument("--workers", type=int, default=workers)
+    return parser
+
+
+def probe_arguments(parser, argv):
+    arguments = parser.parse_args(argv)
+    if not arguments.codes or any(code not in PROBE_CODES for code in arguments.codes):
+        parser.error("the codes are 0 to 15, at least one")
+    return arguments
+

@@ -1,13 +1,11 @@
 """Probe: every DAC unit group's bottom drain voltage and copy ratio against the line's diode, at every code."""
 
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from shovek import headroom, netlist, spice
 from shovek.paths import CELL_DIR
 
-CODES = tuple(range(16))
 WORKERS = 2
 TIMEOUT_S = 1800
 
@@ -24,15 +22,9 @@ def measure(corner, path, ports, found, codes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="drain voltage and copy ratio of the VGA's DAC unit groups")
-    parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
+    parser = headroom.probe_parser("drain voltage and copy ratio of the VGA's DAC unit groups", CELL_DIR / "vga.spice", WORKERS)
     parser.add_argument("--line", default=None, help="the DAC gate line (default: the net that gates most nfets)")
-    parser.add_argument("--corners", nargs="*", default=None)
-    parser.add_argument("--codes", nargs="*", type=int, default=list(CODES))
-    parser.add_argument("--workers", type=int, default=WORKERS)
-    arguments = parser.parse_args(argv)
-    if not arguments.codes or any(code not in CODES for code in arguments.codes):
-        parser.error("the codes are 0 to 15, at least one")
+    arguments = headroom.probe_arguments(parser, argv)
 
     try:
         corners = arguments.corners or spice.corner_names()

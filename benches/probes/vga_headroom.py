@@ -1,6 +1,5 @@
 """Probe: every translinear reference's VSD, the headroom of the nfet sinks below it and the gain, at every code."""
 
-import argparse
 import copy
 import json
 import sys
@@ -12,7 +11,6 @@ from shovek import headroom, netlist, render, spice
 from shovek.cells import CELLS
 from shovek.paths import CELL_DIR
 
-CODES = tuple(range(16))
 WORKERS = 2
 TIMEOUT_S = 1800
 
@@ -46,15 +44,9 @@ def measure(corner, path, ports, refs, found, codes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="reference and sink headroom of the VGA's cells")
-    parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
+    parser = headroom.probe_parser("reference and sink headroom of the VGA's cells", CELL_DIR / "vga.spice", WORKERS)
     parser.add_argument("--set", default=None, help="sizes to change, as JSON of dotted paths and values")
-    parser.add_argument("--corners", nargs="*", default=None)
-    parser.add_argument("--codes", nargs="*", type=int, default=list(CODES))
-    parser.add_argument("--workers", type=int, default=WORKERS)
-    arguments = parser.parse_args(argv)
-    if not arguments.codes or any(code not in CODES for code in arguments.codes):
-        parser.error("the codes are 0 to 15, at least one")
+    arguments = headroom.probe_arguments(parser, argv)
 
     try:
         if arguments.set:

@@ -138,8 +138,8 @@ def vga_sizes():
         # The Y1 line unit stands over a weak device on its own gate (twelve 0.42/10 in series, inside the
         # fitted lengths), a self-cascode that holds gy1m, and with it the Y1 sinks' sum node yr, near
         # UT ln(1 + S_unit/S_hold), 134 to 235 mV over the corners and codes. The two-diode stack it replaced
-        # held yr at 95 to 300 mV and left the Y1 sinks no room at ss_m20 for the larger supply VSG that the
-        # hot corners need.
+        # held yr up to 300 mV at ss_m20, which left the Y1 sinks no room there for the larger supply VSG that
+        # the hot corners need.
         "y1_hold": {"w": 0.42, "l": 10, "count": 12},
         "y1_sink_units": 2,
         "y2_line_units": 2,

@@ -68,7 +68,8 @@ a6797eb read 124.9 us for that step at ss_m20).
 The Y1 sum node yr is held by a self-cascode: the Y1 line's unit stands over a weak nfet on its own gate
 (twelve 0.42/10 in series), so gy1m sits near UT ln(1 + S_unit/S_hold) above vss, and yr with it, at 134 to
 235 mV over the corners and codes (benches/probes/vga_dac_copy.py, the drain of the DAC unit at yr). The
-two-diode stack that this replaces held yr at 95 to 300 mV and left
+two-diode stack that this replaces held yr up to 300 mV at ss_m20 (the same probe on the netlist of commit
+d4331e7) and left
 the Y1 sinks no room at ss_m20 for the larger supply VSG that the hot corners need.
 
 The DAC's units deliver Iy at yr, while the IB2 sinks draw from the x references' drains, 0.3 to 0.67 V.

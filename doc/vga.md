@@ -430,6 +430,49 @@ With the Y2 supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0
 the cold ss_m20 case read 111.2 and 125.2 us, slower than the drawn two segments, so the second segment
 does not slow code 0 here (DR29).
 
+## Crossings
+
+The specification lists seven corners, but its processes and temperatures also cross in ways it does not
+name. signoff/vga_crossings.toml adds six of them to the specification's corners and runs the ac, thd and
+unity benches there. These are the skewed process corners sf and fs at -20 and 85 C, and ss_m20 and ff_85
+with the supply at 0.95 V. The specification states a supply of 1.0 V only, so the two 0.95 V corners are a
+study beyond it rather than a check of a row. The specification's unity_gain_spread row and our
+gain_range_mismatch row name the seven corners, so the configuration holds their figures at the crossings
+with rows of its own. CI does not run it.
+
+The table comes from one run of each bench on the schematic at commit 494576b, whose netlist is that of
+commit 060e799:
+
+    signoff sim signoff/vga_crossings.toml ac --schematic --corner sf_m20,sf_85,fs_m20,fs_85,ss_m20_0v95,ff_85_0v95 --samples 0 -j 2
+    signoff sim signoff/vga_crossings.toml thd --schematic --corner sf_m20,sf_85,fs_m20,fs_85,ss_m20_0v95,ff_85_0v95 --samples 0 -j 2
+    signoff sim signoff/vga_crossings.toml unity --schematic --corner sf_m20,sf_85,fs_m20,fs_85,ss_m20_0v95,ff_85_0v95 --samples 40 -j 2
+
+The ac and thd runs need `--samples 0`, because with `--samples 40` the sign-off command ran 40 mismatch
+samples of those benches as well. The gains are at 100 Hz from the ac bench, the THD is the worst of the 16
+codes with its code, and the last two columns give mean minus and plus 3 sigma of the unity gain and mean
+minus 3 sigma of the gain range over 40 fixed-seed samples.
+
+| Crossing | Code 0 (dB) | Code 4 (dB) | Code 15 (dB) | gain_range (dB) | gain_monotonic (dB) | bandwidth (kHz) | thd (%, code) | unity_gain_spread (dB) | gain_range_mismatch (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf_m20 | -17.73 | -0.15 | +9.43 | 27.17 | 0.372 | 24.4 | 1.91 (15) | -0.663, +0.545 | 26.52 |
+| sf_85 | -17.85 | -0.09 | +9.92 | 27.77 | 0.531 | 21.0 | 0.90 (1) | -0.493, +0.452 | 27.35 |
+| fs_m20 | -17.89 | -0.05 | +10.13 | 28.02 | 0.541 | 23.1 | 0.75 (1) | -0.572, +0.661 | 27.48 |
+| fs_85 | -19.09 | -0.39 | +10.05 | 29.14 | 0.555 | 18.9 | 2.24 (1) | -0.896, +0.284 | 28.36 |
+| ss_m20_0v95 | -17.80 | -0.20 | +8.75 | 26.54 | 0.111 | 24.1 | 3.07 (15) | -0.728, +0.506 | 25.59 |
+| ff_85_0v95 | -17.89 | -0.03 | +9.90 | 27.79 | 0.529 | 19.8 | 1.06 (1) | -0.434, +0.515 | 27.32 |
+| Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | within -1 and +1 | at least 24 |
+
+The thd row misses at fs_85, at 2.24% at code 1, with codes 0 and 2 at 1.79% and 1.49%. fs_85 also moves the
+unity code to -0.39 dB without mismatch, so mean minus 3 sigma of the unity gain comes to -0.896 dB, 0.10 dB
+inside the row. At ss_m20 with 0.95 V the top codes compress. Code 15 sits 1.2 dB under its ss_m20 value at
+1.0 V, the step from code 14 to 15 is 0.111 dB, and the THD climbs from code 7 upward to 3.07% at code 15
+(codes 12 to 15 are over 2%). sf_m20 shows the same rise at 1.0 V and ends at 1.91% at code 15. We have
+not probed which device causes it. Every other row holds at every crossing.
+
+The sign-off pending list takes no row for this configuration, because the locked list covers only the
+names vga, gm and fit, and `signoff lock` fails on a new name unless the row is a fault of the sign-off
+command itself. The fs_85 miss therefore stands here and under Open items.
+
 ## Attempts
 
 The core before this one missed the unity row at ff_85 (mean -1.45 dB), the code-0 THD there (2.29%) and the
@@ -456,5 +499,6 @@ the code-0 gain is then the difference of larger Y1 and Y2. The template no long
 The Y2 cell's references sit under 2 UT at codes 3 to 7 at ff_85 and at code 7 at tt_85, and the y
 converter's half a at code 7 at ff_85 (Headroom and DAC copy probes), with the gain moved by 0.05 dB at most
 and the THD under 0.34% there. Every row of the specification that the benches measure holds on the
-schematic at every code and corner. The enable row waits for the bias block, and the start-up study's wake
+schematic at every code and corner. At the crossings that the specification does not list, the thd row misses at
+fs_85 (2.24% at code 1), and at ss_m20 with the supply at 0.95 V it reads 3.07% at code 15 (Crossings). The enable row waits for the bias block, and the start-up study's wake
 cases and drift figures belong to an earlier netlist. Every open row stands on signoff/pending.

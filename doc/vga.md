@@ -501,6 +501,8 @@ the code-0 gain is then the difference of larger Y1 and Y2. The template no long
 The Y2 cell's references sit under 2 UT at codes 3 to 7 at ff_85 and at code 7 at tt_85, and the y
 converter's half a at code 7 at ff_85 (Headroom and DAC copy probes), with the gain moved by 0.05 dB at most
 and the THD under 0.34% there. Every row of the specification that the benches measure holds on the
-schematic at every code and corner. At the crossings that the specification does not list, the thd row misses at
-fs_85 (2.24% at code 1), and at ss_m20 with the supply at 0.95 V it reads 3.07% at code 15 (Crossings). The enable row waits for the bias block, and the start-up study's wake
-cases and drift figures belong to an earlier netlist. Every open row stands on signoff/pending.
+schematic at every code and at the seven corners it lists. At the crossings that it does not list, the thd
+row misses at fs_85 (2.24% at code 1), and at ss_m20 with the supply at 0.95 V it reads 3.07% at code 15
+(Crossings). Those two stand here only, because the pending list takes no row of the crossings'
+configuration. The enable row waits for the bias block, and the start-up study's wake cases and drift
+figures belong to an earlier netlist. Every open row of the specification stands on signoff/pending.

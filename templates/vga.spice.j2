@@ -36,7 +36,8 @@
 .subckt vga_{{ name }} vdd vss gp gn da db oa ob{% if c.split %} oc{% endif %} pb{% if c.boost_supply %} z0b{% endif %}{% for b in c.bit_supply %} g{{ b.bit }}b{% endfor %}
 {% for half, ref_gate, out_gate, out in [('a', 'gp', 'gn', 'oa'), ('b', 'gn', 'gp', 'ob')] -%}
 * half {{ half }}
-{% set drains = [('r' ~ half, 'd' ~ half), ('o' ~ half, out)] + ([('c' ~ half, 'oc')] if c.split and half == 'b' else []) -%}
+{# inner drains (r, q, c) of the switched arrangement, each named apart from the port it joins in sleep -#}
+{% set drains = [('r' ~ half, 'd' ~ half), ('q' ~ half, out)] + ([('c' ~ half, 'oc')] if c.split and half == 'b' else []) -%}
 {% set top = 'v' ~ half if sw else 'vdd' -%}
 {{ punits('MR' ~ half, drains[0][0] if sw else drains[0][1], ref_gate, 's' ~ half, c.unit, c.reference) }}
 {{ punits('MO' ~ half, drains[1][0] if sw else drains[1][1], out_gate, 's' ~ half, c.unit, c.output) }}

@@ -11,15 +11,17 @@ the gain bits at the edge.
 import argparse
 import copy
 import math
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from shovek import render, settle, spice
+from shovek import ekv, render, settle, spice
 from shovek.cells import CELLS
-from shovek.netlist import flatten
+from shovek.netlist import KINDS, NetlistError, flatten, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "study"
@@ -110,13 +112,82 @@ def dangling(text, nodes):
     return [node for node in nodes if node not in nets]
 
 
+def switches(text, top="vga"):
+    """Every switch of a rendered netlist as (instance path, one end, other end) on the top cell's nets.
+
+    A switch is an S element, or a kit transistor whose gate is a gain bit, a line of the decoder
+    (vga_decode) or a global control line of the study (awake, sleep, boost).
+    """
+    globals_, kept = {"0"}, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".global":
+            globals_.update(word.lower() for word in words[1:])
+        elif not (words[:1] and words[0].lower() == ".model"):
+            kept.append(line)
+    cells = subcircuits(Path(f"{top}.spice"), "\n".join(kept))
+    if top not in cells:
+        raise NetlistError(f"no subcircuit {top}")
+    controls = {port for port in cells[top].ports if re.fullmatch(r"g\d", port)} | (globals_ - {"0"})
+    for _, words in cells[top].body:
+        if words[0][:1] in "xX" and words[-1].lower() == "vga_decode":
+            controls.update(word.lower() for word in words[1:-1] if word.lower() not in ("vdd", "vss"))
+
+    found = []
+
+    def expand(name, prefix, wiring, above):
+        if name in above:
+            raise NetlistError(f".subckt {name} instantiates itself")
+
+        def net(node):
+            node = node.lower()
+            return node if node in globals_ else wiring.get(node, prefix + node)
+
+        for number, words in cells[name].body:
+            kind, inner = words[0][:1].upper(), words[-1].lower()
+            if kind == "S":
+                if len(words) != 6:
+                    raise NetlistError(f"line {number}: a switch needs two ends, two controls and a model, "
+                                       f"not '{' '.join(words)}'")
+                found.append((prefix + words[0], net(words[1]), net(words[2])))
+            elif kind == "X" and inner in cells:
+                ports = cells[inner].ports
+                if len(words) - 2 != len(ports):
+                    raise NetlistError(f"line {number}: {words[0]} has {len(words) - 2} nets for the "
+                                       f"{len(ports)} ports of {inner}")
+                expand(inner, f"{prefix}{words[0].lower()}.", {port: net(word) for port, word in
+                                                                zip(ports, words[1:-1])}, above + (name,))
+            elif kind == "X":
+                nodes = [word for word in words[1:] if "=" not in word]
+                if len(nodes) != 5 or nodes[4].lower() not in KINDS:
+                    raise NetlistError(f"line {number}: '{' '.join(words)[:60]}' is neither a subcircuit "
+                                       "nor a kit transistor")
+                if net(nodes[1]) in controls:
+                    found.append((prefix + words[0], net(nodes[0]), net(nodes[2])))
+            else:
+                raise NetlistError(f"line {number}: '{' '.join(words)[:60]}' is no switch, subcircuit or "
+                                   "kit transistor")
+
+    expand(top, "", {}, ())
+    return found
+
+
+def shorted_switches(text):
+    """The switches of a rendered netlist with both ends on one node, which can never part anything."""
+    return [switch for switch in switches(text) if switch[1] == switch[2]]
+
+
 def render_study(sizes):
     """The VGA with the study's switches; a pre-charged node that is not in the core is refused, because
-    its switch would only charge a node of its own."""
+    its switch would only charge a node of its own, and so is a switch with both ends on one node."""
     text = render.render("vga", sizes)
     missing = dangling(text, sizes.get("study_precharge", []))
     if missing:
         raise KeyError(f"the VGA has no node {', '.join(missing)} to pre-charge")
+    shorted = shorted_switches(text)
+    if shorted:
+        raise KeyError("switches with both ends on one node: " + ", ".join(f"{name} ({end})" for name, end, _
+                                                                            in shorted))
     return text
 
 
@@ -125,9 +196,13 @@ def netlist(name):
     path = BUILD / name / "vga.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     sizes = arrangement(name)
-    path.write_text(render_study(sizes))
     plain = dict(sizes, study_switches=False, study_precharge=[])
-    (path.parent / "vga_plain.spice").write_text(render.render("vga", plain))
+
+    # Each file is replaced whole, so that a second study running on the arrangement never reads it half written.
+    for target, text in ((path, render_study(sizes)), (path.parent / "vga_plain.spice", render.render("vga", plain))):
+        written = target.with_name(f"{target.name}.{os.getpid()}")
+        written.write_text(text)
+        written.replace(target)
     return path
 
 
@@ -321,11 +396,37 @@ def judge_case(runs, ib2, sleep_start=None, reference_gain=None):
         drifts = {}
         for t, waves in ((t_plus, w_plus), (t_minus, w_minus), (t_zero, w_zero)):
             nodes = {name: waves[name] for name in HELD}
-            name, drift, _ = settle.largest_drift(t, nodes, sleep_start + 1.0, edge)
-            if drift > drifts.get("drift", (None, -1))[1]:
-                drifts["drift"] = (name, drift)
-        result["drift_node"], result["drift_mv"] = drifts["drift"][0], drifts["drift"][1] * 1e3
+            _, _, every = settle.largest_drift(t, nodes, sleep_start + 1.0, edge)
+            for name, drift in every.items():
+                drifts[name] = max(drifts.get(name, 0.0), drift * 1e3)
+        result["drifts_mv"] = {name: drifts[name] for name in HELD}
+        result["drift_node"] = max(result["drifts_mv"], key=result["drifts_mv"].get)
+        result["drift_mv"] = result["drifts_mv"][result["drift_node"]]
     return result
+
+
+def n_ut_mv(corner, sizes):
+    """One n UT of the x converter's quad unit at a corner, from the fitted tables, in mV."""
+    table = ekv.load(corner)
+    unit = sizes["x"]["unit"]
+    return table.params("pfet", unit["l"], unit["w"]).n * table.ut * 1e3
+
+
+def drift_table(rows, sizes):
+    """Lines of a table of every held node's drift over the sleep, in mV, for the rows (corner, case, code,
+    result) that carry drifts, with one n UT of the corner and the count of nodes that drift further."""
+    names = [name.removeprefix("x1.") for name in HELD]
+    lines = ["| Corner | Case | Code | n UT (mV) | " + " | ".join(names) + " | Beyond n UT |",
+             "|---" * (len(names) + 5) + "|"]
+    for corner, case, code, result in rows:
+        if "drifts_mv" not in result:
+            continue
+        unit = n_ut_mv(corner, sizes)
+        drifts = [result["drifts_mv"][name] for name in HELD]
+        beyond = sum(drift > unit for drift in drifts)
+        lines.append(f"| {corner} | {case} | {code} | {unit:.1f} | " + " | ".join(f"{drift:.1f}" for drift in drifts)
+                     + f" | {beyond} |")
+    return lines
 
 
 def study_case(name, corner, case, code, simulate=True, sizes=None, folder=None, reference_gain=None):
@@ -482,7 +583,7 @@ def main(argv=None):
         except (spice.SpiceError, settle.SettleError) as error:
             return job, None, str(error)
 
-    failed = 0
+    failed, drifted = 0, []
     print(f"arrangement {arguments.arrangement}")
     print("| Corner | Case | Code | Gain | Settled (us) | Output at zero input settled (us) | Offset (nA) | Largest drift |")
     print("|---|---|---|---|---|---|---|---|")
@@ -495,6 +596,10 @@ def main(argv=None):
             drift = f"{result['drift_mv']:.1f} mV ({result['drift_node']})" if "drift_mv" in result else ""
             print(f"| {corner} | {case} | {code} | {result['gain']:.4f} | {result['settle_us']:.1f} | "
                   f"{result['offset_settle_us']:.1f} | {result['offset_na']:.3f} | {drift} |", flush=True)
+            drifted.append((corner, case, code, result))
+    if any("drifts_mv" in row[3] for row in drifted):
+        print("\nDrift of every held node over the sleep (mV)\n")
+        print("\n".join(drift_table(drifted, arrangement(arguments.arrangement))))
     return 1 if failed else 0
 
 

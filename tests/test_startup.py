@@ -1,11 +1,14 @@
 """The start-up study's decks and its reading of a case."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from shovek import render, settle, startup
+from shovek.ekv import ModelError
+from shovek.netlist import NetlistError
 
 
 def events(deck, source):
@@ -158,3 +161,79 @@ def test_dangling_precharged_node_is_refused():
     assert startup.dangling(render.render("vga", sizes), ["gc", "nowhere"]) == ["nowhere"]
     with pytest.raises(KeyError, match="nowhere"):
         startup.render_study(sizes)
+
+
+# switches with both ends on one node
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case_text(name):
+    return (CASES / f"study_switch_{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("name", startup.ARRANGEMENTS)
+def test_no_switch_of_any_arrangement_has_both_ends_on_one_node(name):
+    text = startup.render_study(startup.arrangement(name))
+    found = startup.switches(text)
+    elements = [line.split()[0] for line in text.splitlines() if line.startswith("S")]
+    assert sorted(switch[0].split(".")[-1] for switch in found if switch[0].split(".")[-1][0] == "S") == sorted(elements)
+    assert any(switch[0].startswith("XMSG") for switch in found)
+    assert startup.shorted_switches(text) == []
+
+
+def test_output_drain_switches_part_the_ports():
+    found = {name: (one, other) for name, one, other in startup.switches(startup.render_study(
+        startup.arrangement("precharge_all_x4")))}
+    assert found["xo1.Saqa"] == ("xo1.qa", "out") and found["xo1.Sbqb"] == ("xo1.qb", "pp")
+
+
+def test_case_with_every_switch_apart_passes():
+    text = case_text("cell")
+    assert len(startup.switches(text)) == 9
+    assert startup.shorted_switches(text) == []
+
+
+@pytest.mark.parametrize("name, switch", [("shorted", ("xo.Saoa", "out", "out")), ("tied", ("xo.Sara", "out", "out")),
+                                          ("kit", ("XMSGF", "dg", "dg"))])
+def test_switch_with_both_ends_on_one_node_fails(name, switch, monkeypatch):
+    assert startup.shorted_switches(case_text(name)) == [switch]
+    monkeypatch.setattr(startup.render, "render", lambda cell, sizes: case_text(name))
+    with pytest.raises(KeyError, match=switch[0]):
+        startup.render_study({})
+
+
+@pytest.mark.parametrize("old, new", [("Saqa qa oa awake 0 study_switch", "Saqa qa oa awake 0"),
+                                      ("XO vdd vss inx iref da out pair", "XO vdd vss inx iref da pair"),
+                                      ("Soffiref iref vss", "Roffiref iref vss"),
+                                      (".subckt vga vdd", ".subckt top vdd"),
+                                      ("XMG dg iref vss vss sky130_fd_pr__nfet_01v8_lvt", "XMG dg iref vss vss nowhere")])
+def test_garbled_switch_netlist_fails(old, new):
+    text = case_text("cell")
+    assert old in text
+    with pytest.raises(NetlistError):
+        startup.switches(text.replace(old, new))
+
+
+# drift of the held nodes
+
+def drift_row(corner, values):
+    drifts = {name: 1.0 for name in startup.HELD}
+    drifts.update(values)
+    return corner, "wake_plus", 4, {"drifts_mv": drifts}
+
+
+def test_drift_table_counts_nodes_beyond_one_n_ut():
+    sizes = startup.arrangement("precharge_all_x4")
+    unit = startup.n_ut_mv("ff_85", sizes)
+    assert 40 < unit < 60
+    rows = [drift_row("ff_85", {"x1.gxm": unit + 0.2, "x1.ny": unit - 0.2}), ("ff_85", "cold", 4, {})]
+    lines = startup.drift_table(rows, sizes)
+    assert len(lines) == 3
+    cells = [cell.strip() for cell in lines[2].strip("|").split("|")]
+    assert cells[3] == f"{unit:.1f}" and cells[5] == f"{unit + 0.2:.1f}" and cells[-1] == "1"
+
+
+def test_drift_of_an_unknown_corner_fails():
+    with pytest.raises(ModelError):
+        startup.drift_table([drift_row("xx_99", {})], startup.arrangement("precharge_all_x4"))

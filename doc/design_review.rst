@@ -247,16 +247,25 @@ core, bias and start-up, the layout, the planted faults, or the release views.
      - The study's sleep switches never parted the output drains, and Gx+ drifted 132 mV at ff_85 with
        ideal switches.
      - medium
-     - None yet.
-     - Not covered yet: the netlist test and the study's rerun come with the start-up and crossing study,
-       and the hold check with the startup bench.
+     - The template names the output's inner drains apart from the ports, so every study switch joins two
+       nodes, and the study refuses a netlist with a switch whose two ends are one node. The hold of Gx+ at
+       ff_85 has no fix yet. On the rerun, Gx+ (inx) still drifted 131.4 mV over the sleep at ff_85 and
+       code 4, about 2.7 n UT, and it stays with the enable issue (less leakage onto the line or more
+       capacitance on it).
+     - The netlist test of the start-up study (tests/test_startup.py), on the rendered netlist of every
+       arrangement and on cases of our own that must fail, and the study's rerun on the redrawn core
+       ("VGA start-up study", Settling on the redrawn core). Not covered yet: the Gx+ hold at ff_85, which
+       comes with the enable issue and the hold check of the startup bench.
    * - DR29
      - The review's Y2 supply stack of six segments kept code 0 from settling (168 us at ss_m20).
      - high
      - The Y2 supply is two segments, and the Y2 references get their headroom at the high codes from IBY,
        which is raised at codes 8 to 15, instead of from more gate on their drains.
      - `make startup-check`: code 0 cold at ss_m20 and tt_85 with the study's ideal pre-charge, and a step
-       from code 4 to 0 at ss_m20, each within 100 us ("VGA", Start-up check).
+       from code 4 to 0 at ss_m20, each within 100 us ("VGA", Start-up check). The start-up study's rerun
+       on the redrawn core, with its step from code 4 to 0 at every corner and the cold code-0 case at
+       ss_m20 with the Y2 supply back to one segment as the attribution check ("VGA start-up study",
+       Settling on the redrawn core).
    * - DR30
      - The startup bench and the 16-code thd bench overrun their CI shares.
      - high, budget

@@ -1,49 +1,194 @@
 # VGA start-up study
 
 The enable_settle row asks the VGA's gain to settle within 1% inside 100 us of the enable edge. Code 0 is
-the hard case, because there the gain is the small difference Y1 - Y2 and every node in the Y paths
-relaxes with the smallest currents of the block. This study runs the drawn signal path (cells/vga.spice)
-with ideal bench switches standing in for en, its sleep switches and its start-up boost, which come with
-the bias issue. It compares the levers of "shovek architecture" (Bias, enable and start-up) and picks the
-arrangement that the netlist now carries.
+the hard case, because there the gain is the small difference Y1 - Y2 and the nodes of the Y paths relax
+with the smallest currents of the block. The study runs the drawn core (cells/vga.spice, the arrangement
+precharge_all_x4) with ideal bench switches standing in for en, its sleep switches and its start-up boost,
+and with an ideal replica pre-charge of the large nodes during the boost. The bias issue must build the
+real ones. The study also keeps the arrangements that led to the drawn core.
 
-## The netlist as drawn
+## Settling on the redrawn core
 
-The study ran on the netlist of its own time. Three changes came after it with the specification's
-benches ("VGA", How it works): the x converter's supply pfet is four times wider at code 0, the Y1 cell's
-supply grows with the gain bits, and the nfet unit's top device is 2 um long instead of 0.5 um. The
-study's runs were not repeated on the changed netlist, so its settling figures belong to the earlier one.
+Every figure in this section was run on the netlist and code of commit 42c25c2. Its study netlist is the
+drawn core with the study's switches, whose output drain switches part each output from its pair (the
+netlist test of the start-up study refuses a switch with both ends on one node). The product netlist is
+the one of commit 060e799. The runs were made with the commands below.
 
-The signal path follows "shovek architecture" (The VGA, Core), with the changes below. The sizes are in
-shovek/cells.py and the variance and node tables in "VGA variance table" and "VGA node table".
-
-| Part | Drawn |
+| Runs | Command (`python -m shovek.startup --arrangement precharge_all_x4` with) |
 |---|---|
-| Quads | x converter 2 + 4 units, Y1 cell 1 + 4 units, every unit 175 um2 (two fingers of 4.375/20), wells on vdd |
-| Y2 cell | one 0.42/20 unit per reference, four per output |
-| Local loops | the supply pfet's gate on the reference drain, 0.42/10 (x), 0.42/20 (y converter, Y2), 10/10 (Y1) |
-| Compensation | a MOS capacitor from each reference drain to vdd, 50 fF per nA of the reference current at the unity code, one value at every code |
-| Y1 bias | the Y1 references' sinks return their current to a node (yr) where the DAC and a Y2 copy take it out |
-| y converter | its own loop at ny on a second DAC, output b split 4 to 1 between its sense and the Y1 sinks' gate line |
-| Code 0 | IB2 and Iy raised four times (36 and 4 DAC units) |
-| Gx- line | a replica of the quad unit at 4 nA on one 0.42/20 pfet segment |
+| cold at codes 0, 4 and 15, and step_4_0, every corner | `--workers 2 --case cold --case step_4_0` |
+| wakes at ff_85, codes 4, 0 and 15 | `--workers 1 --corner ff_85 --code 4 --code 0 --code 15 --case wake_plus --case wake_minus` |
+| wakes at ss_m20 and tt_85, code 0 | `--workers 1 --corner ss_m20 --corner tt_85 --code 0 --case wake_plus --case wake_minus` |
+| wakes at tt_27, tt_m20, ss_85 and ff_m20, code 0 | `--workers 2 --corner tt_27 --corner tt_m20 --corner ss_85 --corner ff_m20 --code 0 --case wake_plus --case wake_minus` |
+| wakes at ss_m20, codes 4 and 15 | `--workers 1 --corner ss_m20 --code 4 --code 15 --case wake_plus --case wake_minus` |
+| wakes at tt_85, codes 4 and 15 | `--workers 1 --corner tt_85 --code 4 --code 15 --case wake_plus --case wake_minus` |
+| wakes at ss_85 and tt_27, codes 4 and 15 | `--workers 2 --corner ss_85 --corner tt_27 --code 4 --code 15 --case wake_plus --case wake_minus` |
+| gain range, bandwidth and supply | `--small-signal --workers 2` |
 
-Three parts differ from the starting arrangement. The pfet level shift in the local loops starved the
-sinks under the references. With it, the code-0 gain read -8.7 dB at tt_27 against -19.1 dB, and at ss_m20
-the range fell to 0.8 dB (the level_shift row below). It is not drawn, so the references' headroom at
-ff_85 comes from the Gx- generator instead, which now leaves each supply pfet about 0.1 V. The Y1 copies
-are not copies at all. The sum of the Y1 references' currents is fixed by Kirchhoff's law at yr, so the
-sinks' mismatch moves only the split between the halves, which is an offset and not a gain error. The
-earlier drawing, which sensed Y1 at a split pfet output and copied it through an nfet line, put the split's
-mismatch straight into the unity gain. Finally the Y1 supply pfet is square, because at ss_m20 and code 15
-it carries 35 nA and a 0.42/10 device pushed the reference drain down into the sinks' headroom.
+The tables are the ones that `python -m shovek.startup --arrangement precharge_all_x4 --reread --case cold
+--case wake_plus --case wake_minus --case step_4_0` prints from those runs. It judges every case again and
+prints a case without runs as failed, which the tables mark "not run". The gain's settling is read against
+the last sample of the 400 us record. The last column is the output at zero input after a cold edge, read
+against 1% of the gain's own output swing.
+
+| Corner | Code | Final gain | Cold (us) | wake_plus (us) | wake_minus (us) | Output at zero input, cold (us) |
+|---|---|---|---|---|---|---|
+| tt_27 | 0 | 0.1319 | 48.5 | 52.6 | 52.6 | 223.7 |
+| tt_27 | 4 | 0.9912 | 80.8 | not run | not run | 249.3 |
+| tt_27 | 15 | 3.1096 | 70.5 | not run | not run | 104.7 |
+| tt_m20 | 0 | 0.1292 | 38.5 | 44.7 | 44.4 | 223.0 |
+| tt_m20 | 4 | 0.9939 | 75.6 | not run | not run | 265.3 |
+| tt_m20 | 15 | 3.1889 | 64.5 | not run | not run | 98.5 |
+| tt_85 | 0 | 0.1291 | 56.1 | 54.7 | 54.6 | 52.4 |
+| tt_85 | 4 | 0.9921 | 87.2 | 88.9 | 88.9 | 48.4 |
+| tt_85 | 15 | 3.1286 | 80.6 | not run | not run | 43.1 |
+| ss_m20 | 0 | 0.1304 | 61.0 | 44.2 | 44.5 | 88.2 |
+| ss_m20 | 4 | 0.9935 | 76.4 | 80.2 | 80.2 | 245.9 |
+| ss_m20 | 15 | 3.1434 | 67.2 | 67.1 | 66.9 | 104.7 |
+| ss_85 | 0 | 0.1290 | 56.9 | 56.2 | 55.8 | 43.6 |
+| ss_85 | 4 | 0.9915 | 88.9 | 91.8 | 91.7 | 99.4 |
+| ss_85 | 15 | 3.1371 | 79.1 | not run | not run | 98.0 |
+| ff_m20 | 0 | 0.1280 | 39.4 | 44.9 | 45.1 | 235.9 |
+| ff_m20 | 4 | 0.9919 | 75.9 | not run | not run | 274.1 |
+| ff_m20 | 15 | 3.1893 | 65.7 | not run | not run | 218.9 |
+| ff_85 | 0 | 0.1280 | 58.1 | 55.1 | 55.1 | 57.6 |
+| ff_85 | 4 | 0.9970 | 78.3 | 78.9 | 78.8 | 40.7 |
+| ff_85 | 15 | 3.1228 | 82.4 | 79.4 | not run | 38.3 |
+
+Every case that ran settles inside the row. Code 0 settles in 38.5 to 61.0 us after a cold edge, and the
+slowest case is code 4 at ss_85 after a wake, 91.8 us. A wake settles within about 6 us of the cold case
+at the same corner and code, except at ss_m20 and code 0, where it is 17 us faster. The two wakes read
+within 0.4 us of each other, because the sleep's test current is steered to the dump and never reaches
+the core. The final gains are those of the cold cases.
+
+The output at zero input is slower than the gain. After a cold edge at codes 0 and 4 it settles in 223 to
+274 us at tt_27, tt_m20 and ff_m20 and in 246 us at ss_m20 and code 4, and after a wake in up to 225 us.
+The row judges the gain only, but this is a baseline that moves for a few hundred us after every enable.
+
+### Held nodes in sleep
+
+The plan's hold check ("shovek architecture", Bias, enable and start-up) asks every held gate line and
+pair source to stay within one n UT over the 10 ms sleep. The study prints each one's drift, from 1 us
+after the sleep begins to the wake edge, as the largest of its three runs, in mV. One n UT is that of the
+x converter's quad unit (4.375/20) from the fitted tables of its corner, 39.0 to 48.4 mV.
+
+| Corner | Case | Code | n UT (mV) | inx | gxm | ny | xx.sa | xx.sb | xy.sa | xy.sb | xo1.sa | xo1.sb | xo2.sa | xo2.sb | Beyond n UT |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | wake_plus | 0 | 43.6 | 2.5 | 12.0 | 6.9 | 24.2 | 21.2 | 120.6 | 92.5 | 94.2 | 90.0 | 104.8 | 101.3 | 6 |
+| tt_27 | wake_minus | 0 | 43.6 | 2.5 | 12.0 | 6.9 | 24.2 | 21.2 | 120.6 | 92.5 | 94.2 | 90.0 | 104.8 | 101.4 | 6 |
+| tt_m20 | wake_plus | 0 | 39.1 | 1.9 | 11.6 | 6.7 | 32.2 | 30.8 | 115.1 | 95.9 | 111.7 | 110.4 | 104.0 | 101.7 | 6 |
+| tt_m20 | wake_minus | 0 | 39.1 | 1.9 | 11.6 | 6.7 | 32.2 | 30.8 | 115.1 | 95.9 | 111.7 | 110.4 | 104.0 | 101.7 | 6 |
+| tt_85 | wake_plus | 0 | 48.4 | 71.9 | 3.1 | 0.5 | 3.3 | 17.8 | 2.9 | 5.9 | 33.6 | 9.9 | 47.5 | 34.4 | 1 |
+| tt_85 | wake_minus | 0 | 48.4 | 71.8 | 2.9 | 0.5 | 2.5 | 17.2 | 2.9 | 5.9 | 33.3 | 9.8 | 47.4 | 34.4 | 1 |
+| tt_85 | wake_plus | 4 | 48.4 | 72.0 | 7.4 | 1.0 | 8.0 | 1.1 | 33.9 | 9.5 | 1.4 | 22.5 | 82.4 | 68.3 | 3 |
+| tt_85 | wake_minus | 4 | 48.4 | 71.4 | 6.4 | 1.0 | 11.1 | 1.8 | 33.9 | 9.4 | 1.1 | 21.6 | 82.3 | 68.4 | 3 |
+| ss_m20 | wake_plus | 0 | 39.0 | 5.7 | 13.9 | 6.7 | 47.8 | 48.0 | 118.8 | 101.6 | 123.0 | 122.3 | 108.3 | 106.8 | 8 |
+| ss_m20 | wake_minus | 0 | 39.0 | 5.7 | 13.9 | 6.7 | 47.8 | 48.0 | 118.8 | 101.6 | 123.0 | 122.3 | 108.3 | 106.8 | 8 |
+| ss_m20 | wake_plus | 4 | 39.0 | 7.5 | 15.7 | 7.6 | 109.7 | 109.2 | 142.2 | 93.2 | 81.1 | 82.0 | 142.7 | 140.4 | 8 |
+| ss_m20 | wake_minus | 4 | 39.0 | 7.5 | 15.7 | 7.6 | 109.7 | 109.2 | 142.2 | 93.2 | 81.1 | 82.0 | 142.7 | 140.4 | 8 |
+| ss_m20 | wake_plus | 15 | 39.0 | 4.2 | 12.0 | 2.8 | 106.6 | 107.2 | 71.3 | 19.1 | 29.6 | 28.3 | 78.1 | 76.9 | 5 |
+| ss_m20 | wake_minus | 15 | 39.0 | 4.2 | 12.0 | 2.8 | 106.6 | 107.2 | 71.3 | 19.1 | 29.6 | 28.3 | 78.1 | 76.9 | 5 |
+| ss_85 | wake_plus | 0 | 48.4 | 36.1 | 10.6 | 2.2 | 22.3 | 13.2 | 67.4 | 28.4 | 68.5 | 53.1 | 81.6 | 72.6 | 5 |
+| ss_85 | wake_minus | 0 | 48.4 | 36.1 | 10.6 | 2.2 | 22.4 | 13.1 | 67.4 | 28.5 | 68.6 | 53.3 | 81.7 | 72.6 | 5 |
+| ss_85 | wake_plus | 4 | 48.4 | 35.6 | 12.3 | 3.0 | 53.3 | 43.5 | 97.1 | 31.4 | 37.7 | 24.3 | 117.4 | 107.9 | 4 |
+| ss_85 | wake_minus | 4 | 48.4 | 35.6 | 12.3 | 3.0 | 53.3 | 43.3 | 97.1 | 31.3 | 37.6 | 24.3 | 117.4 | 107.9 | 4 |
+| ff_m20 | wake_plus | 0 | 39.1 | 1.8 | 9.4 | 6.8 | 16.7 | 14.4 | 112.0 | 90.6 | 100.2 | 98.5 | 99.7 | 96.7 | 6 |
+| ff_m20 | wake_minus | 0 | 39.1 | 1.8 | 9.4 | 6.8 | 16.7 | 14.4 | 112.0 | 90.6 | 100.2 | 98.5 | 99.7 | 96.7 | 6 |
+| ff_85 | wake_plus | 0 | 48.4 | 131.7 | 2.5 | 1.7 | 33.6 | 57.7 | 129.9 | 21.1 | 27.9 | 79.1 | 19.9 | 41.3 | 4 |
+| ff_85 | wake_minus | 0 | 48.4 | 131.7 | 2.3 | 2.0 | 33.5 | 57.7 | 131.5 | 22.8 | 28.4 | 79.8 | 19.8 | 41.6 | 4 |
+| ff_85 | wake_plus | 4 | 48.4 | 131.4 | 3.7 | 1.6 | 23.7 | 43.7 | 93.7 | 20.1 | 57.4 | 105.1 | 0.1 | 19.7 | 4 |
+| ff_85 | wake_minus | 4 | 48.4 | 130.8 | 2.8 | 1.5 | 22.2 | 44.9 | 94.5 | 21.1 | 56.5 | 103.1 | 0.0 | 18.2 | 4 |
+| ff_85 | wake_plus | 15 | 48.4 | 130.8 | 5.7 | 4.2 | 25.4 | 44.9 | 101.9 | 50.6 | 60.4 | 88.7 | 47.1 | 63.7 | 6 |
+
+No wake run holds every node within one n UT. At -20 C and 27 C the largest drift of every run is on a
+pair source, 107 to 143 mV, and at 85 C the pair sources still reach 132 mV, while the Gx- line and ny
+hold within 16 mV. The Gx+ line (inx) holds within 8 mV at -20 C and 27 C but moves 36 mV at ss_85, 72 mV at tt_85 and
+131 mV at ff_85 (2.7 n UT), which is the drift that the review found with ideal switches (DR28). ny, which
+moved 290 to 405 mV in every wake on the earlier netlist with the output drains joined, now holds within
+8 mV. The gain settles after every wake all the same, with the ideal pre-charge at the edge.
+
+### Code step and the Y2 supply
+
+A step from code 4 to code 0 (step_4_0, awake throughout, no boost and no pre-charge) settles at every
+corner. These rows come from the first command above.
+
+| Corner | Final gain | Settled (us) | Output at zero input settled (us) | Offset (nA) |
+|---|---|---|---|---|
+| tt_27 | 0.1319 | 82.8 | 169.3 | -0.295 |
+| tt_m20 | 0.1290 | 70.5 | 148.3 | -0.203 |
+| tt_85 | 0.1291 | 90.8 | 192.9 | -0.377 |
+| ss_m20 | 0.1302 | 71.1 | 150.5 | -0.100 |
+| ss_85 | 0.1290 | 95.5 | 195.5 | -0.299 |
+| ff_m20 | 0.1279 | 69.8 | 147.1 | -0.298 |
+| ff_85 | 0.1280 | 61.3 | 184.2 | -0.466 |
+
+The step settles in 61.3 to 95.5 us, slowest at ss_85 and tt_85, so it comes within 5 us of the row at
+ss_85. At ss_m20 it reads 71.1 us, as `make startup-check` does on the same netlist ("VGA", Start-up
+check). The output at zero input takes 147 to 196 us after the step.
+
+The attribution check of DR29 runs the cold code-0 case at ss_m20 with the Y2 supply back to one 0.42/20
+segment. The study takes no size changes, so the start-up check ran it.
+
+| Y2 supply | Settled (us) | Settled to the operating-point gain (us) | Run |
+|---|---|---|---|
+| two 0.42/20 segments, as drawn | 61.0 | 68.6 | the cold run above, and `make startup-check` at commit 48b9059, whose netlist is the drawn one ("VGA", Start-up check) |
+| one 0.42/20 segment | 46.6 | 45.9 | `python -m shovek.startup_check --set '{"y2.supply": {"w": 0.42, "l": 20}}' --only 0 --name y2_one_segment` at commit 42c25c2 |
+
+The run with `--only` leaves two cases out, so it prints its table and fails. On the redrawn core the
+second segment costs about 15 us at ss_m20, while on the core of commit a6797eb the same check read 111.2
+us with one segment ("VGA", Start-up check). Both forms settle inside the row here.
+
+### Small-signal figures
+
+`python -m shovek.startup --arrangement precharge_all_x4 --small-signal --workers 2` runs the core without
+the study's switches at codes 0 and 15.
+
+| Corner | Code 0 gain (dB) | Code 15 gain (dB) | Range (dB) | Code 15 bandwidth (kHz) | Supply, codes 0 and 15 (nA) |
+|---|---|---|---|---|---|
+| tt_27 | -17.62 | 9.86 | 27.48 | 22.8 | 151.0, 157.8 |
+| tt_m20 | -17.80 | 10.08 | 27.88 | 23.9 | 148.7, 155.6 |
+| tt_85 | -17.81 | 9.92 | 27.72 | 20.6 | 153.1, 160.2 |
+| ss_m20 | -17.72 | 9.97 | 27.68 | 24.1 | 147.7, 154.3 |
+| ss_85 | -17.81 | 9.94 | 27.75 | 21.0 | 152.2, 159.1 |
+| ff_m20 | -17.87 | 10.09 | 27.96 | 23.5 | 149.7, 156.7 |
+| ff_85 | -17.88 | 9.91 | 27.78 | 19.9 | 154.5, 162.2 |
+
+The supply is the whole block's at rest, with the reference pin at 4 nA.
+
+![Code-0 cold start](vga_startup_study.png)
+
+The plot is written by `python -m shovek.startup --arrangement precharge_all_x4 --plot doc/vga_startup_study.png`
+from the cold runs above.
+
+### Cost
+
+One cold case (the pre-charge's operating point and the three 400 us runs) took 58.9 s on one core, and
+one wake case 530.2 s, both at tt_27 and code 0. Both were timed around the study's own case function
+(shovek.startup.study_case) on a core of their own, while the other runs used three more cores. The wake
+cases above took about 3.5 minutes each at ss_m20 and 10.5 minutes at ff_85, each on one core, from the
+times their runs ended. The wake's three runs step through the 10 ms sleep at 1 us, so the sleep sets
+their cost.
+
+| Part of the grid | Cases | CPU minutes |
+|---|---|---|
+| cold, codes 0, 4 and 15, every corner | 21 | 21 |
+| wake_plus and wake_minus, codes 0, 4 and 15, every corner | 42 | 147 to 441 (371 at 530.2 s each) |
+| step_4_0, every corner | 7 | about 5 (44.6 s each at ss_m20, "VGA", Start-up check) |
+
+The grid costs about 3 to 8 CPU hours, or 1.5 to 4 hours on CI's two cores, against the startup bench's
+two-core share of 10 minutes in the plan ("shovek architecture", CI). The cold cases alone take all of
+that share. The plan's 93 CPU minutes for the bench in the study's form is also well below these runs. So
+the startup bench must take the form that the plan gives it (DR30), with several copies of the cell in one
+transient and the sleep's points limited by count, and its cost must be measured again in that form.
 
 ## The study bench
 
 `python -m shovek.startup` (make startup-study) renders the netlist with ideal switches that part each
-pair's source from its supply and its drains, part the in port from the Gx+ gates, the Gx- generator from
-its line and the DAC from ny, and pull the nfet bias lines to vss in sleep. A case runs three times, with
-+IB2, -IB2 and no input at in after the edge, and the gain is the difference of the first two over 2 IB2.
+pair's source from its supply and its reference and output drains from the nodes they feed, part the in
+port from the Gx+ gates, the Gx- generator from its line and the DAC from ny, and pull the nfet bias lines
+to vss in sleep. Each inner drain has a name of its own (ra, qa and cb in half a or b), so no switch can
+land with both ends on its port. A case runs three times, with +IB2, -IB2 and no input at in after the
+edge, and the gain is the difference of the first two over 2 IB2.
 
 | Case | Before the edge | After the edge |
 |---|---|---|
@@ -53,11 +198,21 @@ its line and the DAC from ny, and pull the nfet bias lines to vss in sleep. A ca
 
 Each run prints the last time the gain is outside 1% of its final value (settled), the same for the
 output at zero input against 1% of the gain's own output swing, and, for the wakes, the largest movement
-of a held gate line or pair source during the sleep. A waveform still outside its band in the last 20%
-of the 400 us record fails. The pre-charge arrangements add ideal sources that hold named nodes at their
-operating voltage during the tenfold boost, as a replica would.
+of a held gate line or pair source during the sleep, with a second table of every held node's movement.
+A waveform still outside its band in the last 20% of the 400 us record fails. The pre-charge arrangements
+add ideal sources that hold named nodes at their operating voltage during the tenfold boost, as a replica
+would. The study refuses to render a netlist with a pre-charged node that the core does not have, or with
+a switch (an S element, or a kit transistor gated by a gain bit, a decoder line or a study control) whose
+two ends are one node.
 
 ## Arrangements
+
+The levers of "shovek architecture" (Bias, enable and start-up) were compared on the netlist of commit
+a7cf6b4, before the core was redrawn, and were not run again. Their wake runs had the output drain
+switches with both ends on the port, so the output drains were never parted in sleep. The table ranks
+the levers, and precharge_all_x4 was drawn from it, but its figures do not describe the drawn core. On
+the redrawn core the sinks' cascode line gc and its mirror's gate kp are pre-charged as well ("VGA",
+Start-up check).
 
 Code-0 settling is in us, cold and after each wake. The unity 3 sigma is the variance table's code-4
 figure, and the range, bandwidth and supply come from `python -m shovek.startup --small-signal`. The
@@ -82,121 +237,28 @@ pre-charge, because their sources are open outside the boost. "Not run" marks ru
 time once a faster arrangement had been found. The level_shift arrangement was run for its small-signal
 figures at tt_27, ss_m20 and ff_85 only (`--corner`), and its code-0 gain read -8.73 dB at tt_27.
 
-The arrangements without pre-charge never settle. After a cold edge the nine-unit diode on the reference
+The arrangements without pre-charge never settled. After a cold edge the nine-unit diode on the reference
 pin must charge the DAC's gate line, which carries 160 nfet units, and ten times 4 nA moves it by
 tens of mV in the boost. At ss_m20 the code-0 gain was still zero 100 us after the edge in the start,
 code0_x4 and small_y1 arrangements. Pre-charging the bias lines and the held gate lines alone leaves the
 local loops to slew from their off state, which took 122 to 181 us. Pre-charging every supply gate and
-the Y1 sum node as well brings every corner run so far under 90 us, and raising IB2 and Iy four times at
+the Y1 sum node as well brought every corner run under 90 us, and raising IB2 and Iy four times at
 code 0 halves the remaining tail.
-
-## The chosen arrangement
-
-precharge_all_x4 is drawn: IB2 and Iy four times at code 0, and a replica pre-charge of the bias lines,
-the Gx lines, ny, yr, gy1m and every local loop's supply gate during the boost, which the bias issue must
-build. On the redrawn core the sinks' cascode line gc and its mirror's gate kp are pre-charged as well
-("VGA", Start-up check). Every one of its 63 runs on the study's netlist settles inside 100 us. The slowest is code 4 at ff_85 after a wake, 86.2 us, and
-the slowest at code 0 is a wake at tt_85, 69.6 us.
-
-| Corner | Case | Code | Gain | Settled (us) | Output at zero input settled (us) | Offset (nA) | Largest drift |
-|---|---|---|---|---|---|---|---|
-| tt_27 | cold | 0 | 0.1375 | 57.1 | 48.1 | -0.338 |  |
-| tt_27 | wake_plus | 0 | 0.1375 | 57.6 | 59.2 | -0.340 | 328.5 mV (x1.ny) |
-| tt_27 | wake_minus | 0 | 0.1375 | 57.6 | 59.2 | -0.340 | 328.5 mV (x1.ny) |
-| tt_27 | cold | 4 | 0.9828 | 67.9 | 50.9 | -0.659 |  |
-| tt_27 | wake_plus | 4 | 0.9827 | 68.4 | 53.0 | -0.661 | 347.3 mV (x1.ny) |
-| tt_27 | wake_minus | 4 | 0.9827 | 68.4 | 53.0 | -0.661 | 347.3 mV (x1.ny) |
-| tt_27 | cold | 15 | 3.0892 | 66.9 | 42.9 | -1.849 |  |
-| tt_27 | wake_plus | 15 | 3.0893 | 66.3 | 55.6 | -1.864 | 380.0 mV (x1.ny) |
-| tt_27 | wake_minus | 15 | 3.0893 | 66.3 | 55.6 | -1.864 | 380.0 mV (x1.ny) |
-| tt_m20 | cold | 0 | 0.1393 | 56.2 | 28.4 | -0.269 |  |
-| tt_m20 | wake_plus | 0 | 0.1393 | 56.5 | 45.0 | -0.269 | 338.9 mV (x1.ny) |
-| tt_m20 | wake_minus | 0 | 0.1393 | 56.5 | 45.0 | -0.269 | 338.9 mV (x1.ny) |
-| tt_m20 | cold | 4 | 0.9900 | 63.0 | 30.2 | -0.526 |  |
-| tt_m20 | wake_plus | 4 | 0.9900 | 63.7 | 30.2 | -0.527 | 356.4 mV (x1.ny) |
-| tt_m20 | wake_minus | 4 | 0.9900 | 63.7 | 30.2 | -0.527 | 356.4 mV (x1.ny) |
-| tt_m20 | cold | 15 | 3.1739 | 61.6 | 30.0 | -1.366 |  |
-| tt_m20 | wake_plus | 15 | 3.1742 | 61.2 | 28.4 | -1.370 | 383.8 mV (x1.ny) |
-| tt_m20 | wake_minus | 15 | 3.1742 | 61.2 | 28.4 | -1.370 | 383.8 mV (x1.ny) |
-| tt_85 | cold | 0 | 0.1023 | 66.6 | 56.4 | -0.343 |  |
-| tt_85 | wake_plus | 0 | 0.1023 | 69.6 | 60.5 | -0.344 | 289.8 mV (x1.xx.sb) |
-| tt_85 | wake_minus | 0 | 0.1023 | 69.6 | 60.5 | -0.344 | 289.9 mV (x1.xx.sb) |
-| tt_85 | cold | 4 | 0.9382 | 78.1 | 82.5 | -0.726 |  |
-| tt_85 | wake_plus | 4 | 0.9382 | 78.7 | 85.4 | -0.728 | 300.1 mV (x1.xo1.sb) |
-| tt_85 | wake_minus | 4 | 0.9382 | 78.7 | 85.4 | -0.728 | 300.1 mV (x1.xo1.sb) |
-| tt_85 | cold | 15 | 3.1203 | 73.4 | 82.6 | -2.149 |  |
-| tt_85 | wake_plus | 15 | 3.1202 | 72.6 | 88.9 | -2.160 | 341.0 mV (x1.xo1.sb) |
-| tt_85 | wake_minus | 15 | 3.1202 | 72.6 | 88.9 | -2.160 | 341.0 mV (x1.xo1.sb) |
-| ss_m20 | cold | 0 | 0.1505 | 61.0 | 29.6 | -0.123 |  |
-| ss_m20 | wake_plus | 0 | 0.1505 | 60.6 | 28.5 | -0.123 | 360.2 mV (x1.ny) |
-| ss_m20 | wake_minus | 0 | 0.1505 | 60.6 | 28.5 | -0.123 | 360.2 mV (x1.ny) |
-| ss_m20 | cold | 4 | 1.0139 | 63.9 | 32.6 | -0.245 |  |
-| ss_m20 | wake_plus | 4 | 1.0139 | 64.7 | 32.1 | -0.246 | 377.6 mV (x1.ny) |
-| ss_m20 | wake_minus | 4 | 1.0139 | 64.7 | 32.1 | -0.246 | 377.6 mV (x1.ny) |
-| ss_m20 | cold | 15 | 3.0759 | 64.6 | 31.4 | -0.462 |  |
-| ss_m20 | wake_plus | 15 | 3.0762 | 64.0 | 30.4 | -0.464 | 405.5 mV (x1.ny) |
-| ss_m20 | wake_minus | 15 | 3.0762 | 64.0 | 30.4 | -0.464 | 405.5 mV (x1.ny) |
-| ss_85 | cold | 0 | 0.1267 | 56.9 | 59.4 | -0.308 |  |
-| ss_85 | wake_plus | 0 | 0.1267 | 56.7 | 63.9 | -0.310 | 318.7 mV (x1.ny) |
-| ss_85 | wake_minus | 0 | 0.1267 | 56.7 | 63.9 | -0.310 | 318.7 mV (x1.ny) |
-| ss_85 | cold | 4 | 0.9827 | 75.0 | 73.7 | -0.618 |  |
-| ss_85 | wake_plus | 4 | 0.9827 | 75.0 | 78.3 | -0.620 | 344.0 mV (x1.ny) |
-| ss_85 | wake_minus | 4 | 0.9827 | 75.0 | 78.4 | -0.620 | 344.0 mV (x1.ny) |
-| ss_85 | cold | 15 | 3.1336 | 74.2 | 70.5 | -1.757 |  |
-| ss_85 | wake_plus | 15 | 3.1334 | 73.5 | 83.1 | -1.773 | 394.2 mV (x1.ny) |
-| ss_85 | wake_minus | 15 | 3.1334 | 73.5 | 83.1 | -1.773 | 394.2 mV (x1.ny) |
-| ff_m20 | cold | 0 | 0.1348 | 54.2 | 45.2 | -0.373 |  |
-| ff_m20 | wake_plus | 0 | 0.1348 | 54.5 | 52.4 | -0.373 | 318.4 mV (x1.ny) |
-| ff_m20 | wake_minus | 0 | 0.1348 | 54.5 | 52.4 | -0.373 | 318.4 mV (x1.ny) |
-| ff_m20 | cold | 4 | 0.9751 | 62.3 | 47.7 | -0.736 |  |
-| ff_m20 | wake_plus | 4 | 0.9751 | 62.9 | 50.7 | -0.737 | 335.7 mV (x1.ny) |
-| ff_m20 | wake_minus | 4 | 0.9751 | 62.9 | 50.7 | -0.737 | 335.7 mV (x1.ny) |
-| ff_m20 | cold | 15 | 3.1411 | 61.6 | 27.1 | -2.057 |  |
-| ff_m20 | wake_plus | 15 | 3.1414 | 61.2 | 48.1 | -2.063 | 363.2 mV (x1.ny) |
-| ff_m20 | wake_minus | 15 | 3.1414 | 61.2 | 48.1 | -2.063 | 363.2 mV (x1.ny) |
-| ff_85 | cold | 0 | 0.0986 | 56.1 | 49.7 | -0.466 |  |
-| ff_85 | wake_plus | 0 | 0.0986 | 56.2 | 63.1 | -0.467 | 360.4 mV (x1.xo1.sb) |
-| ff_85 | wake_minus | 0 | 0.0986 | 56.2 | 63.1 | -0.467 | 360.4 mV (x1.xo1.sb) |
-| ff_85 | cold | 4 | 0.7836 | 85.2 | 90.3 | -0.845 |  |
-| ff_85 | wake_plus | 4 | 0.7836 | 86.2 | 91.4 | -0.846 | 384.7 mV (x1.xo1.sb) |
-| ff_85 | wake_minus | 4 | 0.7836 | 86.2 | 91.4 | -0.846 | 384.7 mV (x1.xo1.sb) |
-| ff_85 | cold | 15 | 3.0961 | 75.0 | 90.3 | -2.707 |  |
-| ff_85 | wake_plus | 15 | 3.0960 | 74.6 | 92.6 | -2.712 | 387.8 mV (x1.xo1.sb) |
-| ff_85 | wake_minus | 15 | 3.0960 | 74.6 | 92.6 | -2.712 | 387.8 mV (x1.xo1.sb) |
-
-The table is the one `python -m shovek.startup --arrangement precharge_all_x4 --reread` prints from the
-runs of `python -m shovek.startup --arrangement precharge_all_x4`, which were made in three parts (code 0
-at tt_27, ss_m20 and ff_m20, code 0 at the other corners, codes 4 and 15).
-
-![Code-0 cold start](vga_startup_study.png)
-
-The plot is written by `python -m shovek.startup --arrangement precharge_all_x4 --plot doc/vga_startup_study.png`
-from the cold runs above.
-
 ## What the study leaves open
 
 The pre-charge is ideal. Its sources sit at each node's operating voltage for the corner and code, so the
 replica that the bias issue builds must come close to that over the corners, and the study does not say
-how close is enough. With the line pre-charge alone (precharge) code 0 took 122 to 181 us, so the supply
-gates and yr are the nodes that matter.
+how close is enough. With the line pre-charge alone (precharge) code 0 took 122 to 181 us on the earlier
+netlist, so the supply gates and yr are the nodes that matter.
 
-The held lines do not hold. In every wake run the largest drift over the 10 ms sleep is 290 to 405 mV,
-on ny at most corners and on a Y1 or x source at 85 C, against the one n UT that "shovek architecture"
-(Bias, enable and start-up) asks. The gain still settles because the pre-charge restores these nodes at
-the edge. ny carries only the y converter's small gates, and the sources float on their junctions.
+The held nodes do not hold. No wake run keeps every held line and pair source within one n UT, so the hold
+check of the startup bench would fail at every corner that was run. The pair sources move most at most
+corners, and at 85 C the Gx+ line moves as well. The gain settles after every wake all the same, with the ideal
+pre-charge, and the study does not show what the drift costs with a real one.
 
-The figures of the arrangement outside this study, each from its own bench, are:
+The output at zero input settles slowly after a cold edge at codes 0 and 4 and after the code step (up to
+274 us). The row judges the gain and not the baseline, but the channel sees the baseline move.
 
-| Figure | Value | Run |
-|---|---|---|
-| Unity gain over 40 mismatch samples at tt_m20 | mean -0.107 dB, -0.986 to +0.772 dB at 3 sigma (passes by 0.014 dB) | benches/probes/vga_mismatch.py |
-| Code 15 over code 0 over the same samples | mean 27.15 dB, 26.51 dB at mean minus 3 sigma | benches/probes/vga_mismatch.py |
-| Unity 3 sigma from the variance table | 2.90% sigma of ln(gain), simulated 3.37% | make vga-tables |
-| Translinear bench, unity code | within 0.2 dB at five corners, +0.32 dB at tt_85 and +0.86 dB at ff_85 | make translinear |
-| Loop margins over all 16 codes | pm_x 51.0 degrees at least, pm_y 37.5 and pm_local 33.3 degrees at code 4, tt_85 (the y converter's local loop b), while the output cells' local loops hold 70.1 degrees and the x cell's 59.1 degrees with one compensation value | signoff sim signoff/vga.toml loop --schematic |
-| THD at ff_85, code 0, Gx- moved by 30 mV | 2.23 to 4.18% | signoff sim signoff/vga.toml gxshift --schematic |
-
-The references of the y converter and the Y1 cell come within a few tens of mV of triode at 85 C, which is
-what the translinear bench and the THD with Gx- moved show. The loop bench shows the y converter's local
-loop b as the least damped at every corner. Both are left to the next issue, since any change to the local
-loops moves the settling figures above and must be run through this study again.
+Not every case of the grid was run in the time given to this rerun. The wakes at codes 4 and 15 at tt_27,
+tt_m20 and ff_m20, at code 15 at tt_85 and ss_85, and wake_minus at code 15 at ff_85 are left out, 17 of
+the 42 wake cases, and the settling table marks them "not run".

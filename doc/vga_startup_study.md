@@ -10,10 +10,9 @@ real ones. The study also keeps the arrangements that led to the drawn core.
 ## Settling on the redrawn core
 
 Every figure in this section was run on the netlist and code of commit 42c25c2 unless it names another
-commit. Its study netlist is the
-drawn core with the study's switches, whose output drain switches part each output from its pair (the
-netlist test of the start-up study refuses a switch with both ends on one node). The product netlist is
-the one of commit 060e799. The runs were made with the commands below.
+commit. Its study netlist is the drawn core with the study's switches, whose output drain switches part
+each output from its pair (the netlist test of the start-up study refuses a switch with both ends on one
+node). The product netlist is the one of commit 060e799. The runs were made with the commands below.
 
 | Runs | Command (`python -m shovek.startup --arrangement precharge_all_x4` with) |
 |---|---|

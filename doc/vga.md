@@ -428,9 +428,12 @@ after the pre-charge's release: its 75 gates of 2/2 (300 um2) were fed by one un
 1/0.5 put an eighth of that gate on the line. With them, and with IBY changed as above (which leaves code 0
 alone), the case settled in 61.0 us.
 
-With the Y2 supply back to one segment (`--set '{"y2.supply.count": 1}' --only 0`, core of commit a6797eb)
-the cold ss_m20 case read 111.2 and 125.2 us, slower than the drawn two segments, so the second segment
-does not slow code 0 here (DR29).
+With the Y2 supply back to one segment the cold ss_m20 case read 111.2 and 125.2 us on the core of commit
+a6797eb (`--set '{"y2.supply.count": 1}' --only 0`), slower than the two segments drawn there. On the core
+of commit 48b9059 the same run (`python -m shovek.startup_check --set '{"y2.supply": {"w": 0.42, "l": 20}}'
+--only 0`, from the start-up study's rerun) read 46.6 and 45.9 us against the drawn 61.0 and 68.6 us, so
+the second segment now costs about 15 us there (DR29). It stays, because with one segment the Y2
+references sit 48 mV from their drains at ff_85 and code 0, under 2 UT.
 
 ## Crossings
 

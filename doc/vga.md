@@ -433,7 +433,8 @@ a6797eb (`--set '{"y2.supply.count": 1}' --only 0`), slower than the two segment
 of commit 48b9059 the same run (`python -m shovek.startup_check --set '{"y2.supply": {"w": 0.42, "l": 20}}'
 --only 0`, from the start-up study's rerun) read 46.6 and 45.9 us against the drawn 61.0 and 68.6 us, so
 the second segment now costs about 15 us there (DR29). It stays, because with one segment the Y2
-references sit 48 mV from their drains at ff_85 and code 0, under 2 UT.
+references sit 49 mV from their drains at ff_85 and code 0, under 2 UT (`python
+benches/probes/vga_headroom.py --set '{"y2.supply": {"w": 0.42, "l": 20}}' --corners ff_85 --codes 0`).
 
 ## Crossings
 

@@ -176,8 +176,9 @@ their cost.
 | step_4_0, every corner | 7 | about 5 (44.6 s each at ss_m20, "VGA", Start-up check) |
 
 The grid costs about 3 to 8 CPU hours, or 1.5 to 4 hours on CI's two cores, against the startup bench's
-two-core share of 10 minutes in the plan ("shovek architecture", CI). The cold cases alone take all of
-that share. The plan's 93 CPU minutes for the bench in the study's form is also well below these runs. So
+two-core share of 10 minutes in the plan ("shovek architecture", CI budget). The cold cases alone take all of
+that share. The 93 CPU minutes that the plan gives for the bench in the study's form (DR25) is also well below
+these runs. So
 the startup bench must take the form that the plan gives it (DR30), with several copies of the cell in one
 transient and the sleep's points limited by count, and its cost must be measured again in that form.
 

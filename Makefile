@@ -93,6 +93,7 @@ probes: $(VENV)
 	$(PYTHON) benches/probes/vga_dac_copy.py
 	$(PYTHON) benches/probes/pfet_switch_leak.py
 	$(PYTHON) benches/probes/vga_device_ft.py
+	$(PYTHON) benches/probes/vga_in_source.py
 
 signoff: $(VENV) netlists layout
 	@status=0; for config in $(CONFIGS); do \

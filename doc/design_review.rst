@@ -301,3 +301,8 @@ core, bias and start-up, the layout, the planted faults, or the release views.
        and as two 0.42/4 in series, within 5% at ff_85. At tt_27 both are listed misses, because the
        probe's @m[id] leaves out the drain junction's own leakage (11% of a 0.42/16's channel current there)
        and takes in ngspice's gmin at a stack's inner node. The probe records the figures and holds no limit.
+   * - DR32
+     - At 5 kHz code 1's THD exceeds 2%, and 3 pF at in takes the bandwidth under 10 kHz at 85 C.
+     - medium
+     - None in the cell. "VGA" (Input frequency and source) states both.
+     - benches/probes/vga_in_source.py, which holds no limit.

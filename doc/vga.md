@@ -2,8 +2,10 @@
 
 The VGA is a current-mode variable-gain amplifier for duty-cycled biopotential channels. A class-AB
 four-quadrant translinear multiplier computes Iout = Iin Iy / IB2, and a 4-bit current DAC sets
-Iy = (2c + 1) h for code c, with IB2 = 9 h, so the gain is (2c + 1)/9. Code 4 is the unity code, and the
-law spans -19.1 dB at code 0 to +10.7 dB at code 15. The cell (cells/vga.spice, rendered from
+Iy = (2c + 1) h for code c, with IB2 = 9 h, so the gain follows the law (2c + 1)/9, from -19.1 dB at code 0
+to +10.7 dB at code 15. Code 4 is the unity code. The drawn cell bends from the law at the ends, 1.2 to
+1.5 dB above it at code 0 and 0.7 to 0.9 dB under it at code 15, so its range is 27.5 to 28.0 dB against the
+law's 29.8 dB (Figures on the schematic). The cell (cells/vga.spice, rendered from
 templates/vga.spice.j2 with the sizes of shovek/cells.py) is drawn at schematic level from the lvt nfet and
 pfet of the kit only. Its bias still comes from a reference pin, and enable, sleep and the start-up boost
 come with the bias block.
@@ -102,7 +104,7 @@ capacitances rose in proportion to frequency and crossed |T| = 1 again near 60 M
 | vdd, vss | supply | 1.0 V supply and ground |
 | iref | input | reference current, 4 nA into the pin's diode (the bias block will drive it) |
 | g0, g1, g2, g3 | input | gain code, 1.0 V CMOS, g3 the most significant bit |
-| in | input | signal current, held near the Gx- line by the x converter |
+| in | input | signal current, held near the Gx- line by the x converter. The bandwidth figures are for an ideal current source at in. Capacitance that the source and its wiring add at in lowers the bandwidth, and with 3 pF added the bandwidth row fails at the 85 C corners (Input frequency and source). |
 | out | output | signal current, class-AB push-pull, into a node held near vdd/2 |
 
 ## Sizes
@@ -138,7 +140,7 @@ log of a negative number.
 | Bench | Deck | Analysis | Figures |
 |---|---|---|---|
 | ac | benches/ac.sp | AC at 100 Hz at all 16 codes, and a sweep from 10 Hz to 1 MHz at code 15 | gain_range_db (code 15 minus code 0), min_step_db, bw_khz |
-| thd | benches/thd.sp | 1 kHz sine of peak 2 IB2 (32 nA at code 0, 8 nA otherwise) at all 16 codes, harmonics 1 to 9 of the period after half a period of settling, with a 4 us step ceiling read on a 2 us grid. Against two settling periods and a 2 us ceiling read on 1 us, no code's THD moved by more than 0.003 percentage points at any corner (ff_85, code 0), and a corner took 21.8 instead of 60.5 CPU seconds at ff_85 and 24.4 instead of 62.6 at ss_m20 | thd_pct (worst) and thd_code, with each code's THD and gain |
+| thd | benches/thd.sp | 1 kHz sine of peak 2 IB2 (32 nA at code 0, 8 nA otherwise) at all 16 codes, harmonics 1 to 9 of the period after half a period of settling, with a 4 us step ceiling read on a 2 us grid. Against two settling periods and a 2 us ceiling read on 1 us, no code's THD moved by more than 0.003 percentage points at any corner (ff_85, code 0), and a corner took 21.8 instead of 60.5 CPU seconds at ff_85 and 24.4 instead of 62.6 at ss_m20 | thd_pct (worst) and thd_code, with each code's THD and gain. The thd figures are for a 1 kHz input. The THD grows with frequency, and at 5 kHz it exceeds 2% at code 1 at every corner (Input frequency and source). |
 | unity | benches/unity.sp | AC at 100 Hz at codes 4, 0 and 15 in one sample | gain_db (code 4), gain_range_db (code 15 minus code 0) |
 | noise | benches/noise.sp | noise from 1 Hz to 10 kHz at code 15, input-referred to in | input_pa_rms |
 
@@ -169,12 +171,53 @@ least of the 16 codes.
 | ff_85 | -17.88 | -0.02 | +9.90 | 27.78 | 0.529 | 19.9 | 1.04 (1) | 22.4 | 56.3, 56.3, 53.3 |
 | Limit | | | | at least 24 | at least 0.01 | at least 10 | at most 2 | stretch | at least 45 |
 
-Every row holds at every corner and every code. The unity code sits within 0.08 dB of 0 dB at every
-corner, against 1.44 dB under it at ff_85 before this core. The loop bench's thd_gx_shift row reads 0.91%
-at worst at ff_85 (codes 0 and 15 with Gx- moved by -30, 0 and +30 mV). Code 0 reads 1.2 to 1.5 dB above the
-law and code 15 0.7 to 0.9 dB under it. This is the bend of the law that "shovek architecture" (Core)
-expects from the spread of current densities over the codes, and it leaves the range above 27.4 dB.
-Code 1 is the THD's worst code at every corner (0.75 to 1.04%), ahead of codes 0 and 2.
+Every row holds at every corner and every code. The thd figures are for a 1 kHz input. The THD grows with
+frequency, and at 5 kHz it exceeds 2% at code 1 at every corner. The bandwidth figures are for an ideal
+current source at in. Capacitance that the source and its wiring add at in lowers the bandwidth, and with 3 pF
+added the bandwidth row fails at the 85 C corners ("Input frequency and source" below). The unity code sits
+within 0.08 dB of 0 dB at every corner, against 1.44 dB under it at ff_85 before this core. The loop bench's
+thd_gx_shift row reads 0.91% at worst at ff_85 (codes 0 and 15 with Gx- moved by -30, 0 and +30 mV). Code 0
+reads 1.2 to 1.5 dB above the law and code 15 0.7 to 0.9 dB under it. This is the bend of the law that "shovek
+architecture" (Core) expects from the spread of current densities over the codes, and it leaves the range
+above 27.4 dB. Code 1 is the THD's worst code at every corner (0.75 to 1.04%), ahead of codes 0 and 2.
+
+## Input frequency and source
+
+benches/probes/vga_in_source.py runs the thd bench at 1, 5 and 10 kHz, with its settling, step ceiling and
+reading grid scaled with the period, and the ac bench with a capacitor and 1 GOhm added from in to vss, as a
+source and its wiring would add them. The tables come from `python benches/probes/vga_in_source.py
+--workers 6` on the netlist of commit 48b9059 (37 CPU minutes). Its 1 kHz column and its 0 pF column repeat
+the thd and bandwidth figures above (ff_85 reads 19.8 kHz with the 1 GOhm, against 19.9 kHz without it).
+At 5 kHz, code 1 and tt_27 the probe's deck reads 3.030%, and the loop bench's own transient and Fourier
+reading (two periods of settling, two read) 3.027% (tests/test_in_source.py).
+
+THD (%) at codes 0 and 1 and the worst code, with the input peak of the thd bench:
+
+| Corner | 1 kHz: code 0, code 1, worst (code) | 5 kHz: code 0, code 1, worst (code) | 10 kHz: code 0, code 1, worst (code) |
+|---|---|---|---|
+| tt_27 | 0.63, 0.80, 0.80 (1) | 1.98, 3.03, 3.03 (1) | 3.62, 5.26, 5.26 (1) |
+| tt_m20 | 0.54, 0.75, 0.75 (1) | 2.05, 3.06, 3.06 (1) | 3.69, 5.31, 5.31 (1) |
+| tt_85 | 0.71, 0.89, 0.89 (1) | 2.00, 3.25, 3.25 (1) | 3.68, 5.46, 5.46 (1) |
+| ss_m20 | 0.53, 0.75, 0.75 (1) | 2.07, 3.17, 3.17 (1) | 3.73, 5.56, 5.56 (1) |
+| ss_85 | 0.68, 0.89, 0.89 (1) | 2.00, 3.37, 3.37 (1) | 3.70, 5.69, 5.69 (1) |
+| ff_m20 | 0.58, 0.77, 0.77 (1) | 2.09, 2.93, 2.93 (1) | 3.69, 4.98, 4.98 (1) |
+| ff_85 | 0.73, 1.04, 1.04 (1) | 2.44, 3.99, 3.99 (1) | 4.17, 6.13, 6.13 (1) |
+
+Bandwidth (kHz) at code 15 with capacitance and 1 GOhm added at in:
+
+| Corner | 0 pF | 1 pF | 2 pF | 3 pF |
+|---|---|---|---|---|
+| tt_27 | 22.7 | 16.9 | 13.1 | 10.6 |
+| tt_m20 | 23.8 | 17.6 | 13.6 | 10.9 |
+| tt_85 | 20.5 | 15.3 | 11.9 | 9.6 |
+| ss_m20 | 24.1 | 17.8 | 13.7 | 11.0 |
+| ss_85 | 20.9 | 15.6 | 12.1 | 9.8 |
+| ff_m20 | 23.4 | 17.4 | 13.5 | 10.8 |
+| ff_85 | 19.8 | 14.9 | 11.6 | 9.4 |
+
+The specification's thd row names no frequency, and the thd bench reads it at 1 kHz only. At 5 kHz code 1
+reads 2.93 to 3.99%, and code 0 2.0 to 2.4%. With 2 pF added at in the bandwidth stays above 11.6 kHz at
+every corner, and with 3 pF it falls under the row's 10 kHz at tt_85, ss_85 and ff_85.
 
 ## Translinear bench
 

@@ -23,27 +23,26 @@ Magic 8.3, netgen, KLayout 0.30, the sky130A kit under $PDK_ROOT and the sign-of
 fit tables. It then runs `make test` beside `signoff run` on signoff/gm.toml and signoff/vga.toml, because
 pytest keeps at most one core busy and the sign-off's runs fill the other. It prints the tests' output and
 signoff/pending once both are done, fails if the tests fail or a sign-off ends in neither PASS nor OPEN, and
-ends with the wall time of each phase. The times below come from one run at commit 060e799 in a fresh
-clone with an empty HOME, pinned to two cores (`taskset -c 6,7`) while other simulations ran on the
-machine's remaining six cores.
+ends with the wall time of each phase. The times below come from one run at commit 883fa6b in a fresh
+clone with an empty HOME, pinned to two cores (`taskset -c 0,1`) with nothing else running on the machine.
 
 | Phase | Wall time (m:ss) |
 |---|---|
-| set-up (packages, environment, netlists, layouts) | 0:25 |
-| fit | 0:32 |
-| signoff gm | 2:21 |
-| signoff vga | 26:27 |
-| tests, beside the sign-off | 14:36 |
-| total | 29:45 |
+| set-up (packages, environment, netlists, layouts) | 0:29 |
+| fit | 0:27 |
+| signoff gm | 2:26 |
+| signoff vga | 21:31 |
+| tests, beside the sign-off | 10:43 |
+| total | 24:53 |
 
 Both cores are busy through the sign-off, so the total follows the CPU time of everything that runs. The
-VGA's sign-off spent 1587 s in its benches, most of it in the loop bench (seven runs of 16 codes and ten
+VGA's sign-off spent 1291 s in its benches, most of it in the loop bench (seven runs of 16 codes and ten
 probes, 79 CPU seconds for the one at tt_85 at commit 88a3251), the 280 unity samples (about 400 CPU seconds
 at commit 4bb5a0e, whose unity deck is the same, most of it loading the kit's models once for each sample)
 and the thd bench at all 16 codes (22 to 24 CPU seconds a corner at ff_85 and ss_m20). The tests took 377 s
 in `pytest --durations=30` on one core at commit 88a3251, of which the bandwidth hand check's benches take
 71 s, the translinear bench at tt_27 56 s, the loop bench's step test 34 s and the sizing tables of the VGA
-and of a mirror 67 s. The run at 060e799 ran 775 tests (770 passed, 5 listed misses), against 648 at commit d4331e7.
+and of a mirror 67 s. The run at 883fa6b ran 803 tests (798 passed, 5 listed misses).
 
 The package's tools are also one command, `.venv/bin/shovek COMMAND` (fit, size, proof, netlist, layout,
 optable, probe). For the tools alone, `make venv` makes the virtual environment and nothing else. A command

@@ -587,12 +587,14 @@ def dac_summary(tables, found):
 PROBE_CODES = tuple(range(16))
 
 
-def probe_parser(description, netlist_path, workers=2):
-    """The arguments that both probes take: the netlist, the corners, the codes and the worker count."""
+def probe_parser(description, netlist_path, workers=2, codes=True):
+    """The arguments that the VGA's probes take: the netlist, the corners, the codes (where codes is set) and
+    the worker count."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--netlist", default=str(netlist_path))
     parser.add_argument("--corners", nargs="*", default=None)
-    parser.add_argument("--codes", nargs="*", type=int, default=list(PROBE_CODES))
+    if codes:
+        parser.add_argument("--codes", nargs="*", type=int, default=list(PROBE_CODES))
     parser.add_argument("--workers", type=int, default=workers)
     return parser
 

@@ -300,3 +300,11 @@ def test_probe_refuses_a_code_outside_0_to_15(name):
 def test_probe_on_a_missing_netlist_fails(name, tmp_path, capsys):
     assert probe(name).main(["--netlist", str(tmp_path / "absent.spice"), "--corners", "tt_27"]) == 1
     assert "no such netlist" in capsys.readouterr().err
+
+
+def test_parser_without_codes_refuses_them():
+    parser = headroom.probe_parser("probe", "cell.spice", codes=False)
+    found = vars(parser.parse_args(["--corners", "tt_27"]))
+    assert found == {"netlist": "cell.spice", "corners": ["tt_27"], "workers": 2}
+    with pytest.raises(SystemExit):
+        parser.parse_args(["--codes", "4"])

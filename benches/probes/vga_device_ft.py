@@ -4,12 +4,11 @@ It prints the greatest over every device and over the devices of the four transl
 pfets, references and outputs carry every local loop.
 """
 
-import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from shovek import netlist, spice
+from shovek import headroom, netlist, spice
 from shovek.paths import CELL_DIR
 
 CODES = (0, 8, 15)
@@ -53,11 +52,7 @@ def greatest(found, devices, codes, within=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
-    parser.add_argument("--corners", nargs="*", default=None)
-    parser.add_argument("--workers", type=int, default=2)
-    arguments = parser.parse_args(argv)
+    arguments = headroom.probe_parser(__doc__.splitlines()[0], CELL_DIR / "vga.spice", codes=False).parse_args(argv)
     try:
         _, devices = netlist.flatten(arguments.netlist, "vga")
         corners = arguments.corners or spice.corner_names()

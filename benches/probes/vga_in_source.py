@@ -5,12 +5,11 @@ read on the same 500 points. The ac deck is benches/ac.sp with a capacitor and 1
 the source and its wiring would add them.
 """
 
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shovek import spice
+from shovek import headroom, spice
 from shovek.paths import CELL_DIR, ROOT
 
 THD_DECK = ROOT / "benches" / "thd.sp"
@@ -65,11 +64,7 @@ def ac_figures(corner, capacitance, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", default=str(CELL_DIR / "vga.spice"))
-    parser.add_argument("--corners", nargs="*", default=None)
-    parser.add_argument("--workers", type=int, default=2)
-    arguments = parser.parse_args(argv)
+    arguments = headroom.probe_parser(__doc__.splitlines()[0], CELL_DIR / "vga.spice", codes=False).parse_args(argv)
     try:
         if not Path(arguments.netlist).is_file():
             raise ProbeError(f"no netlist {arguments.netlist}")
